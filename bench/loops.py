@@ -11,6 +11,7 @@ from schivo.wrdata import read_wrdata
 # probe, its x and y nodes, and the VCTRL settings it runs at
 LOOPS = [
     ("ref", "rpgx", "rpg", ["0p0"]),
+    ("fol", "fngx", "fng", ["0p0", "1p2"]),
     ("vim", "gatemx", "gatem", ["0p0", "1p2"]),
     ("vir", "gaterx", "gater", ["0p0", "1p2"]),
     ("exp", "sx", "s", ["0p0", "1p2"]),

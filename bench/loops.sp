@@ -33,7 +33,10 @@ rl  rfout 0 50
 XRAMP  vdd 0 rnb rna rpgx rnbias ref_amp
 vpr_ref rpgx rpg dc 0 ac 0
 ipr_ref 0 rpgx dc 0 ac 0
-XRCORE vdd 0 pd vp voff rpg rna rnb rnbias ref_core
+XRCORE vdd 0 pd vp rpg rna rnb rnbias ref_core
+XRFOL  vdd 0 pd rpg voff fngx fng ref_follower
+vpr_fol fngx fng dc 0 ac 0
+ipr_fol 0 fngx dc 0 ac 0
 
 * =========================== bias_core ===============================
 XBANK vdd 0 pd iref vbp ip imax vbn bias_mirrors
@@ -93,6 +96,15 @@ ac dec 20 1k 10g
 wrdata ref_0p0_i.txt v(rpgx) v(rpg) i(vpr_ref)
 alter ipr_ref acmag = 0
 destroy all
+alter vpr_fol acmag = 1
+ac dec 20 1k 10g
+wrdata fol_0p0_v.txt v(fngx) v(fng) i(vpr_fol)
+alter vpr_fol acmag = 0
+alter ipr_fol acmag = 1
+ac dec 20 1k 10g
+wrdata fol_0p0_i.txt v(fngx) v(fng) i(vpr_fol)
+alter ipr_fol acmag = 0
+destroy all
 alter vpr_vim acmag = 1
 ac dec 20 1k 10g
 wrdata vim_0p0_v.txt v(gatemx) v(gatem) i(vpr_vim)
@@ -121,6 +133,15 @@ wrdata exp_0p0_i.txt v(sx) v(s) i(vpr_exp)
 alter ipr_exp acmag = 0
 destroy all
 alter vctrl dc = 1.2
+alter vpr_fol acmag = 1
+ac dec 20 1k 10g
+wrdata fol_1p2_v.txt v(fngx) v(fng) i(vpr_fol)
+alter vpr_fol acmag = 0
+alter ipr_fol acmag = 1
+ac dec 20 1k 10g
+wrdata fol_1p2_i.txt v(fngx) v(fng) i(vpr_fol)
+alter ipr_fol acmag = 0
+destroy all
 alter vpr_vim acmag = 1
 ac dec 20 1k 10g
 wrdata vim_1p2_v.txt v(gatemx) v(gatem) i(vpr_vim)
