@@ -46,10 +46,4 @@ XMPA4 IP   VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.
 * IMIN, one unit; enters at VBN, so it is IMAX/300 after the output gain
 XMMIN IMIN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* wire estimates
-CW_VBP  VBP  VSS 20f
-CW_IREF IREF VSS 10f
-CW_FEED FEED VSS 2f
-CW_PDB  PDB  VSS 5f
-
 .ends bias_mirrors

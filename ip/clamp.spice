@@ -28,8 +28,6 @@ XCM MZ Q  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * power-down state
 XMQ1 VB PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-CW_MZ MZ VSS 2f
-
 .ends clamp_amp
 
 * ============================ clamp_core =============================
@@ -76,14 +74,6 @@ XMPO VBN P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=156 L=1 nf=39 ad=23.2 as=23.8 p
 
 * power-down: output mirror off
 XMQP P PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire estimates
-CW_N    N    VSS 10f
-CW_Q    IMAX VSS 5f
-CW_VB   VB   VSS 5f
-CW_P    P    VSS 20f
-CW_IEXP IEXP VSS 10f
-CW_PDB  PDB  VSS 3f
 
 .ends clamp_core
 

@@ -30,9 +30,6 @@ XMA8 DA G1 S VSS sky130_fd_pr__nfet_01v8 W=60 L=2 nf=4 ad=8.7 as=13.05 pd=31.2 p
 * drain-equalising cascodes, low threshold to leave the pair 0.2 V
 XMC1 D1 D1 DA VSS sky130_fd_pr__nfet_01v8_lvt W=30 L=1 nf=2 ad=4.35 as=8.7 pd=30.6 ps=61.2
 XMC2 D2 D1 DB VSS sky130_fd_pr__nfet_01v8_lvt W=30 L=1 nf=2 ad=4.35 as=8.7 pd=30.6 ps=61.2
-CW_S  S  VSS 20f
-CW_DA DA VSS 10f
-CW_DB DB VSS 10f
 .ends exp_pair
 
 * ============================ exp_tail ===============================
@@ -62,8 +59,6 @@ XR2B IREP  CT VSS sky130_fd_pr__res_generic_nd w=1 l=120
 * centre tap diode, carries I_MAIN + I_REP (11 to 19 uA)
 XMCT CT CT VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
-CW_CT CT VSS 10f
-
 .ends exp_r2
 
 * ============================ exp_gen ================================
@@ -74,11 +69,5 @@ CW_CT CT VSS 10f
 XR2   VSS IMAIN IREP exp_r2
 XPAIR VSS IREP IMAIN S IP IEXP exp_pair
 XTAIL VSS PD IP S exp_tail
-
-* wire estimates
-CW_IMAIN IMAIN VSS 20f
-CW_IREP  IREP  VSS 20f
-CW_IP    IP    VSS 10f
-CW_IEXP  IEXP  VSS 20f
 
 .ends exp_gen

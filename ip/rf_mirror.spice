@@ -45,8 +45,4 @@ XRB    VCAS   VSS    VSS  sky130_fd_pr__res_high_po w=0.35 l=57.8
 XMDB   VBN    PD     VSS  VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMDC   VCAS   PD     VSS  VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- wire loads -----------------------------------------------------
-cw_CGS     CGS     VSS  10f
-cw_TOP     TOP     VSS  5f
-cw_RANGEB  RANGEB  VSS  2f
 .ends rf_mirror

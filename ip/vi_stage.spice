@@ -34,12 +34,6 @@ XCC ZC  N1 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XMQ1 N1  PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMQ2 OUT PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* wire estimates
-CW_TAIL TAIL VSS 5f
-CW_N0   N0   VSS 3f
-CW_N1   N1   VSS 3f
-CW_OUT  OUT  VSS 5f
-
 .ends vi_amp
 
 * ============================ vi_cell ================================
@@ -70,12 +64,6 @@ XMO1 IOUT D VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 
 XMO2 IOUT D VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMO3 IOUT D VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMO4 IOUT D VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* wire estimates
-CW_TAP TAP VSS 3f
-CW_X   X   VSS 5f
-CW_D   D   VSS 5f
-CW_OUT IOUT VSS 10f
 
 .ends vi_cell
 
