@@ -1,14 +1,15 @@
 # ---------------------------------------------------------------------
-# Makefile  benches at typical, tests and sign-off
+# Makefile  benches at typical, layout, tests and sign-off
 # ---------------------------------------------------------------------
 
-PYTHON  ?= python3
+PYTHON     ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := gain clamp supply pd carrier compression
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all results test pytest signoff crossings clean
+.PHONY: all results test pytest signoff layout crossings clean
 
 all: results
 
@@ -29,7 +30,11 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# the drawn bias core; signoff judges the GDS and builds nothing
+layout:
+	$(PYTHON_EXE) layout/bias_core.py build/gds/bias_core.gds
+
+signoff: layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # Crossings outside CI. R2 is scaled in copies of ip/ so that R1 and R2

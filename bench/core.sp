@@ -1,0 +1,53 @@
+Schivo drawn core bench: RF-stage bias from the extracted bias core at VCTRL 1.2 V, high range
+* ---------------------------------------------------------------------
+* core.sp  clamped RF bias with the extracted bias core
+* ---------------------------------------------------------------------
+
+* The reference and the RF stage are not cells of this configuration,
+* so the deck includes their schematics itself.
+.include ../ip/ref.spice
+.include ../ip/rf_stage.spice
+
+* =========================== supplies ================================
+vdd   vdd  0 pwl(0 0 1u {vdd})
+viref vref 0 pwl(0 0 1u {vdd})
+iref  vref irefs 10u
+riref irefs iref 50
+
+* =========================== controls ================================
+vctrl ctrls 0 1.2
+rctrl ctrls vctrl 1k
+erng  rngs  0 vdd 0 1
+rrng  rngs  range 100
+vpd   pds   0 0
+rpd   pds   pd 100
+
+* =========================== RF ports ================================
+vrf rfsrc 0 0
+rs  rfsrc rfin 50
+rl  rfout 0 50
+
+* =========================== driver ==================================
+* The top level's wiring, with its wire estimates between blocks
+xref  vdd 0 pd vp voff ref
+xcore vdd 0 pd range vctrl iref vp voff vbn vcas bias_core
+xrf   vdd 0 rfin rfout vbn vcas rf_stage
+
+cw_vp   vp   0 30f
+cw_voff voff 0 30f
+cw_vbn  vbn  0 50f
+cw_vcas vcas 0 50f
+
+.save v(vp) @m.xrf.xm1.msky130_fd_pr__nfet_01v8[id]
+.tran 10n 12u
+
+.control
+run
+meas tran irf avg @m.xrf.xm1.msky130_fd_pr__nfet_01v8[id] from=11u to=12u
+meas tran vp avg v(vp) from=11u to=12u
+let imax = 1e3*irf
+echo "imax_ma = $&imax"
+echo "vp_v = $&vp"
+.endc
+
+.end
