@@ -545,9 +545,12 @@ EXP_TAIL = [
 EXP_TAIL_CAP = [("XCD", "D1", "VSS", 32, 32)]
 
 EXP_R2 = [
-    ("XR2A", "IMAIN", "CT", 1, 120),
-    ("XR2B", "IREP",  "CT", 1, 120),
+    ("XR2A1", "IMAIN", "RA", 1, 60),
+    ("XR2A2", "RA",    "CT", 1, 60),
+    ("XR2B1", "IREP",  "RB", 1, 60),
+    ("XR2B2", "RB",    "CT", 1, 60),
 ]
+EXP_R2_ORDER = ["XR2A1", "XR2B1", "XR2B2", "XR2A2"]
 EXP_R2_DIODE = [("MCT", "nfet_01v8", "CT", "CT", "VSS", 10, 1, 1)]
 
 
@@ -563,13 +566,18 @@ def exp_gen(rows, ports):
     fets(rows["exp"], EXP_TAIL, tail)
     fets(rows["exp"], EXP_R2_DIODE, r2)
 
-    # R2 halves side by side between substrate taps
+    # R2 segments A B B A between substrate taps, joined at the top
     passive = rows["passive"]
+    segments = {device: (a, b, w, l) for device, a, b, w, l in EXP_R2}
+    joins = {a for a, b, w, l in segments.values()} & {b for a, b, w, l in segments.values()}
+    height = max(l for a, b, w, l in segments.values()) + 1.03
     passive.skip(1.0)
-    passive.place(tap_column, 121.0)
-    for device, a, b, w, l in EXP_R2:
-        passive.place(res_generic_nd, w, l, r2(a), r2(b))
-    passive.place(tap_column, 121.0)
+    passive.place(tap_column, height)
+    for device in EXP_R2_ORDER:
+        a, b, w, l = segments[device]
+        top, bottom = (a, b) if a in joins else (b, a)
+        passive.place(res_generic_nd, w, l, r2(top), r2(bottom))
+    passive.place(tap_column, height)
     mims(passive, EXP_TAIL_CAP, tail)
 
 
