@@ -361,8 +361,9 @@ def tap_strip(shapes, kind, x1, x2, y, net_y):
 
 def assemble(rows, x_spine_right=-3.0, x_rows=2.0):
     """Stacks the rows, draws channels, taps and the spine."""
+
+    # spine, supplies and ports outermost
     top = Shapes()
-    channels = []        # (row, side, centres)
     seen = {}
     for row in rows:
         for side in ("bottom", "top"):
@@ -376,7 +377,6 @@ def assemble(rows, x_spine_right=-3.0, x_rows=2.0):
         width = 2.0 if net in SUPPLIES else 0.6
         spine_x[net] = (x - width / 2, width)
         x -= max(SPINE_PITCH, width + 0.8)
-    spine_left = x
     spine_span = {}
 
     y = 0.0
@@ -442,7 +442,7 @@ def assemble(rows, x_spine_right=-3.0, x_rows=2.0):
         if net in PORTS:
             top.label("met3txt", sx, (a + b) / 2, net)
             top.box("met3pin", sx - sw / 2, a - 0.5, sx + sw / 2, b + 0.5)
-    return top, spine_left
+    return top
 
 
 def write_gds(shapes, name, path):
@@ -554,7 +554,7 @@ EXP_R2_ORDER = ["XR2A1", "XR2B1", "XR2B2", "XR2A2"]
 EXP_R2_DIODE = [("MCT", "nfet_01v8", "CT", "CT", "VSS", 10, 1, 1)]
 
 
-def exp_gen(rows, ports):
+def exp_gen(rows):
     pair = namer("xexp.xpair", {"G1": "IREP", "G2": "IMAIN", "S": "xexp.S",
                                 "D1": "IP", "D2": "IEXP"})
     tail = namer("xexp.xtail", {"D1": "IP", "S": "xexp.S", "PD": "PD"})
@@ -620,7 +620,7 @@ VI_CELL_P = [
 ]
 
 
-def vi_stage(rows, ports):
+def vi_stage(rows):
     sides = {}
     for side, vin, iout in (("m", "VCTRL", "IMAIN"), ("r", "VP", "IREP")):
         tap, gate, x = f"xvi.TAP{side.upper()}", f"xvi.GATE{side.upper()}", f"xvi.X{side.upper()}"
@@ -686,7 +686,7 @@ BANK_N = [
 ]
 
 
-def bias_mirrors(rows, ports):
+def bias_mirrors(rows):
     name = namer("xbank", {"PD": "PD", "IREF": "IREF", "VBP": "VBP", "IP": "IP",
                            "IMAX": "IMAX", "IMIN": "VBN"})
     fets(rows["bank_p"], BANK_P, name)
@@ -731,7 +731,7 @@ CLAMP_AMP_RM = [("XRM", "VB", "MZ", 1, 60)]
 CLAMP_AMP_CM = [("XCM", "MZ", "Q", 20, 20)]
 
 
-def clamp(rows, ports):
+def clamp(rows):
     core = namer("xclmp.xcore", {"PD": "PD", "IEXP": "IEXP", "IMAX": "IMAX",
                                  "VB": "xclmp.VB", "VBN": "VBN"})
     amp = namer("xclmp.xamp", {"VBP": "VBP", "PD": "PD", "Q": "IMAX", "VB": "xclmp.VB"})
@@ -771,7 +771,7 @@ RF_DIVIDER = [
 ]
 
 
-def rf_mirror(rows, ports):
+def rf_mirror(rows):
     name = namer("xrfm", {"PD": "PD", "RANGE": "RANGE", "VBN": "VBN", "VCAS": "VCAS"})
 
     # cascodes turn their drains up so that each N stays in the lower channel
@@ -799,8 +799,8 @@ def main():
     output = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/gds/bias_core.gds")
     rows = {name: Row(name, kind) for name, kind in ROWS}
     for block in BLOCKS:
-        block(rows, PORTS)
-    shapes, left = assemble([rows[name] for name, kind in ROWS])
+        block(rows)
+    shapes = assemble([rows[name] for name, kind in ROWS])
     box = write_gds(shapes, "bias_core", output)
     print(f"wrote {output}: {box.width():.1f} x {box.height():.1f} um")
 
