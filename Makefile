@@ -1,14 +1,15 @@
 # ---------------------------------------------------------------------
-# Makefile  benches at typical, tests and sign-off
+# Makefile  benches at typical, layout, tests and sign-off
 # ---------------------------------------------------------------------
 
-PYTHON  ?= python3
+PYTHON     ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := gain clamp supply pd carrier compression
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all results test pytest signoff crossings clean
+.PHONY: all results test pytest signoff layout crossings clean
 
 all: results
 
@@ -29,7 +30,11 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# the drawn bias core; signoff judges the GDS and builds nothing
+layout:
+	$(PYTHON_EXE) layout/bias_core.py build/gds/bias_core.gds
+
+signoff: layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # Crossings outside CI. R2 is scaled in copies of ip/ so that R1 and R2
@@ -40,10 +45,10 @@ SKEW      := build/kskew
 crossings:
 	rm -rf $(SKEW) && mkdir -p $(SKEW)/low $(SKEW)/high
 	cp ip/*.spice $(SKEW)/low/ && cp ip/*.spice $(SKEW)/high/
-	sed -i 's/^\(XR2[AB] .*res_generic_nd w=1\) l=120$$/\1 l=98.2/' $(SKEW)/low/exp_gen.spice
-	sed -i 's/^\(XR2[AB] .*res_generic_nd w=1\) l=120$$/\1 l=146.7/' $(SKEW)/high/exp_gen.spice
-	test $$(grep -c 'l=98.2$$' $(SKEW)/low/exp_gen.spice) = 2
-	test $$(grep -c 'l=146.7$$' $(SKEW)/high/exp_gen.spice) = 2
+	sed -i 's/^\(XR2[AB][12] .*res_generic_nd w=1\) l=60$$/\1 l=49.1/' $(SKEW)/low/exp_gen.spice
+	sed -i 's/^\(XR2[AB][12] .*res_generic_nd w=1\) l=60$$/\1 l=73.35/' $(SKEW)/high/exp_gen.spice
+	test $$(grep -c 'l=49.1$$' $(SKEW)/low/exp_gen.spice) = 4
+	test $$(grep -c 'l=73.35$$' $(SKEW)/high/exp_gen.spice) = 4
 	for corner in $(CROSSINGS); do for bench in gain clamp wake; do \
 	  signoff sim bench/crossings.toml $$bench --corner $$corner --out build/signoff/x_$${bench}_$$corner || exit 1; \
 	done; done
