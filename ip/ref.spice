@@ -11,19 +11,20 @@
 .subckt ref_amp VDD VSS INP INN OUT NBIAS
 
 * Input pair in weak inversion for low Vgs. The amplifier offset reaches
-* V_P about seven times, so pair and load carry twice the first area.
+* V_P about seven times, so the pair carries twice the first area.
 XMN1 OUT  INN  tail VSS sky130_fd_pr__nfet_01v8 W=28 L=2.8 ad=8.12 as=8.12 pd=56.6 ps=56.6
 XMN2 mir  INP  tail VSS sky130_fd_pr__nfet_01v8 W=28 L=2.8 ad=8.12 as=8.12 pd=56.6 ps=56.6
 
-* load at the current density of the core mirror, so that its diode sits
-* at the level OUT needs and the systematic offset is small
-XMP1 mir  mir  VDD  VDD sky130_fd_pr__pfet_01v8 W=11.2 L=5.6 ad=3.248 as=3.248 pd=23 ps=23
-XMP2 OUT  mir  VDD  VDD sky130_fd_pr__pfet_01v8 W=11.2 L=5.6 ad=3.248 as=3.248 pd=23 ps=23
+* Load at the current density of the first cut's core mirror, so that
+* its diode sits near the level OUT needs. A load at twice that density
+* let a 100 us supply ramp park the loop with PG near 0.1 V at ss_cold.
+* L = 2.8 keeps the mirror pole above the loop's crossing.
+XMP1 mir  mir  VDD  VDD sky130_fd_pr__pfet_01v8 W=11.2 L=2.8 ad=3.248 as=3.248 pd=23 ps=23
+XMP2 OUT  mir  VDD  VDD sky130_fd_pr__pfet_01v8 W=11.2 L=2.8 ad=3.248 as=3.248 pd=23 ps=23
 
 * Tail, two units (3.7 uA), wide for a low saturation voltage at 85 C.
-* Two units let PG slew back after the start-up pull within 1.2 us of PD
-* release at ss_cold; three units let the loop settle into a second state
-* with PG near 0.1 V at ss_cold.
+* Two units let PG slew back after the start-up pull, so V_P is within
+* 10 mV of final 1.2 us after PD release at every corner.
 XMT1 tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XMT2 tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
@@ -107,8 +108,8 @@ XRO  VP   VSS VSS sky130_fd_pr__res_high_po w=1 l=306.5
 XMS1 nsu  PD    VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS2 nsu2 VSS   nsu VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS5 st   VSS  nsu2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMS3 st   NA    VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMS4 PG   st    VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XMS3 st   NA    VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMS4 PG   st    VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * --- power-down clamps ---
 XMPU1 PG    pdb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -9,7 +9,9 @@ from schivo.measure import (
     linearity_error_db,
     loop_gain_tian,
     phase_margin_deg,
+    ring_count,
     settling_error_pct,
+    step_overshoot_pct,
     transducer_gain_db,
     worst,
 )
@@ -24,7 +26,9 @@ __all__ = [
     "phase_margin_deg",
     "read_figures",
     "read_wrdata",
+    "ring_count",
     "settling_error_pct",
+    "step_overshoot_pct",
     "transducer_gain_db",
     "worst",
 ]

@@ -340,6 +340,53 @@ def compression_point_dbm(p_in_dbm, p_out_dbm):
 
 
 # ---------------------------------------------------------------------
+# Step response
+# ---------------------------------------------------------------------
+
+def _step_span(t, y, t_step):
+    t = np.atleast_1d(_values("t", t, minimum=2))
+    y = np.atleast_1d(_values("y", y, minimum=2))
+    _same_length(t=t, y=y)
+    _nondecreasing("t", t)
+    t_step = _scalar("t_step", t_step)
+    after = t >= t_step
+    if after.sum() < 2:
+        raise ValueError(f"fewer than two samples at or after t_step = {t_step}")
+    return y[after]
+
+
+def step_overshoot_pct(t, y, t_step, initial, final):
+    """Overshoot of a step response in percent of the step.
+
+    The step runs from initial to final. The largest excursion beyond
+    final in the direction of the step, from t_step on, is divided by the
+    step size. A response that never passes final gives 0.
+    """
+    y = _step_span(t, y, t_step)
+    initial = _scalar("initial", initial)
+    final = _scalar("final", final)
+    step = final - initial
+    if step == 0.0:
+        raise ValueError("initial and final are equal, so the step has no size")
+    beyond = np.max((y - final) * np.sign(step))
+    return float(max(beyond, 0.0) / abs(step) * 100.0)
+
+
+def ring_count(t, y, t_step, final, band):
+    """Times a step response crosses final by more than band, from t_step on.
+
+    Samples within band of final are passed over, so that the slow tail of
+    a settled response counts no crossings. A response that approaches
+    final from one side gives 0, a single overshoot 1.
+    """
+    y = _step_span(t, y, t_step)
+    final = _scalar("final", final)
+    band = _positive("band", band)
+    side = np.sign(y - final)[np.abs(y - final) > band]
+    return int(np.count_nonzero(np.diff(side) != 0))
+
+
+# ---------------------------------------------------------------------
 # Corners
 # ---------------------------------------------------------------------
 

@@ -18,7 +18,9 @@ from schivo import (
     loop_gain_tian,
     phase_margin_deg,
     read_wrdata,
+    ring_count,
     settling_error_pct,
+    step_overshoot_pct,
     transducer_gain_db,
     worst,
 )
@@ -382,6 +384,76 @@ def test_compression_point_rejects_bad_sweeps():
     p_out[3] = np.nan
     with pytest.raises(ValueError):
         compression_point_dbm(p_in, p_out)
+
+
+# ---------------------------------------------------------------------
+# Step response
+# ---------------------------------------------------------------------
+
+def _second_order_step(zeta, t):
+    omega = 2.0 * np.pi * 1e6
+    damped = omega * math.sqrt(1.0 - zeta ** 2)
+    decay = np.exp(-zeta * omega * t)
+    return 1.0 - decay * (np.cos(damped * t) + zeta / math.sqrt(1.0 - zeta ** 2) * np.sin(damped * t))
+
+
+@pytest.mark.parametrize("initial, final", [(0.0, 1.0), (1.0, 0.0), (2.0, 4.0), (4.0, 2.0)])
+def test_overshoot_second_order_closed_form(initial, final):
+    t = np.linspace(0.0, 5e-6, 20001)
+    y = initial + (final - initial) * _second_order_step(0.5, t)
+    expected = 100.0 * math.exp(-math.pi * 0.5 / math.sqrt(0.75))
+    assert step_overshoot_pct(t, y, 0.0, initial, final) == pytest.approx(expected, abs=0.05)
+
+
+def test_overshoot_first_order_is_zero():
+    t = np.linspace(0.0, 5e-6, 2001)
+    y = 3.0 - np.exp(-t / 0.5e-6)
+    assert step_overshoot_pct(t, y, 0.0, 2.0, 3.0) == 0.0
+
+
+def test_overshoot_ignores_samples_before_step():
+    t = np.linspace(0.0, 2e-6, 2001)
+    y = np.where(t < 1e-6, 5.0, 1.0)
+    assert step_overshoot_pct(t, y, 1e-6, 0.0, 1.0) == 0.0
+
+
+def test_ring_count_second_order():
+    t = np.linspace(0.0, 5e-6, 20001)
+    y = _second_order_step(0.5, t)
+    # peaks of 16.3%, -2.7% and 0.44% about final; the last is inside the band
+    assert ring_count(t, y, 0.0, 1.0, 0.01) == 2
+    assert ring_count(t, y, 0.0, 1.0, 0.001) == 3
+
+
+def test_ring_count_first_order_is_zero():
+    t = np.linspace(0.0, 5e-6, 2001)
+    y = 1.0 - np.exp(-t / 0.5e-6)
+    assert ring_count(t, y, 0.0, 1.0, 0.01) == 0
+
+
+@pytest.mark.parametrize("t, y", [
+    ([0.0, 1.0], [0.0, float("nan")]),
+    ([], []),
+    ([0.0, 1.0, 2.0], [0.0, 1.0]),
+    ([0.0, 2.0, 1.0], [0.0, 1.0, 1.0]),
+    (None, [0.0, 1.0]),
+])
+def test_step_measures_reject_garbled_input(t, y):
+    with pytest.raises(ValueError):
+        step_overshoot_pct(t, y, 0.0, 0.0, 1.0)
+    with pytest.raises(ValueError):
+        ring_count(t, y, 0.0, 1.0, 0.01)
+
+
+def test_step_measures_reject_bad_settings():
+    t = np.linspace(0.0, 1.0, 11)
+    y = t.copy()
+    with pytest.raises(ValueError):
+        step_overshoot_pct(t, y, 0.0, 1.0, 1.0)
+    with pytest.raises(ValueError):
+        ring_count(t, y, 0.0, 1.0, 0.0)
+    with pytest.raises(ValueError):
+        step_overshoot_pct(t, y, 2.0, 0.0, 1.0)
 
 
 # ---------------------------------------------------------------------

@@ -1,0 +1,62 @@
+# ---------------------------------------------------------------------
+# steps.py  overshoot and ringing of the bias core's loops
+# ---------------------------------------------------------------------
+
+import os
+
+import numpy as np
+
+from schivo.measure import ring_count, step_overshoot_pct, worst
+from schivo.post import run, run_folder
+from schivo.wrdata import read_wrdata
+
+WINDOW = 0.5e-6
+
+# Crossings are counted outside a band of 2% of the step, so the slow
+# tail of a settled response is not taken for ringing.
+BAND = 0.02
+
+# run numbers of the deck and their names
+SETTINGS = {1: "free", 2: "engaged"}
+
+# step, its time and the end of its span; the VCTRL step is left out
+# where the clamp holds the current, because the output hardly moves
+STEPS = [("vctrl", 6e-6, 10e-6), ("iref", 10e-6, 14e-6)]
+SKIP = {("engaged", "vctrl")}
+
+
+def mean_before(time, values, end):
+    late = (time > end - WINDOW) & (time <= end)
+    if late.sum() < 2:
+        raise ValueError(f"fewer than two samples in the {WINDOW:g} s before {end:g} s")
+    return float(np.mean(values[late]))
+
+
+def main():
+    folder = run_folder()
+    overshoots = []
+    rings = []
+    for run_number, setting in SETTINGS.items():
+        data = read_wrdata(os.path.join(folder, f"steps_{run_number}.txt"), ["time", "irf", "v(x1.vp)"])
+        time, current = data["time"], data["irf"]
+        for step, begin, end in STEPS:
+            if (setting, step) in SKIP:
+                continue
+            span = (time >= begin) & (time <= end)
+            initial = mean_before(time, current, begin)
+            final = mean_before(time, current, end)
+            overshoot = step_overshoot_pct(time[span], current[span], begin, initial, final)
+            ring = ring_count(time[span], current[span], begin, final, BAND * abs(final - initial))
+            overshoots.append(overshoot)
+            rings.append(ring)
+            print(f"step_{setting}_{step}_pct = {100.0 * (final - initial) / initial:.3f}")
+            print(f"overshoot_{setting}_{step}_pct = {overshoot:.2f}")
+            print(f"ring_{setting}_{step} = {ring}")
+        print(f"vp_v = {mean_before(time, data['v(x1.vp)'], STEPS[-1][2]):.4f}")
+
+    print(f"overshoot_pct = {worst(overshoots, 'max'):.2f}")
+    print(f"ring = {int(worst(rings, 'max'))}")
+
+
+if __name__ == "__main__":
+    run(main, "steps.py")
