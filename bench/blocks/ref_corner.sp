@@ -26,7 +26,7 @@ xlc3 lc2  voff 0 sky130_fd_pr__res_high_po w=1 l=314
 cgate vp 0 20f
 
 .control
-save v(vp) v(voff) i(vdd) v(xdut.pg) v(xdut.na) v(xdut.nb) v(xdut.nbias) v(xdut.xcore.st) v(xdut.xamp.tail) v(xdut.xamp.mir) v(xdut.xcore.ng)
+save v(vp) v(voff) i(vdd) v(xdut.pg) v(xdut.na) v(xdut.nb) v(xdut.nbias) v(xdut.xcore.st) v(xdut.xamp.tail) v(xdut.xamp.mir) v(xdut.ng)
 tran 10n 80u uic
 meas tran vp_v        avg v(vp)     from=25u to=30u
 meas tran vp_ctl0_v   find v(vp) at=30u
@@ -45,7 +45,7 @@ meas tran nbias_v find v(xdut.nbias) at=30u
 meas tran st_v    find v(xdut.xcore.st) at=30u
 meas tran tail_v  find v(xdut.xamp.tail) at=30u
 meas tran mir_v   find v(xdut.xamp.mir) at=30u
-meas tran ng_v    find v(xdut.xcore.ng) at=30u
+meas tran ng_v    find v(xdut.ng) at=30u
 let idd_ua = -idd_ua_raw*1e6
 let ipd_ua = -ipd_ua_raw*1e6
 echo "idd_ua = $&idd_ua"
