@@ -13,17 +13,24 @@ XCIN  RFIN G   sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 XRB   VBN  G   VSS sky130_fd_pr__res_high_po w=0.35 l=9
 
 * ---- common source and cascode --------------------------------------
-* 250 um (25 x 10 um) puts the inversion coefficient near 10 at 10 mA at ss_hot.
-* The rf_mirror unit is 1/12.5 of this device, with its finger 3% wider.
-XM1   X    G    VSS VSS sky130_fd_pr__nfet_01v8 W=250 L=0.15 nf=25 ad=36.25 as=37.7 pd=264.5 ps=275.08
+* 750 um (75 x 10 um) at L = 0.18 um keeps the common source in moderate
+* inversion up to 10 mA, so the gain's slope per dB of current falls only
+* from 1.00 to 0.54 across the high window at ff_cold instead of 0.97 to
+* 0.33 (rf_alpha block bench, schematic). The 0.18 um length trims the
+* mobility and velocity-saturation loss at the top; a longer one costs
+* peak gain through the gate load on the 50 ohm source.
+* The rf_mirror unit is 1/12.5 of this device, with its fingers 3% wider.
+XM1   X    G    VSS VSS sky130_fd_pr__nfet_01v8 W=750 L=0.18 nf=75 ad=108.75 as=110.2 pd=793.5 ps=804.08
+* The cascode stays 250 um: a smaller one starves V(X) at 10 mA at the
+* slow corners, a larger one lowers the X-node pole at the least current.
 XM2   D    VCAS X   VSS sky130_fd_pr__nfet_01v8 W=250 L=0.15 nf=25 ad=36.25 as=37.7 pd=264.5 ps=275.08
 * 2.1 pF holds the cascode gate to AC ground
 XCC   VCAS VSS  sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * ---- tank -----------------------------------------------------------
-* 2 nH at Q = 8 gives R_P = 245 ohm; 1.4 pF tunes the tank to 2.44 GHz at tt
+* 2 nH at Q = 8 gives R_P = 245 ohm; 1.33 pF tunes the tank to 2.44 GHz at tt
 XL    VDD  D    coil l=2n
-XCT   D    VSS  sky130_fd_pr__cap_mim_m3_1 w=26.2 l=26.2
+XCT   D    VSS  sky130_fd_pr__cap_mim_m3_1 w=25.56 l=25.56
 
 * ---- output match ---------------------------------------------------
 * Series 0.7 pF with the tank coil as the shunt arm is an L-section from
@@ -31,8 +38,9 @@ XCT   D    VSS  sky130_fd_pr__cap_mim_m3_1 w=26.2 l=26.2
 XCM   D    RFOUT sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
 
 * ---- wire loads -----------------------------------------------------
-cw_G      G      VSS  20f
-cw_X      X      VSS  10f
+* gate and X wiring run the length of the 750 um common source
+cw_G      G      VSS  40f
+cw_X      X      VSS  20f
 cw_D      D      VSS  30f
 cw_RFOUT  RFOUT  VSS  20f
 .ends rf_stage
