@@ -45,10 +45,10 @@ SKEW      := build/kskew
 crossings:
 	rm -rf $(SKEW) && mkdir -p $(SKEW)/low $(SKEW)/high
 	cp ip/*.spice $(SKEW)/low/ && cp ip/*.spice $(SKEW)/high/
-	sed -i 's/^\(XR2[AB][12] .*res_generic_nd w=1\) l=60$$/\1 l=49.1/' $(SKEW)/low/exp_gen.spice
-	sed -i 's/^\(XR2[AB][12] .*res_generic_nd w=1\) l=60$$/\1 l=73.35/' $(SKEW)/high/exp_gen.spice
-	test $$(grep -c 'l=49.1$$' $(SKEW)/low/exp_gen.spice) = 4
-	test $$(grep -c 'l=73.35$$' $(SKEW)/high/exp_gen.spice) = 4
+	sed -i 's/^\(XR2[AB][12] .*res_generic_nd w=1\) l=49.2$$/\1 l=40.25/' $(SKEW)/low/exp_gen.spice
+	sed -i 's/^\(XR2[AB][12] .*res_generic_nd w=1\) l=49.2$$/\1 l=60.12/' $(SKEW)/high/exp_gen.spice
+	test $$(grep -c 'l=40.25$$' $(SKEW)/low/exp_gen.spice) = 4
+	test $$(grep -c 'l=60.12$$' $(SKEW)/high/exp_gen.spice) = 4
 	for corner in $(CROSSINGS); do for bench in gain clamp wake; do \
 	  signoff sim bench/crossings.toml $$bench --corner $$corner --out build/signoff/x_$${bench}_$$corner || exit 1; \
 	done; done

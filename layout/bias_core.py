@@ -545,10 +545,10 @@ EXP_TAIL = [
 EXP_TAIL_CAP = [("XCD", "D1", "VSS", 32, 32)]
 
 EXP_R2 = [
-    ("XR2A1", "IMAIN", "RA", 1, 60),
-    ("XR2A2", "RA",    "CT", 1, 60),
-    ("XR2B1", "IREP",  "RB", 1, 60),
-    ("XR2B2", "RB",    "CT", 1, 60),
+    ("XR2A1", "IMAIN", "RA", 1, 49.2),
+    ("XR2A2", "RA",    "CT", 1, 49.2),
+    ("XR2B1", "IREP",  "RB", 1, 49.2),
+    ("XR2B2", "RB",    "CT", 1, 49.2),
 ]
 EXP_R2_ORDER = ["XR2A1", "XR2B1", "XR2B2", "XR2A2"]
 EXP_R2_DIODE = [("MCT", "nfet_01v8", "CT", "CT", "VSS", 10, 1, 1)]
@@ -750,7 +750,7 @@ def clamp(rows):
 RF_N = []
 for unit in range(1, 9):
     RF_N += [
-        (f"MR{unit}", "nfet_01v8", f"N{unit}", "VBN", "VSS", 20.6, 0.15, 2),
+        (f"MR{unit}", "nfet_01v8", f"N{unit}", "VBN", "VSS", 61.8, 0.18, 6),
         (f"MC{unit}", "nfet_01v8", "VBN", "VCAS" if unit == 1 else "CGS", f"N{unit}", 20.6, 0.15, 2),
     ]
 RF_N += [
