@@ -10,6 +10,7 @@ from schivo.measure import (
     loop_gain_tian,
     phase_margin_deg,
     settling_error_pct,
+    settling_time,
     transducer_gain_db,
     worst,
 )
@@ -25,6 +26,7 @@ __all__ = [
     "read_figures",
     "read_wrdata",
     "settling_error_pct",
+    "settling_time",
     "transducer_gain_db",
     "worst",
 ]

@@ -148,6 +148,39 @@ def settling_error_pct(t, y, final, t_from):
     return float(np.max(np.abs(y[after] - final)) / abs(final) * 100.0)
 
 
+def settling_time(t, y, final, tolerance_pct, t_from):
+    """Time from t_from until y stays within tolerance_pct of final.
+
+    The last sample outside the band and the one after it are joined by a
+    straight line, and the time where the error meets the band is taken.
+    A signal that is inside the band from t_from onward gives 0. A signal
+    still outside at its last sample raises, because it has not settled.
+    """
+    t = np.atleast_1d(_values("t", t, minimum=2))
+    y = np.atleast_1d(_values("y", y, minimum=2))
+    _same_length(t=t, y=y)
+    _nondecreasing("t", t)
+    final = _scalar("final", final)
+    tolerance = _positive("tolerance_pct", tolerance_pct)
+    t_from = _scalar("t_from", t_from)
+    if final == 0.0:
+        raise ValueError("final is zero, so a relative band has no meaning")
+    if t_from < t[0] or t_from >= t[-1]:
+        raise ValueError(f"t_from = {t_from} is outside the data {t[0]}..{t[-1]}")
+
+    error = np.abs(y - final) / abs(final) * 100.0 - tolerance
+    outside = np.nonzero((error > 0.0) & (t >= t_from))[0]
+    if outside.size == 0:
+        return 0.0
+    k = outside[-1]
+    if k == t.size - 1:
+        raise ValueError(f"y is still {error[k] + tolerance:.3g}% from final at the last sample")
+
+    # band crossing between samples k and k + 1
+    fraction = error[k] / (error[k] - error[k + 1])
+    return float(t[k] + fraction * (t[k + 1] - t[k]) - t_from)
+
+
 def _carrier_amplitude(name, t, v, t_start, t_stop, freq):
     # Projection is done over the window with linear values at its ends,
     # so the integral spans exactly the requested whole periods.

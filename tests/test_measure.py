@@ -19,6 +19,7 @@ from schivo import (
     phase_margin_deg,
     read_wrdata,
     settling_error_pct,
+    settling_time,
     transducer_gain_db,
     worst,
 )
@@ -159,6 +160,62 @@ def test_settling_rejects_garbled_input():
         settling_error_pct(t, y[:-1], 1.0, 2e-6)
     with pytest.raises(ValueError):
         settling_error_pct(t[::-1], y, 1.0, 2e-6)
+
+
+def _step(rise, fall, t_from=0.5e-6, peak=1.2):
+    # flat at zero until t_from, rises to peak at rise, ramps down to 1 at fall
+    t = np.linspace(0.0, 4e-6, 40001)
+    y = np.interp(t, [0.0, t_from, rise, fall, 4e-6], [0.0, 0.0, peak, 1.0, 1.0])
+    return t, y
+
+
+def test_settling_time_known_answer():
+    # The 20% excess falls linearly from 0.7 to 1.9 us and meets 5% three
+    # quarters of the way down, at 1.6 us, which is 1.1 us after t_from.
+    t, y = _step(0.7e-6, 1.9e-6)
+    assert settling_time(t, y, 1.0, 5.0, 0.5e-6) == pytest.approx(1.1e-6, rel=1e-6)
+
+
+def test_settling_time_from_below():
+    # exponential rise from zero, tau 0.3 us: 5% at tau ln 20
+    t = np.linspace(0.0, 4e-6, 40001)
+    y = np.where(t < 0.5e-6, 0.0, 1.0 - np.exp(-(t - 0.5e-6) / TAU))
+    assert settling_time(t, 2.5e-3 * y, 2.5e-3, 5.0, 0.5e-6) == pytest.approx(TAU * math.log(20.0), rel=1e-3)
+
+
+def test_settling_time_inside_band_is_zero():
+    t, y = _step(0.7e-6, 1.9e-6, peak=1.04)
+    assert settling_time(t, y, 1.0, 5.0, 1.0e-6) == 0.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_settling_time_worst_in_both_orders(order):
+    t, early = _step(0.7e-6, 1.5e-6)
+    _, late = _step(0.7e-6, 2.3e-6)
+    times = [settling_time(t, y, 1.0, 5.0, 0.5e-6) for y in (early, late)][::order]
+    assert worst(times, "max") == pytest.approx(1.4e-6, rel=1e-6)
+
+
+def test_settling_time_rejects_bad_input():
+    t, y = _step(0.7e-6, 1.9e-6)
+    with pytest.raises(ValueError):
+        settling_time(t, y[:-1], 1.0, 5.0, 0.5e-6)
+    with pytest.raises(ValueError):
+        settling_time(t[::-1], y, 1.0, 5.0, 0.5e-6)
+    with pytest.raises(ValueError):
+        settling_time(t, y, 0.0, 5.0, 0.5e-6)
+    with pytest.raises(ValueError):
+        settling_time(t, y, 1.0, 0.0, 0.5e-6)
+    with pytest.raises(ValueError):
+        settling_time(None, y, 1.0, 5.0, 0.5e-6)
+    with pytest.raises(ValueError):
+        settling_time(t, np.where(t > 2e-6, np.nan, y), 1.0, 5.0, 0.5e-6)
+
+
+def test_settling_time_unsettled_raises():
+    t, y = _step(0.7e-6, 1.9e-6)
+    with pytest.raises(ValueError):
+        settling_time(t, y, 0.8, 5.0, 0.5e-6)
 
 
 # ---------------------------------------------------------------------
