@@ -17,6 +17,9 @@ LOOPS = [
     ("clp", "vbx", "vb", ["1p2"]),
 ]
 
+# loops whose margin also has a row of its own
+OWN_FIGURES = {"clp": "pm_clamp_deg"}
+
 
 def margin(folder, probe, x, y, setting):
     names = [f"v({x})", f"v({y})", f"i(vpr_{probe})"]
@@ -37,6 +40,8 @@ def main():
             pm = margin(folder, probe, x, y, setting)
             print(f"pm_{probe}_{setting}_deg = {pm:.2f}")
             print(f"pm_deg = {pm:.2f}")
+            if probe in OWN_FIGURES:
+                print(f"{OWN_FIGURES[probe]} = {pm:.2f}")
 
 
 if __name__ == "__main__":

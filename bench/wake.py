@@ -6,7 +6,7 @@ import os
 
 import numpy as np
 
-from schivo.measure import carrier_gain_db, gain_error_db, settling_error_pct, worst
+from schivo.measure import carrier_gain_db, gain_error_db, settling_error_pct, settling_time, worst
 from schivo.post import run, run_folder
 from schivo.wrdata import read_wrdata
 
@@ -18,6 +18,9 @@ END = RELEASE + 10e-6
 
 # final values: the last 0.5 us of the run
 FINAL_FROM = END - 0.5e-6
+
+# settling band, percent of final
+BAND = 5.0
 
 # each burst is measured over its last 16 whole periods
 WINDOW = 16 * PERIOD
@@ -36,7 +39,9 @@ def bias_error(folder, run, setting):
         raise ValueError(f"bias_{run}: no samples after {FINAL_FROM:g} s")
     final = float(np.mean(current[late]))
     vp = float(np.mean(data["v(x1.vp)"][late]))
-    return settling_error_pct(time, current, final, CHECK), final, vp
+    error = settling_error_pct(time, current, final, CHECK)
+    settle = settling_time(time, current, final, BAND, RELEASE)
+    return error, settle, final, vp
 
 
 def burst_error(folder, run):
@@ -46,12 +51,14 @@ def burst_error(folder, run):
     return gain_error_db(gains[0], gains[1]), gains
 
 
-def worst_bias_error(folder, settings):
+def worst_bias_error(folder, settings, settles):
     errors = []
     for run, setting in settings.items():
-        error, final, vp = bias_error(folder, run, setting)
+        error, settle, final, vp = bias_error(folder, run, setting)
         errors.append(error)
+        settles.append(settle)
         print(f"ibias_err_{setting}_pct = {error:.3f}")
+        print(f"settle_{setting}_us = {settle * 1e6:.3f}")
         print(f"ibias_final_{setting}_ma = {final * 1e3:.4f}")
         print(f"vp_v = {vp:.4f}")
     return worst(errors, "max")
@@ -60,8 +67,10 @@ def worst_bias_error(folder, settings):
 def main():
     folder = run_folder()
 
-    print(f"ibias_err_pct = {worst_bias_error(folder, SPEC_SETTINGS):.3f}")
-    print(f"ibias_err_release_pct = {worst_bias_error(folder, RELEASE_SETTINGS):.3f}")
+    settles = []
+    print(f"ibias_err_pct = {worst_bias_error(folder, SPEC_SETTINGS, settles):.3f}")
+    print(f"ibias_err_release_pct = {worst_bias_error(folder, RELEASE_SETTINGS, settles):.3f}")
+    print(f"settle_us = {worst(settles, 'max') * 1e6:.3f}")
 
     gain_errors = []
     for run, setting in SPEC_SETTINGS.items():
