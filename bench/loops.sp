@@ -58,8 +58,8 @@ vpr_exp sx s dc 0 ac 0
 ipr_exp 0 sx dc 0 ac 0
 
 * clamp, amplifier to bypass gate
-XCC vdd 0 pd iexp imax vb vbn clamp_core
-XCA vdd 0 vbp pd imax vbx clamp_amp
+XCC vdd 0 pd vbp iexp imax vb vbn clamp_core
+XCA vdd 0 pd imax vbx clamp_amp
 vpr_clp vbx vb dc 0 ac 0
 ipr_clp 0 vbx dc 0 ac 0
 

@@ -4,37 +4,36 @@
 
 * ============================ clamp_amp ==============================
 * Q is the sense node, where IMAX meets the mirrored output current.
-* When the output exceeds IMAX, Q falls and the load pulls the bypass
-* gate VB up.
+* When the output exceeds IMAX, Q falls and the input device drives the
+* diode VB, which the bypass mirrors 1:1.
 
-.subckt clamp_amp VDD VSS VBP PD Q VB
+.subckt clamp_amp VDD VSS PD Q VB
 
-* Gain stage. An nmos input holds the sense node near the output
-* diode's voltage, so the sense copy and the diode see the same drain
-* voltage when the clamp is engaged.
-XMA VB Q VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Input stage. The pmos input holds Q one bank VSG below VDD when the
+* clamp is engaged, so the IMAX units see the drain voltage of their
+* diode. The resistor caps the loop's transconductance at large bypass
+* currents.
+XRS VDD SA VSS sky130_fd_pr__res_high_po w=1 l=125
+XMA VB Q SA VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* load, one bank unit (2.5 uA); it also sets how fast VB rises
-XML VB VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Output diode. VB is a low-impedance node, so the loop has its one
+* dominant pole at Q.
+XMD VB VB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Miller compensation with nulling resistor. The pole at the output
-* diode N sits near 100 MHz, so the crossing is held well below it.
-* 0.8 pF is a compromise: 0.4 pF leaves 33 degrees at ff_cold, and
-* 1.6 pF slows the clamp's engagement after PD release past 2 us,
-* because the sense node must then slew on the excess current alone.
-XRM VB MZ VSS sky130_fd_pr__res_high_po w=1 l=60
-XCM MZ Q  sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* Dominant pole. Q swings only one VSG below VDD before the clamp
+* engages, so this cap costs little engagement time.
+XCQ Q VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * power-down state
 XMQ1 VB PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-CW_MZ MZ VSS 2f
+CW_SA SA VSS 2f
 
 .ends clamp_amp
 
 * ============================ clamp_core =============================
 
-.subckt clamp_core VDD VSS PD IEXP IMAX VB VBN
+.subckt clamp_core VDD VSS PD VBP IEXP IMAX VB VBN
 
 * power-down decode
 XMIP PDB PD VDD VDD sky130_fd_pr__pfet_01v8 W=1   L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -50,23 +49,32 @@ XMC2 N    IEXP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 ad=2.32 as=2.32 pd=16
 * bypass, takes everything above IMAX
 XMB N VB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* output diode, downstream of the bypass
-XMO1 N N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO2 N N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Cascode gate bias, one bank unit into a long diode. It holds the
+* drains of the output diode, sense copy and output copy equal and
+* clear of triode at every corner.
+XMLN VCN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCN VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* sense copy 1:1, meets IMAX at the sense node
-XMS1 IMAX N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS2 IMAX N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* output diode, downstream of the bypass, cascoded
+XMO1 XO N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMO2 XO N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMOC N VCN XO VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* sense copy 1:1
+XMS1 XS N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS2 XS N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSC IMAX VCN XS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * output copy 1:4
-XMG1 P N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMG2 P N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMG3 P N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMG4 P N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMG5 P N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMG6 P N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMG7 P N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMG8 P N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG1 XG N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG2 XG N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG3 XG N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG4 XG N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG5 XG N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG6 XG N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG7 XG N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG8 XG N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMGC P VCN XG VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Output mirror 1:19.5 into VBN, 4 um fingers on both sides. The
 * half unit centres IMAX plus IMIN on 10.0 mA in the RF stage at tt.
@@ -74,8 +82,11 @@ XMP1 P   P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4   L=1 ad=1.16 as=1.16 pd=8.58
 XMP2 P   P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4   L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPO VBN P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=156 L=1 nf=39 ad=23.2 as=23.8 pd=172 ps=180
 
-* power-down: output mirror off
-XMQP P PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Power-down: output mirror and clamp amplifier off. N needs its own
+* pull-down, because the cascode cuts it from its diode.
+XMQP P    PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1   L=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQS IMAX PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1   L=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQN N    PD  VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * wire estimates
 CW_N    N    VSS 10f
@@ -84,6 +95,7 @@ CW_VB   VB   VSS 5f
 CW_P    P    VSS 20f
 CW_IEXP IEXP VSS 10f
 CW_PDB  PDB  VSS 3f
+CW_VCN  VCN  VSS 5f
 
 .ends clamp_core
 
@@ -91,6 +103,6 @@ CW_PDB  PDB  VSS 3f
 * The limiter loop closes here, between the core and the amplifier.
 
 .subckt clamp VDD VSS PD VBP IEXP IMAX VBN
-XCORE VDD VSS PD IEXP IMAX VB VBN clamp_core
-XAMP  VDD VSS VBP PD IMAX VB clamp_amp
+XCORE VDD VSS PD VBP IEXP IMAX VB VBN clamp_core
+XAMP  VDD VSS PD IMAX VB clamp_amp
 .ends clamp
