@@ -82,11 +82,13 @@ XMP1 P   P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4   L=1 ad=1.16 as=1.16 pd=8.58
 XMP2 P   P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4   L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPO VBN P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=156 L=1 nf=39 ad=23.2 as=23.8 pd=172 ps=180
 
-* Power-down: output mirror and clamp amplifier off. N needs its own
-* pull-down, because the cascode cuts it from its diode.
+* Power-down: output mirror and clamp amplifier off. The cascode cuts
+* N from its diode, so a switch across it keeps N diode-connected. A
+* pull-down to VSS would slow the low-range wake-up, because N then
+* charges from zero on the smallest I_EXP.
 XMQP P    PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1   L=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMQS IMAX PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1   L=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMQN N    PD  VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMQN N    PD  XO  VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * wire estimates
 CW_N    N    VSS 10f
