@@ -698,51 +698,58 @@ def bias_mirrors(rows):
 CLAMP_P = [
     ("MIP", "pfet_01v8",     "PDB",  "PD",   "VDD", 1,   0.5, 1),
     ("MQP", "pfet_01v8",     "P",    "PDB",  "VDD", 1,   1,   1),
+    ("MQS", "pfet_01v8",     "IMAX", "PDB",  "VDD", 1,   1,   1),
     ("ME1", "pfet_01v8_lvt", "IEXP", "IEXP", "VDD", 8,   4,   1),
     ("ME2", "pfet_01v8_lvt", "IEXP", "IEXP", "VDD", 8,   4,   1),
     ("MC1", "pfet_01v8_lvt", "N",    "IEXP", "VDD", 8,   4,   1),
     ("MC2", "pfet_01v8_lvt", "N",    "IEXP", "VDD", 8,   4,   1),
+    ("MLN", "pfet_01v8_lvt", "VCN",  "VBP",  "VDD", 4,   4,   1),
     ("MP1", "pfet_01v8_lvt", "P",    "P",    "VDD", 4,   1,   1),
     ("MP2", "pfet_01v8_lvt", "P",    "P",    "VDD", 4,   1,   1),
     ("MPO", "pfet_01v8_lvt", "VBN",  "P",    "VDD", 156, 1,   39),
 ]
 CLAMP_N = [
-    ("MIN", "nfet_01v8", "PDB",  "PD", "VSS", 0.5, 0.5, 1),
-    ("MB",  "nfet_01v8", "N",    "VB", "VSS", 4,   0.5, 1),
-    ("MO1", "nfet_01v8", "N",    "N",  "VSS", 2,   2,   1),
-    ("MO2", "nfet_01v8", "N",    "N",  "VSS", 2,   2,   1),
-    ("MS1", "nfet_01v8", "IMAX", "N",  "VSS", 2,   2,   1),
-    ("MS2", "nfet_01v8", "IMAX", "N",  "VSS", 2,   2,   1),
-    ("MG1", "nfet_01v8", "P",    "N",  "VSS", 2,   2,   1),
-    ("MG2", "nfet_01v8", "P",    "N",  "VSS", 2,   2,   1),
-    ("MG3", "nfet_01v8", "P",    "N",  "VSS", 2,   2,   1),
-    ("MG4", "nfet_01v8", "P",    "N",  "VSS", 2,   2,   1),
-    ("MG5", "nfet_01v8", "P",    "N",  "VSS", 2,   2,   1),
-    ("MG6", "nfet_01v8", "P",    "N",  "VSS", 2,   2,   1),
-    ("MG7", "nfet_01v8", "P",    "N",  "VSS", 2,   2,   1),
-    ("MG8", "nfet_01v8", "P",    "N",  "VSS", 2,   2,   1),
+    ("MIN", "nfet_01v8", "PDB",  "PD",  "VSS", 0.5, 0.5, 1),
+    ("MB",  "nfet_01v8", "N",    "VB",  "VSS", 4,   0.5, 1),
+    ("MCN", "nfet_01v8", "VCN",  "VCN", "VSS", 1,   12,  1),
+    ("MO1", "nfet_01v8", "XO",   "N",   "VSS", 2,   2,   1),
+    ("MO2", "nfet_01v8", "XO",   "N",   "VSS", 2,   2,   1),
+    ("MOC", "nfet_01v8", "N",    "VCN", "XO",  4,   0.5, 1),
+    ("MQN", "nfet_01v8", "N",    "PD",  "XO",  0.5, 0.5, 1),
+    ("MS1", "nfet_01v8", "XS",   "N",   "VSS", 2,   2,   1),
+    ("MS2", "nfet_01v8", "XS",   "N",   "VSS", 2,   2,   1),
+    ("MSC", "nfet_01v8", "IMAX", "VCN", "XS",  4,   0.5, 1),
+    ("MG1", "nfet_01v8", "XG",   "N",   "VSS", 2,   2,   1),
+    ("MG2", "nfet_01v8", "XG",   "N",   "VSS", 2,   2,   1),
+    ("MG3", "nfet_01v8", "XG",   "N",   "VSS", 2,   2,   1),
+    ("MG4", "nfet_01v8", "XG",   "N",   "VSS", 2,   2,   1),
+    ("MG5", "nfet_01v8", "XG",   "N",   "VSS", 2,   2,   1),
+    ("MG6", "nfet_01v8", "XG",   "N",   "VSS", 2,   2,   1),
+    ("MG7", "nfet_01v8", "XG",   "N",   "VSS", 2,   2,   1),
+    ("MG8", "nfet_01v8", "XG",   "N",   "VSS", 2,   2,   1),
+    ("MGC", "nfet_01v8", "P",    "VCN", "XG",  16,  0.5, 1),
 ]
-CLAMP_AMP_P = [("ML", "pfet_01v8_lvt", "VB", "VBP", "VDD", 4, 4, 1)]
+CLAMP_AMP_P = [("MA", "pfet_01v8_lvt", "VB", "Q", "SA", 4, 4, 1)]
 CLAMP_AMP_N = [
-    ("MA",  "nfet_01v8", "VB", "Q",  "VSS", 2,   2,   1),
+    ("MD",  "nfet_01v8", "VB", "VB", "VSS", 4,   0.5, 1),
     ("MQ1", "nfet_01v8", "VB", "PD", "VSS", 0.5, 0.5, 1),
 ]
-CLAMP_AMP_RM = [("XRM", "VB", "MZ", 1, 60)]
-CLAMP_AMP_CM = [("XCM", "MZ", "Q", 20, 20)]
+CLAMP_AMP_RS = [("XRS", "VDD", "SA", 1, 125)]
+CLAMP_AMP_CQ = [("XCQ", "Q", "VSS", 16, 16)]
 
 
 def clamp(rows):
-    core = namer("xclmp.xcore", {"PD": "PD", "IEXP": "IEXP", "IMAX": "IMAX",
+    core = namer("xclmp.xcore", {"PD": "PD", "VBP": "VBP", "IEXP": "IEXP", "IMAX": "IMAX",
                                  "VB": "xclmp.VB", "VBN": "VBN"})
-    amp = namer("xclmp.xamp", {"VBP": "VBP", "PD": "PD", "Q": "IMAX", "VB": "xclmp.VB"})
+    amp = namer("xclmp.xamp", {"PD": "PD", "Q": "IMAX", "VB": "xclmp.VB"})
     fets(rows["clamp_p"], CLAMP_P, core)
     fets(rows["clamp_p"], CLAMP_AMP_P, amp)
     fets(rows["clamp_n"], CLAMP_N, core)
     fets(rows["clamp_n"], CLAMP_AMP_N, amp)
     passive = rows["passive"]
     passive.skip(1.0)
-    resistors(passive, CLAMP_AMP_RM, amp)
-    mims(passive, CLAMP_AMP_CM, amp)
+    resistors(passive, CLAMP_AMP_RS, amp)
+    mims(passive, CLAMP_AMP_CQ, amp)
 
 
 # =========================== rf_mirror ===============================
