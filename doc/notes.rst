@@ -92,7 +92,194 @@ at VCTRL = V_P is now 0.989 to 0.994 I_P over the corners (block bench
 bench/blocks/core_pivot.sp, a bare operating point) and IMAX reads 9.29
 to 11.00 mA in the clamp bench.
 
-2 Finds in the plan
+2 Failures met closing the corners
+==================================
+
+Each failure below was seen on the schematic unless the extracted core is
+named, and each paragraph names the bench behind its figures. Block
+benches under bench/blocks are run with `signoff sim` on their own
+configuration (bench/blocks/ref.toml, bench/blocks/rf.toml). Scratch
+copies of a netlist under build/ were not kept.
+
+2.1 V_P spread in mismatch
+--------------------------
+
+V_P spanned 1.080 to 1.172 V over the 30 samples of the clamp bench, a
+sigma near 20 mV. About half of the variance was the reference
+amplifier's offset, which reaches V_P through 1.14 V / (U_T ln 8), and
+half the mismatch between the output mirror and the core mirror, which
+reaches V_P one to one. Four times the area in both (pfet_01v8 units of
+W = 40 um, L = 6 um) brought sigma to 10.5 mV (bench/blocks/ref.toml,
+corner bench, 30 samples), but see 2.2. The fix has three parts: 24 PNP
+units against one, so that R0 carries U_T ln 24 and the offset gain falls
+by 1.5, an input pair of twice the area, and mirror units of
+pfet_01v8_lvt at W = L = 10 um, which run in strong inversion with a
+smaller current error for their gate area. Sigma is now 11.8 mV at the
+reference alone (same bench) and 13.2 mV in the clamp bench with the
+extracted core.
+
+2.2 Reference wake-up slowed by mirror area
+-------------------------------------------
+
+With the four-times mirrors the gate node PG carried about 10 pF. After PD
+release the start-up pull-down overshoots PG, and the amplifier's 1.9 uA
+tail then slews it back, so V_P took 1.7 us at tt and 2.1 us at ss_cold to
+settle within 5 mV (bench/blocks/ref_wake.sp). The strong-inversion units
+carry less gate area, and the tail is two units (3.7 uA). V_P now settles
+within 5 mV in 0.55 to 1.04 us over the corners (same bench).
+
+2.3 Reference parked high on a slow ramp
+----------------------------------------
+
+With a tail of three units, or of two with the amplifier load at twice
+its first density, a 100 us supply ramp at ss_cold left the reference in
+a second state with PG at 0.08 to 0.13 V and V_P at 1.57 V
+(bench/blocks/ref_startup.sp, slow ramp). The load was returned to the
+first cut's density and the tail kept at two units. Every corner and the
+30 samples at ss_cold now start at V_P within 1.13 to 1.18 V (same bench).
+
+2.4 Reference loop margin at ss_cold
+------------------------------------
+
+The larger load (W = 22.4 um, L = 5.6 um) put its mirror pole near the
+loop's crossing once the tail doubled, and the reference loop kept 47
+degrees at ss_cold (loops bench). The load is now L = 2.8 um at the same
+density, which gives 59 degrees at ss_cold (loops bench).
+
+2.5 Top of the RF gain law flattened
+------------------------------------
+
+At 250 um and L = 0.15 um the common source reached strong inversion with
+mobility and velocity-saturation loss near 10 mA. Alpha fell from 0.97 to
+0.33 across the high window at ff_cold (bench/blocks/rf_alpha.sp), and
+the gain bench read 1.19 dB of linearity error at ff_cold. The common
+source is now 750 um at L = 0.18 um, which stays in moderate inversion up
+to IMAX, and K was lowered by 18% (R2 of 2 x 98.4 um), so the window spans
+fewer dB of current. The rf_alpha bench gives a bend of 0.57 dB at
+ff_cold and 0.73 dB with K 29% high for the gain law alone.
+
+2.6 A longer channel starved the cascode
+----------------------------------------
+
+Lengthening both RF devices together raised the cascode's gate-source
+voltage, so at ss_hot the node X fell to 0.27 V at 10 mA, the common
+source left saturation and alpha went negative at the top (rf_alpha
+bench, scratch copy). The cascode stays at 250 um and L = 0.15 um.
+
+2.7 The cascode-node pole is a current-density effect
+-----------------------------------------------------
+
+A smaller cascode hardly raised the node-X pole, because the drain
+junction at X dominates, and it squeezed V(X) at 10 mA. The wider common
+source moves the low range toward weak inversion, where alpha is near 1
+anyway, and the low window's bend fell from 0.77 to 0.44 dB at ff_cold
+(rf_alpha bench).
+
+2.8 Resizing detuned the tank
+-----------------------------
+
+Each RF sizing moved the tank by up to 3%, so every comparison was made
+with the tank capacitor retuned to the same peak at tt (1.33 pF for the
+750 um device).
+
+2.9 Clamp engagement against loop margin
+----------------------------------------
+
+The first clamp amplifier had a Miller cap that set both the loop's
+margin and how fast the clamp engaged after PD release: 0.8 pF gave 47
+degrees at ff_cold and 1.44 us of engagement at tt. The amplifier now has
+a degenerated pmos input that drives a diode, which the bypass mirrors,
+so VB is a low-impedance node and the one dominant pole is a 0.5 pF cap
+at the sense node. The sense node swings only one VSG below VDD before
+the clamp engages. The clamp loop keeps 85 to 88 degrees over the corners
+(loops bench).
+
+2.10 Clamp cascode bias too low
+-------------------------------
+
+The output diode, sense copy and output copy of the clamp are cascoded
+from one gate, VCN, against the supply-dependent drain voltages that set
+the first cut's IMAX spread. With its diode at L = 4 um, VCN left the
+cascoded drains at 0.13 V and the output copy read 2.4% high at tt and
+3.8% high at ff_cold (bench/blocks/clamp_chain.sp). The diode at L = 12 um
+lifts them to 0.27 to 0.36 V, where each copy is within 0.2% of its drawn
+ratio.
+
+2.11 Area at the clamp's mirror nodes slowed wake-up
+----------------------------------------------------
+
+The clamp's nodes N and P charge on the least I_EXP after release. Output
+pmos at L = 2 um quadrupled the capacitance at P and the low-range
+wake-up rose from 0.94 to 1.71 us at ff_cold; N-node units of twice the
+area gave 1.52 us at ff_cold (wake bench, scratch copies). Both were
+reverted, which leaves the clamped current's mismatch spread at the
+figure given in signoff/pending.
+
+2.12 Node N floated in power-down
+---------------------------------
+
+The cascode cut N from its diode in power-down. A pull-down to VSS
+defined it but slowed the low-range wake-up at ff_cold from 1.13 to
+1.24 us, because N then charged from zero. A switch across the cascode
+(XMQN) keeps N diode-connected instead.
+
+2.13 Scratch decks outside sign-off
+-----------------------------------
+
+A bare ngspice run of a scratch deck read 9.75 mA where the sign-off run
+read 10.02 mA at tt, and aborted at the ss corners on a BSIM4 check in
+the reference. A .spiceinit with `set ngbehavior=hsa` and
+`set ng_nomodcheck` reproduces the sign-off runs, so block benches are
+run through `signoff sim`.
+
+3 Failures met drawing the core
+===============================
+
+The bias core is drawn by layout/bias_core.py. Each failure below was
+reported by `signoff run signoff/bias_core.toml --only drc,lvs,pex`.
+
+3.1 Poly resistor implant
+-------------------------
+
+RPM drawn around each narrow res_high_po was under the deck's 1.27 um
+minimum width, and nearby banks came within 0.84 um of each other
+(rpm.1a, rpm.2). Each bank now gets one RPM, PSDM and NPC rectangle, and
+banks are spaced apart.
+
+3.2 Contacts outside local interconnect
+---------------------------------------
+
+The licon and mcon columns on a source or drain stripe use different
+pitches (0.34 and 0.36 um), so on a 4 um finger the mcon column reached
+beyond the li drawn over the licons (ct.4). The li stripe now covers both
+columns.
+
+3.3 Latch-up distance
+---------------------
+
+The n-diffusion R2 and the 15 um pair fingers were more than 15 um from a
+p-tap (Magic's LU.2). Tap columns now stand beside the diffusion
+resistors, and rows taller than 12 um get a second tap strip.
+
+3.4 Series and dummy resistors in LVS
+-------------------------------------
+
+Netgen merges series resistors (lengths add, widths must match) and drops
+shorted dummies. R2 is drawn as four segments A B B A about its tap, and
+the schematic carries the same segments. The res_generic_nd model has no
+head resistance, so the split keeps its value. res_high_po has heads of
+about 300 ohm, so R1 and the dividers stay single straight bodies, and
+the two R1 stand side by side between dummies rather than split into a
+common-centroid pattern.
+
+3.5 Narrow poly resistors extract to a fixed-width model
+--------------------------------------------------------
+
+The w = 0.35 um res_high_po of the VCAS divider extracts as
+sky130_fd_pr__res_high_po_0p35, which LVS accepts. In the extracted core
+the divider's ratio moves from 0.8045 to 0.8081 of VDD.
+
+4 Finds in the plan
 ===================
 
 The plan gives rf_mirror's low-range ratio as 1:100. Eight units against
@@ -104,7 +291,7 @@ W = 250 um the block bench bench/blocks/rf_stage_ac.sp (schematic, ideal
 bias current) shows 3 to 4 dB of gain loss against the gm^2 law at
 0.13 mA, which steepens the low end of the low range.
 
-3 Crossing runs outside CI
+5 Crossing runs outside CI
 ==========================
 
 These runs use bench/crossings.toml with `make crossings`.
@@ -188,16 +375,3 @@ and they stand in signoff/pending with it. The span keeps 3.7 dB of
 margin with K low at 85 C, so the case that R1 and R2 move apart costs
 linearity when cold, not span when hot.
 
-4 Clamp compensation
-====================
-
-The clamp's Miller cap sets both the loop's phase margin and how fast the
-clamp engages after PD release. The figures here come from the wake and
-loops benches on the schematic. After release IMAX reaches the sense node
-before the output current does, so the node rises toward VDD and must then
-fall on the excess current alone, charging the Miller cap as it goes. With
-1.6 pF the RF bias stayed 13% above its final value 2 us after release at
-tt. With 0.4 pF the loop kept only 33 degrees at ff_cold. 0.8 pF gives 47
-degrees at ff_cold and 0.02% at 2 us. A clamp amplifier whose output is a
-diode node, with the dominant pole alone at the sense node, would remove
-the trade-off.
