@@ -39,16 +39,16 @@ signoff: layout
 
 # Crossings outside CI. R2 is scaled in copies of ip/ so that R1 and R2
 # sit at opposite resistor extremes.
-CROSSINGS := ff_hot_lowvdd ss_hot_passive_low ff_cold_passive_high
+CROSSINGS := ff_hot_lowvdd ss_hot_passive_low ff_cold_passive_high ss_cold_passive_low
 SKEW      := build/kskew
 
 crossings:
 	rm -rf $(SKEW) && mkdir -p $(SKEW)/low $(SKEW)/high
 	cp ip/*.spice $(SKEW)/low/ && cp ip/*.spice $(SKEW)/high/
-	sed -i 's/^\(XR2[AB][12] .*res_generic_nd w=1\) l=49.2$$/\1 l=40.25/' $(SKEW)/low/exp_gen.spice
-	sed -i 's/^\(XR2[AB][12] .*res_generic_nd w=1\) l=49.2$$/\1 l=60.12/' $(SKEW)/high/exp_gen.spice
-	test $$(grep -c 'l=40.25$$' $(SKEW)/low/exp_gen.spice) = 4
-	test $$(grep -c 'l=60.12$$' $(SKEW)/high/exp_gen.spice) = 4
+	sed -i 's/^\(XR2[AB][12] .*res_generic_nd w=1\) l=44.4$$/\1 l=36.32/' $(SKEW)/low/exp_gen.spice
+	sed -i 's/^\(XR2[AB][12] .*res_generic_nd w=1\) l=44.4$$/\1 l=54.26/' $(SKEW)/high/exp_gen.spice
+	test $$(grep -c 'l=36.32$$' $(SKEW)/low/exp_gen.spice) = 4
+	test $$(grep -c 'l=54.26$$' $(SKEW)/high/exp_gen.spice) = 4
 	for corner in $(CROSSINGS); do for bench in gain clamp wake; do \
 	  signoff sim bench/crossings.toml $$bench --corner $$corner --out build/signoff/x_$${bench}_$$corner || exit 1; \
 	done; done

@@ -74,11 +74,12 @@ XMG7 XG N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.5
 XMG8 XG N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMGC P VCN XG VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* Output mirror 1:19.5 into VBN, 4 um fingers on both sides. The
-* half unit centres IMAX plus IMIN on 10.0 mA in the RF stage at tt.
+* Output mirror into VBN, 4 um fingers on the diode side. The output
+* fingers are 4.05 um (1:19.76), which centres IMAX plus IMIN on 10.0 mA
+* in the RF stage at tt with the extracted core.
 XMP1 P   P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4   L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP2 P   P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4   L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPO VBN P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=156 L=1 nf=39 ad=23.2 as=23.8 pd=172 ps=180
+XMPO VBN P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=158.1 L=1 nf=39 ad=23.5 as=24.1 pd=172.5 ps=180.6
 
 * Power-down: output mirror and clamp amplifier off. The cascode cuts
 * N from its diode, so a switch across it keeps N diode-connected. A

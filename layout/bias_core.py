@@ -545,10 +545,10 @@ EXP_TAIL = [
 EXP_TAIL_CAP = [("XCD", "D1", "VSS", 32, 32)]
 
 EXP_R2 = [
-    ("XR2A1", "IMAIN", "RA", 1, 49.2),
-    ("XR2A2", "RA",    "CT", 1, 49.2),
-    ("XR2B1", "IREP",  "RB", 1, 49.2),
-    ("XR2B2", "RB",    "CT", 1, 49.2),
+    ("XR2A1", "IMAIN", "RA", 1, 44.4),
+    ("XR2A2", "RA",    "CT", 1, 44.4),
+    ("XR2B1", "IREP",  "RB", 1, 44.4),
+    ("XR2B2", "RB",    "CT", 1, 44.4),
 ]
 EXP_R2_ORDER = ["XR2A1", "XR2B1", "XR2B2", "XR2A2"]
 EXP_R2_DIODE = [("MCT", "nfet_01v8", "CT", "CT", "VSS", 10, 1, 1)]
@@ -706,7 +706,7 @@ CLAMP_P = [
     ("MLN", "pfet_01v8_lvt", "VCN",  "VBP",  "VDD", 4,   4,   1),
     ("MP1", "pfet_01v8_lvt", "P",    "P",    "VDD", 4,   1,   1),
     ("MP2", "pfet_01v8_lvt", "P",    "P",    "VDD", 4,   1,   1),
-    ("MPO", "pfet_01v8_lvt", "VBN",  "P",    "VDD", 156, 1,   39),
+    ("MPO", "pfet_01v8_lvt", "VBN",  "P",    "VDD", 158.1, 1, 39),
 ]
 CLAMP_N = [
     ("MIN", "nfet_01v8", "PDB",  "PD",  "VSS", 0.5, 0.5, 1),
