@@ -21,8 +21,10 @@ XMA VB Q SA VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8
 XMD VB VB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Dominant pole. Q swings only one VSG below VDD before the clamp
-* engages, so this cap costs little engagement time.
-XCQ Q VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* engages, so this cap costs little engagement time. 0.13 pF keeps 80
+* degrees at every corner; 0.5 pF left the RF bias 5% above final until
+* 1.37 us after PD release at ss_hot.
+XCQ Q VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * power-down state
 XMQ1 VB PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58

@@ -735,7 +735,7 @@ CLAMP_AMP_N = [
     ("MQ1", "nfet_01v8", "VB", "PD", "VSS", 0.5, 0.5, 1),
 ]
 CLAMP_AMP_RS = [("XRS", "VDD", "SA", 1, 125)]
-CLAMP_AMP_CQ = [("XCQ", "Q", "VSS", 16, 16)]
+CLAMP_AMP_CQ = [("XCQ", "Q", "VSS", 8, 8)]
 
 
 def clamp(rows):
