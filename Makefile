@@ -9,14 +9,14 @@ BENCHES := gain clamp supply pd carrier compression
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all results test pytest signoff layout crossings clean
+.PHONY: all results test pytest signoff layout picture crossings clean
 
 all: results
 
 # main benches at tt, one table
-results:
+results: layout
 	mkdir -p build
-	echo "# Schivo results at typical (schematic)" > build/results.md
+	echo "# Schivo results at typical (bias core extracted)" > build/results.md
 	for bench in $(BENCHES); do \
 	  corner=tt; [ $$bench = pd ] && corner=ff_hot; [ $$bench = compression ] && corner=ss_hot; \
 	  signoff sim signoff/schivo.toml $$bench --corner $$corner || exit 1; \
@@ -35,6 +35,10 @@ layout:
 	$(PYTHON_EXE) layout/bias_core.py build/gds/bias_core.gds
 
 signoff: layout
+
+# layout picture for the README, from the GDS of `make layout`
+picture: layout
+	klayout -zz -r doc/plot_layout.py
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # Crossings outside CI. R2 is scaled in copies of ip/ so that R1 and R2

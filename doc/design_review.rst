@@ -70,7 +70,9 @@ under bench/blocks is named.
    * - DR5
      - A square-law RF device gives too little span at ss_hot.
      - serious
-     - RF device W = 250 um at L = 0.15 um, R_P = 245 ohm, IMIN = IMAX/319.
+     - RF device W = 250 um at L = 0.15 um in the first cut, now 750 um
+       at L = 0.18 um (FC1), R_P = 245 ohm, IMIN = IMAX/319. The span is
+       27.9 dB at ff_hot and 25.4 dB with K 21% low at 85 C.
      - gain bench, row gain_span at every corner.
    * - DR6
      - The pivot window was wrong and its error terms were not budgeted.
@@ -105,12 +107,12 @@ under bench/blocks is named.
        extremes, which the corners never combine; K then falls or rises
        by about 20%.
      - serious
-     - Not fixed in the first cut. With R2 scaled in a copy of the
-       netlist, the span holds (25.7 dB at worst) and so does wake-up,
-       but the linearity reaches 1.48 dB at -40 C with K high (make
-       crossings, schematic). Listed in signoff/pending.
+     - The RF stage's gain law was straightened and K lowered (FC1).
+       With R2 scaled in a copy of the netlist the linearity is 0.73 dB
+       at -40 C with K high, and the span 25.4 dB at 85 C with K low
+       (make crossings, schematic).
      - make crossings, gain and wake benches at the k_* corners of
-       bench/crossings.toml (doc/notes.rst, section 3).
+       bench/crossings.toml (doc/notes.rst, section 5).
    * - C2
      - A fixed 1.25 V VCAS lets the cascode see more than 1.98 V at
        1.98 V supply and 0 dBm output.
@@ -124,3 +126,143 @@ under bench/blocks is named.
      - The wake bench adds carrier-free runs at VCTRL 0.6 and 1.08 V in
        the high range.
      - wake bench, row wake_bias_release.
+
+2 Review of the first cut
+=========================
+
+The first cut of the whole chain was reviewed from its netlists, its
+sign-off run and the waveforms of the gain, wake and loops benches. The
+findings and their coverage are listed below. Figures come from
+`signoff run signoff/schivo.toml` with the bias core extracted and the
+reference and RF stage as schematics, unless a block bench is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FC1
+     - dB-linearity failed when cold (1.19 dB at ff_cold), because the
+       RF stage's alpha fell from 1.02 to 0.31 across the high window.
+     - serious
+     - Common source of 750 um at L = 0.18 um, which stays in moderate
+       inversion up to IMAX, and K lowered from 2.3 to 1.70 /V (R2 of
+       2 x 88.8 um). The change was reviewed before it was built
+       (section 3). Linearity is 0.35 to 0.58 dB over the corners and 0.28 to 0.73 dB at
+       the crossings.
+     - gain bench, row db_linearity; bench/blocks/rf_alpha.sp for alpha
+       against current; make crossings.
+   * - FC2
+     - V_P left its window in mismatch (1.080 V in sample 12), with a
+       sigma near 20 mV.
+     - serious
+     - 24:1 PNP ratio, an amplifier pair of twice the area and
+       strong-inversion lvt mirror units (doc/notes.rst, 2.1 to 2.4).
+       V_P spans 1.107 to 1.167 V over the 30 samples.
+     - clamp bench, 30 samples, row pivot_clamp_mismatch;
+       bench/blocks/ref.toml for the reference alone.
+   * - FC3
+     - The clamp engaged 1.44 us after PD release and its loop kept 47
+       degrees at ff_cold.
+     - serious
+     - The clamp amplifier drives a diode that the bypass mirrors, so
+       the one dominant pole sits at the sense node (doc/notes.rst,
+       2.9). The clamp loop keeps 76 to 81 degrees and the RF bias settles to 5%
+       within 1.16 us of release at every setting.
+     - loops bench, rows stability and stability_clamp (55 degrees);
+       wake bench, rows wake_bias, wake_bias_release and wake_settle
+       (1.2 us).
+   * - FC4
+     - The V_OFF follower in ref had no stability run.
+     - serious
+     - The follower is its own subcircuit, ref_follower, whose loop
+       closes in the parent, and the loops bench opens it at VCTRL 0 and
+       1.2 V. It keeps 63 to 72 degrees.
+     - loops bench, row stability (pm_fol_*).
+   * - FC5
+     - Once drawn, no loop was checked on the extracted netlist.
+     - serious
+     - The step bench excites the V-I, pair and clamp loops of the
+       extracted core with 20 mV VCTRL and 2% IREF steps, clamp free
+       and engaged, and prints overshoot and ringing. The worst
+       overshoot is 8.7% with one crossing.
+     - steps bench, rows step_overshoot (23%) and step_ringing.
+   * - FC6
+     - Clamped IMAX had 2% of its 12% left at ff_hot, and 30 samples
+       spanned -8.2% to +6.2%.
+     - minor
+     - The clamp's output diode, sense copy and output copy are
+       cascoded, the sense node holds the IMAX units at their diode's
+       drain voltage, and the RF mirror units are three times wider.
+       IMAX spans 9.67 to 10.39 mA (9.98 mA at tt) over the corners and 9.48 to 10.40 mA over the 30
+       samples (sigma 2.41%).
+     - clamp bench, rows imax_clamp, imax_clamp_corners (8%),
+       imax_clamp_typical, imax_clamp_mismatch and
+       imax_clamp_mismatch_sigma; core bench of
+       signoff/bias_core.toml, row core_imax.
+   * - FC7
+     - The documents said gm follows the bias current.
+     - minor
+     - README.md states the law with alpha, and bench/blocks/rf_alpha.sp
+       prints alpha against current. The datasheet that plots it is not
+       written yet.
+     - bench/blocks/rf_alpha.sp; the datasheet stands in
+       signoff/pending.
+
+3 Review of the changed plan
+============================
+
+The new RF device and the lower K change the plan's numbers, so the
+changed plan was reviewed before it was built, from the specification
+and the changed plan alone, with hand sums and single-device ngspice
+decks against the kit's models. The review proposed K as 1.89 /V. Its
+findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The linearity budget was broken. The plan's alpha table through
+       its own formula gives 0.76 dB at ff_cold and 0.88 dB with K 29%
+       high, and a bench of the stage gave 0.78 to 0.84 dB with slow
+       devices, low passives and K high, against 0.75 dB.
+     - serious
+     - K lowered a further 10%, to 1.70 /V (R2 of 2 x 88.8 um). The
+       whole chain then reads 0.73 dB with K 29% high and 0.68 dB at
+       ss_cold with low passives, and the span keeps 25.4 dB with K 21%
+       low at 85 C.
+     - make crossings, gain bench at k_high_cold, k_low_hot and the new
+       crossing ss_cold_passive_low (doc/notes.rst, section 5).
+   * - R2
+     - The pivot terms were stale after the change: the pair offset
+       referred to VCTRL grows as K falls, leaving little for resistor
+       mismatch in the 50 mV budget.
+     - minor
+     - No circuit change. The pivot is measured, not budgeted, in every
+       mismatch sample.
+     - clamp bench, 30 samples, row pivot_clamp_mismatch.
+   * - R3
+     - The RF mirror unit is 1/12.14 of the common source, not 1/12.5;
+       the ratio relies on the drain voltage at X.
+     - minor
+     - The 10.3 um fingers trim the +3% that the drain voltages give,
+       as the comment in rf_mirror says. IMAX is centred on the
+       extracted core by the clamp's output mirror.
+     - clamp bench, rows imax_clamp and imax_clamp_typical.
+   * - R4
+     - The plan's inversion coefficient of 1.5 to 2 at IMAX is low; the
+       reviewer's bench gives 2.5 to 4.6.
+     - minor
+     - No circuit change. README.md gives the stage's law by alpha
+       rather than by inversion level.
+     - bench/blocks/rf_alpha.sp (gm and alpha against current).

@@ -10,16 +10,17 @@ from schivo.measure import linearity_error_db, transducer_gain_db
 from schivo.post import run, run_folder
 
 # RF current in mA at VCTRL 0.12 and 1.08 V in each range, from the gain
-# bench on the schematic (k_high_cold: crossings, R2 scaled by 1.222).
+# bench on the schematic with K at 1.70 /V (k_high_cold: make crossings,
+# R2 scaled by 1.222).
 # They are set by the bias core alone, so they hold for any RF device
 # that keeps the rf_mirror ratio.
 WINDOWS = {
-    "tt":          {1: (1.107, 8.763), 0: (0.158, 1.153)},
-    "ss_hot":      {1: (1.502, 8.624), 0: (0.196, 1.116)},
-    "ss_cold":     {1: (0.788, 8.054), 0: (0.102, 1.047)},
-    "ff_hot":      {1: (1.583, 9.742), 0: (0.260, 1.473)},
-    "ff_cold":     {1: (0.725, 9.170), 0: (0.113, 1.240)},
-    "k_high_cold": {1: (0.458, 8.867), 0: (0.0715, 1.201)},
+    "tt":          {1: (1.847, 9.104), 0: (0.2481, 1.173)},
+    "ss_hot":      {1: (2.405, 9.075), 0: (0.3098, 1.158)},
+    "ss_cold":     {1: (1.493, 8.652), 0: (0.1919, 1.108)},
+    "ff_hot":      {1: (2.181, 9.554), 0: (0.3245, 1.332)},
+    "ff_cold":     {1: (1.249, 9.245), 0: (0.1792, 1.225)},
+    "k_high_cold": {1: (0.7978, 8.993), 0: (0.1155, 1.193)},
 }
 NAMES = {1: "high", 0: "low"}
 
