@@ -294,11 +294,13 @@ bias current) shows 3 to 4 dB of gain loss against the gm^2 law at
 5 Crossing runs outside CI
 ==========================
 
-These runs use bench/crossings.toml with `make crossings`.
-The slow and fast corners run again with R2 scaled in a copy of ip/
-(0.818 at the high-resistor corners, 1.222 at the low ones), so that R1
-and R2 sit at opposite extremes. The table gives the figures, from the
-schematic, that `make crossings` printed on the design of this release.
+These runs use bench/crossings.toml with `make crossings`, on the
+schematic of the design of this release (the extracted core cannot be
+rescaled). The slow and fast corners run again with R2 scaled in a copy
+of ip/ (0.818 at the high-resistor corners, 1.222 at the low ones), so
+that R1 and R2 sit at opposite extremes and K is about 21% low or 29%
+high. The table gives the figures that `make crossings` printed. The
+wake settling time is the worst of the four carrier-free settings.
 
 .. list-table::
    :header-rows: 1
@@ -310,68 +312,126 @@ schematic, that `make crossings` printed on the design of this release.
      - IMAX (mA)
      - Wake bias (%)
      - Wake, clamp release (%)
+     - Wake settling (us)
      - Wake gain (dB)
    * - ff, 1.62 V, 85 C, passives low
-     - 13.79
-     - 29.95
-     - 0.69
-     - 10.09
-     - 0.002
-     - 0.028
+     - 14.52
+     - 29.43
+     - 0.47
+     - 9.93
+     - 0.079
      - 0.001
+     - 0.95
+     - 0.006
    * - ss, 1.62 V, 85 C, passives low
-     - 13.69
-     - 31.74
-     - 0.80
-     - 9.63
+     - 14.36
+     - 29.62
+     - 0.46
+     - 9.80
      - 0.001
-     - 0.057
+     - 0.016
+     - 1.01
      - 0.001
    * - ff, 1.98 V, -40 C, passives high
-     - 18.34
-     - 35.48
-     - 1.06
-     - 10.79
-     - 0.033
-     - 0.097
+     - 17.97
+     - 31.22
+     - 0.49
+     - 10.35
+     - 0.035
+     - 0.028
+     - 1.03
      - 0.001
-   * - ss, 1.62 V, 85 C, R1 high, R2 low
-     - 14.05
-     - 25.73
-     - 0.51
-     - not run
-     - 0.176
-     - 0.017
-     - 0.025
-   * - ss, 1.62 V, -40 C, R1 high, R2 low
-     - 15.86
-     - 31.31
-     - 0.76
-     - not run
-     - 0.003
-     - 0.006
+   * - ss, 1.62 V, -40 C, passives low
+     - 16.10
+     - 33.94
+     - 0.68
+     - 9.65
+     - 0.012
+     - 0.009
+     - 0.84
      - 0.000
-   * - ff, 1.98 V, 85 C, R1 low, R2 high
-     - 14.63
-     - 29.97
-     - 0.76
+   * - ss, 1.62 V, 85 C, R1 high, R2 low
+     - 15.28
+     - 25.38
+     - 0.28
      - not run
-     - 0.013
-     - 0.005
-     - 0.001
-   * - ff, 1.98 V, -40 C, R1 low, R2 high
-     - 17.92
-     - 43.82
-     - 1.48
-     - not run
-     - 0.010
-     - 0.007
      - 0.002
+     - 0.015
+     - 1.10
+     - 0.000
+   * - ss, 1.62 V, -40 C, R1 high, R2 low
+     - 17.01
+     - 28.35
+     - 0.40
+     - not run
+     - 0.249
+     - 0.085
+     - 0.88
+     - 0.001
+   * - ff, 1.98 V, 85 C, R1 low, R2 high
+     - 14.98
+     - 30.88
+     - 0.44
+     - not run
+     - 0.102
+     - 0.013
+     - 0.98
+     - 0.008
+   * - ff, 1.98 V, -40 C, R1 low, R2 high
+     - 17.15
+     - 37.94
+     - 0.73
+     - not run
+     - 0.012
+     - 0.032
+     - 1.12
+     - 0.001
 
-Two crossings miss the linearity limit: fast and cold with the passives
-high (1.06 dB) and fast and cold with K high (1.48 dB). Both are the same
-bend that the ff_cold corner shows (1.19 dB), made larger by a larger K,
-and they stand in signoff/pending with it. The span keeps 3.7 dB of
-margin with K low at 85 C, so the case that R1 and R2 move apart costs
-linearity when cold, not span when hot.
+Every crossing meets every row. The linearity is largest at -40 C with K
+high (0.73 dB) and the span least at 85 C with K low (25.4 dB). The slow
+and cold crossing with low passives was added on review of the changed
+plan.
 
+The RF gain law alone, fed an ideal bias current (bench/blocks/rf.toml,
+rf_alpha bench, schematic), gives the alpha below at the ends of each
+window, whose currents come from the gain bench at K = 1.70 /V. The bend
+is the largest distance from a straight line that this law gives on an
+exact exponential across the window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - High window alpha (bottom, top)
+     - Low window alpha (bottom, top)
+     - Bend, high and low (dB)
+   * - tt
+     - 0.89, 0.53
+     - 1.04, 0.96
+     - 0.43, 0.14
+   * - ss_hot
+     - 0.86, 0.47
+     - 1.09, 1.00
+     - 0.37, 0.12
+   * - ss_cold
+     - 0.90, 0.47
+     - 1.07, 0.95
+     - 0.54, 0.23
+   * - ff_hot
+     - 0.89, 0.57
+     - 1.01, 0.95
+     - 0.35, 0.09
+   * - ff_cold
+     - 0.91, 0.54
+     - 1.10, 0.92
+     - 0.54, 0.36
+   * - ff, -40 C, K 29% high
+     - 0.98, 0.55
+     - 1.04, 0.92
+     - 0.73, 0.41
+
+The budget of the plan is a bend of at most 0.75 dB at ff_cold and with
+K 29% high. The fitted bend meets it (0.54 and 0.73 dB). The parabola
+estimate d_alpha * L / 12 from the end values gives 0.54 dB at ff_cold
+and 0.76 dB with K 29% high, 0.01 dB over, because alpha does not fall
+linearly across the window. The whole chain reads 0.73 dB there.
