@@ -44,7 +44,7 @@ def main():
     axis.axvspan(0.12, 1.08, color="0.93", zorder=0)
     axis.set_xlabel("VCTRL (V)")
     axis.set_ylabel("transducer gain (dB)")
-    axis.set_title("Gain at 2.44 GHz, high and low range, schematic")
+    axis.set_title("Gain at 2.44 GHz, high and low range, bias core extracted")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8, loc="lower right")
     figure.tight_layout()
