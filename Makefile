@@ -35,11 +35,11 @@ layout:
 	$(PYTHON_EXE) layout/bias_core.py build/gds/bias_core.gds
 
 signoff: layout
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # layout picture for the README, from the GDS of `make layout`
 picture: layout
 	klayout -zz -r doc/plot_layout.py
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # Crossings outside CI. R2 is scaled in copies of ip/ so that R1 and R2
 # sit at opposite resistor extremes.
