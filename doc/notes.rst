@@ -191,8 +191,12 @@ degrees at ff_cold and 1.44 us of engagement at tt. The amplifier now has
 a degenerated pmos input that drives a diode, which the bypass mirrors,
 so VB is a low-impedance node and the one dominant pole is a 0.5 pF cap
 at the sense node. The sense node swings only one VSG below VDD before
-the clamp engages. The clamp loop keeps 85 to 88 degrees over the corners
-(loops bench).
+the clamp engages. With 0.5 pF there the loop kept 85 to 88 degrees, but
+with the extracted core and the faster reference the RF bias stayed 5%
+above final until 1.37 us after release at ss_hot (wake bench, extracted
+core). The cap is now 0.13 pF, which keeps 76 to 81 degrees (loops
+bench) and settles every wake setting within 1.16 us (wake bench,
+extracted core).
 
 2.10 Clamp cascode bias too low
 -------------------------------
@@ -212,8 +216,9 @@ The clamp's nodes N and P charge on the least I_EXP after release. Output
 pmos at L = 2 um quadrupled the capacitance at P and the low-range
 wake-up rose from 0.94 to 1.71 us at ff_cold; N-node units of twice the
 area gave 1.52 us at ff_cold (wake bench, scratch copies). Both were
-reverted, which leaves the clamped current's mismatch spread at the
-figure given in signoff/pending.
+reverted. The wider RF mirror units of 2.5 took the largest mismatch
+term down instead, and the clamped current's sigma over the 30 samples is
+2.41% (clamp bench, extracted core).
 
 2.12 Node N floated in power-down
 ---------------------------------
