@@ -4,9 +4,7 @@
 
 import os
 
-import numpy as np
-
-from schivo.measure import worst
+from schivo.measure import window_mean, worst
 from schivo.post import run, run_folder
 from schivo.wrdata import read_wrdata
 
@@ -17,10 +15,7 @@ AVERAGE = 1e-6
 
 
 def final(time, values, end):
-    late = time >= end - AVERAGE
-    if late.sum() < 2:
-        raise ValueError(f"no samples in the last {AVERAGE:g} s before {end:g} s")
-    return float(np.mean(values[late]))
+    return window_mean(time, values, end - AVERAGE, end)
 
 
 def main():

@@ -4,9 +4,7 @@
 
 import os
 
-import numpy as np
-
-from schivo.measure import ring_count, step_overshoot_pct, worst
+from schivo.measure import ring_count, step_overshoot_pct, window_mean, worst
 from schivo.post import run, run_folder
 from schivo.wrdata import read_wrdata
 
@@ -25,11 +23,8 @@ STEPS = [("vctrl", 6e-6, 10e-6), ("iref", 10e-6, 14e-6)]
 SKIP = {("engaged", "vctrl")}
 
 
-def mean_before(time, values, end):
-    late = (time > end - WINDOW) & (time <= end)
-    if late.sum() < 2:
-        raise ValueError(f"fewer than two samples in the {WINDOW:g} s before {end:g} s")
-    return float(np.mean(values[late]))
+def settled(time, values, end):
+    return window_mean(time, values, end - WINDOW, end)
 
 
 def main():
@@ -43,8 +38,8 @@ def main():
             if (setting, step) in SKIP:
                 continue
             span = (time >= begin) & (time <= end)
-            initial = mean_before(time, current, begin)
-            final = mean_before(time, current, end)
+            initial = settled(time, current, begin)
+            final = settled(time, current, end)
             overshoot = step_overshoot_pct(time[span], current[span], begin, initial, final)
             ring = ring_count(time[span], current[span], begin, final, BAND * abs(final - initial))
             overshoots.append(overshoot)
@@ -52,7 +47,7 @@ def main():
             print(f"step_{setting}_{step}_pct = {100.0 * (final - initial) / initial:.3f}")
             print(f"overshoot_{setting}_{step}_pct = {overshoot:.2f}")
             print(f"ring_{setting}_{step} = {ring}")
-        print(f"vp_v = {mean_before(time, data['v(x1.vp)'], STEPS[-1][2]):.4f}")
+        print(f"vp_v = {settled(time, data['v(x1.vp)'], STEPS[-1][2]):.4f}")
 
     print(f"overshoot_pct = {worst(overshoots, 'max'):.2f}")
     print(f"ring = {int(worst(rings, 'max'))}")

@@ -4,9 +4,7 @@
 
 import os
 
-import numpy as np
-
-from schivo.measure import settling_time, worst
+from schivo.measure import settling_time, window_mean, worst
 from schivo.post import run, run_folder
 from schivo.wrdata import read_wrdata
 
@@ -25,11 +23,8 @@ EVENTS = [
 BEFORE = 10e-6
 
 
-def mean_before(time, values, end):
-    late = (time > end - WINDOW) & (time <= end)
-    if late.sum() < 2:
-        raise ValueError(f"fewer than two samples in the {WINDOW:g} s before {end:g} s")
-    return float(np.mean(values[late]))
+def settled(time, values, end):
+    return window_mean(time, values, end - WINDOW, end)
 
 
 def main():
@@ -39,11 +34,11 @@ def main():
     for run_number, setting in SETTINGS.items():
         data = read_wrdata(os.path.join(folder, f"toggle_{run_number}.txt"), ["time", "irf", "v(x1.vp)"])
         time, current = data["time"], data["irf"]
-        start = mean_before(time, current, BEFORE)
+        start = settled(time, current, BEFORE)
 
         for event, begin, end in EVENTS:
             span = (time >= begin) & (time <= end)
-            final = mean_before(time, current, end)
+            final = settled(time, current, end)
             settle = settling_time(time[span], current[span], final, TOLERANCE_PCT, begin)
             settles.append(settle * 1e6)
             print(f"settle_{event}_{setting}_us = {settle * 1e6:.3f}")
@@ -53,7 +48,7 @@ def main():
                 sticks.append(stick)
                 print(f"stick_{event}_{setting}_pct = {stick:.3f}")
 
-        print(f"vp_v = {mean_before(time, data['v(x1.vp)'], EVENTS[-1][2]):.4f}")
+        print(f"vp_v = {settled(time, data['v(x1.vp)'], EVENTS[-1][2]):.4f}")
 
     print(f"settle_us = {worst(settles, 'max'):.3f}")
     print(f"stick_pct = {worst(sticks, 'max'):.3f}")

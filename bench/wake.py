@@ -4,9 +4,8 @@
 
 import os
 
-import numpy as np
-
-from schivo.measure import carrier_gain_db, gain_error_db, settling_error_pct, settling_time, worst
+from schivo.measure import (carrier_gain_db, gain_error_db, settling_error_pct, settling_time,
+                            window_mean, worst)
 from schivo.post import run, run_folder
 from schivo.wrdata import read_wrdata
 
@@ -34,11 +33,8 @@ RELEASE_SETTINGS = {3: "high_0p6", 4: "high_1p08"}
 def bias_error(folder, run, setting):
     data = read_wrdata(os.path.join(folder, f"bias_{run}.txt"), ["time", "irf", "v(x1.vp)"])
     time, current = data["time"], data["irf"]
-    late = time >= FINAL_FROM
-    if late.sum() < 2:
-        raise ValueError(f"bias_{run}: no samples after {FINAL_FROM:g} s")
-    final = float(np.mean(current[late]))
-    vp = float(np.mean(data["v(x1.vp)"][late]))
+    final = window_mean(time, current, FINAL_FROM, END)
+    vp = window_mean(time, data["v(x1.vp)"], FINAL_FROM, END)
     error = settling_error_pct(time, current, final, CHECK)
     settle = settling_time(time, current, final, BAND, RELEASE)
     return error, settle, final, vp

@@ -14,6 +14,7 @@ from schivo.measure import (
     settling_time,
     step_overshoot_pct,
     transducer_gain_db,
+    window_mean,
     worst,
 )
 from schivo.wrdata import read_figures, read_wrdata
@@ -32,5 +33,6 @@ __all__ = [
     "settling_time",
     "step_overshoot_pct",
     "transducer_gain_db",
+    "window_mean",
     "worst",
 ]

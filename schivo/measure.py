@@ -373,6 +373,28 @@ def compression_point_dbm(p_in_dbm, p_out_dbm):
 
 
 # ---------------------------------------------------------------------
+# Settled values
+# ---------------------------------------------------------------------
+
+def window_mean(t, y, start, stop):
+    """Mean of y over the samples with start < t <= stop.
+
+    Fewer than two samples in the window raise, because a settled value
+    taken from one point hides a waveform that is still moving.
+    """
+    t = np.atleast_1d(_values("t", t, minimum=2))
+    y = np.atleast_1d(_values("y", y, minimum=2))
+    _same_length(t=t, y=y)
+    _nondecreasing("t", t)
+    start = _scalar("start", start)
+    stop = _scalar("stop", stop)
+    inside = (t > start) & (t <= stop)
+    if inside.sum() < 2:
+        raise ValueError(f"fewer than two samples between {start:g} and {stop:g} s")
+    return float(np.mean(y[inside]))
+
+
+# ---------------------------------------------------------------------
 # Step response
 # ---------------------------------------------------------------------
 

@@ -23,6 +23,7 @@ from schivo import (
     settling_time,
     step_overshoot_pct,
     transducer_gain_db,
+    window_mean,
     worst,
 )
 
@@ -441,6 +442,34 @@ def test_compression_point_rejects_bad_sweeps():
     p_out[3] = np.nan
     with pytest.raises(ValueError):
         compression_point_dbm(p_in, p_out)
+
+
+# ---------------------------------------------------------------------
+# Settled values
+# ---------------------------------------------------------------------
+
+def test_window_mean_takes_only_the_window():
+    t = np.linspace(0.0, 10.0, 101)
+    y = np.where(t > 8.0, 3.0, 1.0)
+    assert window_mean(t, y, 8.0, 10.0) == pytest.approx(3.0)
+    assert window_mean(t, y, 0.0, 8.0) == pytest.approx(1.0)
+
+
+def test_window_mean_of_a_ramp_is_its_centre():
+    t = np.linspace(0.0, 1.0, 1001)
+    assert window_mean(t, 2.0 * t, 0.5, 1.0) == pytest.approx(1.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("t, y, start, stop", [
+    ([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], 1.5, 2.0),
+    ([0.0, 1.0, 2.0], [1.0, float("nan"), 1.0], 0.0, 2.0),
+    ([0.0, 1.0], [1.0, 1.0, 1.0], 0.0, 1.0),
+    ([], [], 0.0, 1.0),
+    ([0.0, 2.0, 1.0], [1.0, 1.0, 1.0], -1.0, 2.0),
+])
+def test_window_mean_rejects_garbled_input(t, y, start, stop):
+    with pytest.raises(ValueError):
+        window_mean(t, y, start, stop)
 
 
 # ---------------------------------------------------------------------
