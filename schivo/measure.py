@@ -53,6 +53,14 @@ def _nondecreasing(name, array):
         raise ValueError(f"{name} is not in increasing order")
 
 
+def _waveform(t, y, minimum=2):
+    t = np.atleast_1d(_values("t", t, minimum=minimum))
+    y = np.atleast_1d(_values("y", y, minimum=minimum))
+    _same_length(t=t, y=y)
+    _nondecreasing("t", t)
+    return t, y
+
+
 def _shaped(result, *inputs):
     if all(np.ndim(item) == 0 for item in inputs):
         return float(result)
@@ -133,10 +141,7 @@ def linearity_error_db(x, gain_db, lo, hi):
 
 def settling_error_pct(t, y, final, t_from):
     """Largest |y - final| / |final| in percent over samples with t >= t_from."""
-    t = np.atleast_1d(_values("t", t))
-    y = np.atleast_1d(_values("y", y))
-    _same_length(t=t, y=y)
-    _nondecreasing("t", t)
+    t, y = _waveform(t, y, minimum=1)
     final = _scalar("final", final)
     t_from = _scalar("t_from", t_from)
     if final == 0.0:
@@ -156,10 +161,7 @@ def settling_time(t, y, final, tolerance_pct, t_from):
     A signal that is inside the band from t_from onward gives 0. A signal
     still outside at its last sample raises, because it has not settled.
     """
-    t = np.atleast_1d(_values("t", t, minimum=2))
-    y = np.atleast_1d(_values("y", y, minimum=2))
-    _same_length(t=t, y=y)
-    _nondecreasing("t", t)
+    t, y = _waveform(t, y)
     final = _scalar("final", final)
     tolerance = _positive("tolerance_pct", tolerance_pct)
     t_from = _scalar("t_from", t_from)
@@ -382,10 +384,7 @@ def window_mean(t, y, start, stop):
     Fewer than two samples in the window raise, because a settled value
     taken from one point hides a waveform that is still moving.
     """
-    t = np.atleast_1d(_values("t", t, minimum=2))
-    y = np.atleast_1d(_values("y", y, minimum=2))
-    _same_length(t=t, y=y)
-    _nondecreasing("t", t)
+    t, y = _waveform(t, y)
     start = _scalar("start", start)
     stop = _scalar("stop", stop)
     inside = (t > start) & (t <= stop)
@@ -399,10 +398,7 @@ def window_mean(t, y, start, stop):
 # ---------------------------------------------------------------------
 
 def _step_span(t, y, t_step):
-    t = np.atleast_1d(_values("t", t, minimum=2))
-    y = np.atleast_1d(_values("y", y, minimum=2))
-    _same_length(t=t, y=y)
-    _nondecreasing("t", t)
+    t, y = _waveform(t, y)
     t_step = _scalar("t_step", t_step)
     after = t >= t_step
     if after.sum() < 2:
