@@ -15,10 +15,9 @@ XRB   VBN  G   VSS sky130_fd_pr__res_high_po w=0.35 l=9
 * ---- common source and cascode --------------------------------------
 * 750 um (75 x 10 um) at L = 0.18 um keeps the common source in moderate
 * inversion up to 10 mA, so the gain's slope per dB of current falls only
-* from 1.00 to 0.54 across the high window at ff_cold instead of 0.97 to
-* 0.33 (rf_alpha block bench, schematic). The 0.18 um length trims the
-* mobility and velocity-saturation loss at the top; a longer one costs
-* peak gain through the gate load on the 50 ohm source.
+* from 0.91 to 0.54 across the high window at ff_cold, where 250 um at
+* L = 0.15 um fell to 0.33 (rf_alpha block bench, schematic). A longer
+* channel costs peak gain through the gate load on the 50 ohm source.
 * The rf_mirror unit is 1/12.5 of this device, with its fingers 3% wider.
 XM1   X    G    VSS VSS sky130_fd_pr__nfet_01v8 W=750 L=0.18 nf=75 ad=108.75 as=110.2 pd=793.5 ps=804.08
 * The cascode stays 250 um: a smaller one starves V(X) at 10 mA at the
