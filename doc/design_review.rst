@@ -153,7 +153,7 @@ reference and RF stage as schematics, unless a block bench is named.
        inversion up to IMAX, and K lowered from 2.3 to 1.70 /V (R2 of
        2 x 88.8 um). The change was reviewed before it was built
        (section 3). Linearity is 0.35 to 0.58 dB over the corners and 0.28 to 0.73 dB at
-       the crossings.
+       the crossings (make crossings, schematic).
      - gain bench, row db_linearity; bench/blocks/rf_alpha.sp for alpha
        against current; make crossings.
    * - FC2
@@ -240,7 +240,7 @@ findings are below.
      - K lowered a further 10%, to 1.70 /V (R2 of 2 x 88.8 um). The
        whole chain then reads 0.73 dB with K 29% high and 0.68 dB at
        ss_cold with low passives, and the span keeps 25.4 dB with K 21%
-       low at 85 C.
+       low at 85 C (make crossings, schematic).
      - make crossings, gain bench at k_high_cold, k_low_hot and the new
        crossing ss_cold_passive_low (doc/notes.rst, section 5).
    * - R2

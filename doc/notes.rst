@@ -115,8 +115,8 @@ units against one, so that R0 carries U_T ln 24 and the offset gain falls
 by 1.5, an input pair of twice the area, and mirror units of
 pfet_01v8_lvt at W = L = 10 um, which run in strong inversion with a
 smaller current error for their gate area. Sigma is now 11.8 mV at the
-reference alone (same bench) and 13.2 mV in the clamp bench with the
-extracted core.
+reference alone (same bench, schematic) and 13.2 mV in the clamp bench
+with the extracted core (signoff run, 30 samples).
 
 2.2 Reference wake-up slowed by mirror area
 -------------------------------------------
@@ -282,7 +282,8 @@ common-centroid pattern.
 
 The w = 0.35 um res_high_po of the VCAS divider extracts as
 sky130_fd_pr__res_high_po_0p35, which LVS accepts. In the extracted core
-the divider's ratio moves from 0.8045 to 0.8081 of VDD.
+the divider's ratio moves from 0.8045 to 0.8081 of VDD (operating points of
+the divider alone at tt in a scratch deck that was not kept).
 
 4 Finds in the plan
 ===================

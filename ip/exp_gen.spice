@@ -53,9 +53,9 @@ XMQ D1 PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.15 as=0.15 pd=1.58 ps
 .subckt exp_r2 VSS IMAIN IREP
 
 * R2, 10.7 kohm each side of the tap, n-diffusion for its +0.14 %/K. Its
-* length sets K at 1.70 /V, short enough that the RF gain law bends less
-* than 0.75 dB across the window when cold with K high, while the span
-* keeps 3 dB over 22 dB with K low at 85 C.
+* length sets K at 1.70 /V. The RF gain law then bends 0.73 dB across the
+* window when cold with K 29% high, and the span keeps 25.4 dB with K 21%
+* low at 85 C (rf_alpha block bench and make crossings, schematic).
 * Each side is two equal segments in series, drawn A B B A about the
 * tap. The model has no head resistance, so the split keeps the value.
 XR2A1 IMAIN RA VSS sky130_fd_pr__res_generic_nd w=1 l=44.4

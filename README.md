@@ -6,7 +6,7 @@ Schivo is a 2.44 GHz transmit driver for a wireless microcontroller on SKY130, w
 
 A V-I stage turns VCTRL into a current whose positive temperature coefficient cancels part of the thermal voltage. A subthreshold nfet pair turns that current into an exponential bias current, I_EXP = I_P exp(K (VCTRL - V_P)), following the dB-linear voltage-to-current converter of *A CMOS dB-Linear RF VGA for SAW-less WEDGE Transmitters* (Section III.B). K is 1.70 /V at 27 C. A clamp amplifier steers everything above IMAX into a bypass device and a fixed IMIN sets the floor, as in the current limiter of the same paper (Fig. 3). A switched cascode mirror feeds the bias to a cascoded common-source RF stage with a coil load and an output match. RANGE scales the RF stage's share of the bias by 1/8.
 
-The gain of the common source goes as gm squared, and gm grows as the bias current to a power alpha (dB of gain per dB of current) that depends on the inversion level. The 750 um common source at L = 0.18 um stays in moderate inversion up to IMAX, so alpha falls only from about 0.9 to 0.5 across the high range and stays near 1 in the low range, and an exponential current gives a gain in dB that is straight within 0.6 dB over the central 80% of VCTRL. doc/notes.rst, section 5, gives alpha at the ends of each range.
+The gain of the common source goes as gm squared, and gm grows as the bias current to a power alpha (dB of gain per dB of current) that depends on the inversion level. The 750 um common source at L = 0.18 um stays in moderate inversion up to IMAX, so alpha falls only from about 0.9 to 0.5 across the high range and stays near 1 in the low range, and an exponential current gives a gain in dB that is straight within 0.58 dB over the central 80% of VCTRL at every corner (gain bench, bias core extracted, section 3). doc/notes.rst, section 5, gives alpha at the ends of each range from the rf_alpha block bench on the schematic.
 
 The signal and bias paths are shown below.
 
@@ -36,7 +36,7 @@ Each block is one SPICE subcircuit in ip/, with the reasons for its sizes beside
 | bias_core    | ip/bias_core.spice   | vi_stage, exp_gen, clamp, bias_mirrors and rf_mirror |
 | schivo       | ip/schivo.spice      | top level |
 
-The bias core is drawn by layout/bias_core.py with klayout.db (`make layout` writes build/gds/bias_core.gds). Devices stand in rows by block, the exponential pair is drawn ABBA with dummies, the I_P and IMAX units are interleaved in one bank with dummies, the halves of R2 are drawn A B B A about their tap, and the six divider units alternate main and replica. The two R1 stand side by side between dummies. The core measures 282 by 456 um (0.129 mm2) and has one substrate ground. The picture below is made by `make picture` (doc/plot_layout.py).
+The bias core is drawn by layout/bias_core.py with klayout.db (`make layout` writes build/gds/bias_core.gds). Devices stand in rows by block, the exponential pair is drawn ABBA with dummies, the I_P and IMAX units are interleaved in one bank with dummies, the halves of R2 are drawn A B B A about their tap, and the six divider units alternate main and replica. The two R1 stand side by side between dummies. The core measures 282 by 456 um (0.129 mm2, as `make layout` prints it) and has one substrate ground. The picture below is made by `make picture` (doc/plot_layout.py).
 
 ![Drawn bias core](doc/bias_core_layout.png)
 
