@@ -23,8 +23,10 @@ XM1   X    G    VSS VSS sky130_fd_pr__nfet_01v8 W=750 L=0.18 nf=75 ad=108.75 as=
 * The cascode stays 250 um: a smaller one starves V(X) at 10 mA at the
 * slow corners, a larger one lowers the X-node pole at the least current.
 XM2   D    VCAS X   VSS sky130_fd_pr__nfet_01v8 W=250 L=0.15 nf=25 ad=36.25 as=37.7 pd=264.5 ps=275.08
-* 2.1 pF holds the cascode gate to AC ground
-XCC   VCAS VSS  sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* 8.4 pF (7.8 ohm at 2.44 GHz) holds the cascode gate to AC ground. A
+* single 2.1 pF cost 0.47 dB of gain at IMAX and up to 0.48 dB at low
+* current, against an ideal gate bias.
+XCC   VCAS VSS  sky130_fd_pr__cap_mim_m3_1 w=32 l=32 m=4
 
 * ---- tank -----------------------------------------------------------
 * 2 nH at Q = 8 gives R_P = 245 ohm; 1.33 pF tunes the tank to 2.44 GHz at tt

@@ -200,8 +200,8 @@ def _carrier_amplitude(name, t, v, t_start, t_stop, freq):
     return amplitude
 
 
-def carrier_gain_db(t, v_out, v_emf, t_start, t_stop, freq, r_source=50.0, r_load=50.0):
-    """Transducer gain at freq from a transient carrier.
+def carrier_ratio(t, v_out, v_emf, t_start, t_stop, freq):
+    """Complex ratio of v_out to v_emf at freq from a transient carrier.
 
     The complex amplitudes of v_out and v_emf at freq are found by projecting
     each waveform onto cos and sin over [t_start, t_stop] with the trapezoid
@@ -232,7 +232,13 @@ def carrier_gain_db(t, v_out, v_emf, t_start, t_stop, freq, r_source=50.0, r_loa
 
     out = _carrier_amplitude("v_out", t, v_out, t_start, t_stop, freq)
     emf = _carrier_amplitude("v_emf", t, v_emf, t_start, t_stop, freq)
-    return transducer_gain_db(out, emf, r_source, r_load)
+    return out / emf
+
+
+def carrier_gain_db(t, v_out, v_emf, t_start, t_stop, freq, r_source=50.0, r_load=50.0):
+    """Transducer gain at freq from a transient carrier (see carrier_ratio)."""
+    return transducer_gain_db(carrier_ratio(t, v_out, v_emf, t_start, t_stop, freq),
+                              1.0, r_source, r_load)
 
 
 # ---------------------------------------------------------------------

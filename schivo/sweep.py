@@ -18,35 +18,59 @@ POINTS = 31
 RANGES = (1, 0)
 
 
+def read_rows(path, tag, fields):
+    """Lines ``TAG F1 F2 ...`` that a deck appends with echo, as a float array.
+
+    Raises ValueError on a line with another tag or another number of
+    fields, a non-numeric or non-finite field, or a file with no such line.
+    """
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            if words[0] != tag or len(words) != fields + 1:
+                raise ValueError(f"{path}:{number}: unparsed line {line.strip()!r}")
+            try:
+                row = [float(word) for word in words[1:]]
+            except ValueError as error:
+                raise ValueError(f"{path}:{number}: {error}") from None
+            if not all(math.isfinite(value) for value in row):
+                raise ValueError(f"{path}:{number}: non-finite value")
+            rows.append(row)
+    if not rows:
+        raise ValueError(f"{path}: no '{tag}' lines")
+    return np.array(rows)
+
+
+def read_ranges(path, tag, fields, points=POINTS):
+    """read_rows split by the range in the first field, {range: rows without it}.
+
+    Raises ValueError on a range other than 0 or 1, or a range that does
+    not hold exactly `points` rows.
+    """
+    rows = read_rows(path, tag, fields)
+    unknown = set(rows[:, 0]) - set(RANGES)
+    if unknown:
+        raise ValueError(f"{path}: range {sorted(unknown)[0]:g} is neither 0 nor 1")
+    ranges = {}
+    for rng in RANGES:
+        found = rows[rows[:, 0] == rng, 1:]
+        if len(found) != points:
+            raise ValueError(f"{path}: range {rng} has {len(found)} points, not {points}")
+        ranges[rng] = found
+    return ranges
+
+
 def read_points(path, points=POINTS):
     """Return {range: [(vctrl, v_out, irf_ma, vp_v), ...]} in file order.
 
-    Raises ValueError on a line that is not a point, a non-numeric or
-    non-finite field, a range other than 0 or 1, or a range that does not
-    hold exactly `points` points.
+    Raises ValueError as read_ranges does.
     """
-    rows = {rng: [] for rng in RANGES}
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if fields[0] != "point" or len(fields) != 7:
-                raise ValueError(f"{path}:{number}: unparsed line {line.strip()!r}")
-            try:
-                rng = int(fields[1])
-                vctrl, real, imag, irf, vp = (float(field) for field in fields[2:])
-            except ValueError as error:
-                raise ValueError(f"{path}:{number}: {error}") from None
-            if rng not in rows:
-                raise ValueError(f"{path}:{number}: range {rng} is neither 0 nor 1")
-            if not all(math.isfinite(value) for value in (vctrl, real, imag, irf, vp)):
-                raise ValueError(f"{path}:{number}: non-finite value")
-            rows[rng].append((vctrl, complex(real, imag), irf, vp))
-    for rng, found in rows.items():
-        if len(found) != points:
-            raise ValueError(f"{path}: range {rng} has {len(found)} points, not {points}")
-    return rows
+    ranges = read_ranges(path, "point", 6, points)
+    return {rng: [(vctrl, complex(real, imag), irf, vp) for vctrl, real, imag, irf, vp in rows]
+            for rng, rows in ranges.items()}
 
 
 def gain_figures(rows, fit_lo=0.12, fit_hi=1.08):

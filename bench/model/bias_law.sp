@@ -1,0 +1,47 @@
+Schivo model, bias law: RF bias current against VCTRL in both ranges
+* ---------------------------------------------------------------------
+* bias_law.sp  RF current from the reference and bias core
+* ---------------------------------------------------------------------
+
+.include ../../ip/schivo.spice
+
+* =========================== supplies ================================
+vdd   vdd  0 {vdd}
+viref vref 0 {vdd}
+iref  vref irefs 10u
+riref irefs iref 50
+
+* =========================== controls ================================
+vctrl ctrls  0 0
+rctrl ctrls  vctrl 1k
+erng  rngs   0 vdd 0 1
+rrng  rngs   range 100
+vpd   pds    0 0
+rpd   pds    pd 100
+
+* =========================== RF ports ================================
+* Terminated only; the RF stage is here for its common source, which
+* turns VBN and VCAS into the RF bias current.
+rs rfin  0 50
+rl rfout 0 50
+
+x1 vdd 0 rfin rfout vctrl iref range pd schivo
+
+.control
+set num_threads=1
+foreach rng 1 0
+  alter @erng[gain] = $rng
+  foreach vc 0.00 0.04 0.08 0.12 0.16 0.20 0.24 0.28 0.32 0.36 0.40 0.44 0.48 0.52 0.56 0.60 0.64 0.68 0.72 0.76 0.80 0.84 0.88 0.92 0.96 1.00 1.04 1.08 1.12 1.16 1.20
+    alter vctrl dc = $vc
+    op
+    let irf = 1e3*@m.x1.xrf.xm1.msky130_fd_pr__nfet_01v8[id]
+    let vbn = v(x1.vbn)
+    let vcas = v(x1.vcas)
+    let vp = v(x1.vp)
+    echo "law $rng $vc $&irf $&vbn $&vcas $&vp" >> law.txt
+    destroy all
+  end
+end
+.endc
+
+.end
