@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------
-# Makefile  benches at typical, layout, tests and sign-off
+# Makefile  benches at typical, layout, tests, sign-off and datasheet
 # ---------------------------------------------------------------------
 
 PYTHON     ?= python3
@@ -9,7 +9,7 @@ BENCHES := gain clamp supply pd carrier compression
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all results test pytest signoff layout picture crossings clean
+.PHONY: all results test pytest signoff layout picture datasheet crossings clean
 
 all: results
 
@@ -40,6 +40,16 @@ signoff: layout
 # layout picture for the README, from the GDS of `make layout`
 picture: layout
 	klayout -zz -r doc/plot_layout.py
+
+# datasheet plots and table, from a finished sign-off run; nothing is simulated
+RUN   ?= build/signoff/schivo
+PLOTS := gain linearity alpha wake amam spectrum
+
+datasheet:
+	@test -f $(RUN)/spec/values.csv || \
+	  { echo "datasheet: $(RUN)/spec/values.csv is missing. Run make signoff first or set RUN." >&2; exit 1; }
+	for plot in $(PLOTS); do $(PYTHON) doc/plot_$$plot.py $(RUN) doc/$$plot.png || exit 1; done
+	$(PYTHON) doc/characteristics.py $(RUN) doc/characteristics.rst
 
 # Crossings outside CI. R2 is scaled in copies of ip/ so that R1 and R2
 # sit at opposite resistor extremes.

@@ -1,56 +1,55 @@
 # ---------------------------------------------------------------------
-# plot_gain.py  gain against VCTRL plot for the README
+# plot_gain.py  gain against VCTRL plot for the datasheet
 # ---------------------------------------------------------------------
 
-"""Writes doc/gain.png from the gain bench's points.txt of a signoff run.
+"""Writes doc/gain.png from the gain and model benches of a signoff run.
 
 Usage: python3 doc/plot_gain.py RUN_FOLDER [OUTPUT]
 
 RUN_FOLDER is a signoff output folder such as build/signoff/schivo; every
-corner found under RUN_FOLDER/spec/gain/ is drawn.
+corner found under RUN_FOLDER/spec/gain/ is drawn, and the model at tt.
 """
 
-import sys
-from pathlib import Path
+import sheet
+from schivo.model import HIGH, RANGES
+from schivo.sweep import FIT_HI, FIT_LO, gain_figures, read_points, read_rows
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-
-from schivo.sweep import gain_figures, read_points  # noqa: E402
-
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
+SCRIPT = "doc/plot_gain.py"
 
 
-def main():
-    run = Path(sys.argv[1])
-    output = Path(sys.argv[2]) if len(sys.argv) > 2 else Path("doc/gain.png")
-    figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=100)
-    drawn = 0
-    for corner in CORNERS:
-        path = run / "spec" / "gain" / corner / "points.txt"
-        if not path.exists():
-            continue
-        curves = gain_figures(read_points(path))["curves"]
-        style = "-" if corner == "tt" else "--"
+def draw(run, output, shown):
+    plot, axis = sheet.figure()
+
+    # transistors
+    corners = sheet.corner_folders(run, "gain", SCRIPT)
+    for corner, folder in corners:
+        curves = gain_figures(read_points(folder / "points.txt"))["curves"]
         for rng, (vctrl, gain) in curves.items():
-            label = corner if rng == 1 else None
-            axis.plot(vctrl, gain, style, linewidth=1.2 if corner == "tt" else 0.8,
-                      color=f"C{CORNERS.index(corner)}", label=label)
-        drawn += 1
-    if not drawn:
-        raise SystemExit(f"plot_gain.py: no gain points under {run}")
-    axis.axvspan(0.12, 1.08, color="0.93", zorder=0)
+            axis.plot(vctrl, gain, color=sheet.colour(corner),
+                      linewidth=1.4 if corner == "tt" else 0.9,
+                      label=corner if rng == HIGH else None)
+
+    # model at tt
+    path = run / "spec" / "model" / "tt" / "curves.txt"
+    rows = read_rows(path, "curve", 4)
+    for rng in RANGES:
+        chosen = rows[rows[:, 0] == rng]
+        if len(chosen) < 2:
+            raise ValueError(f"{path}: range {rng} has {len(chosen)} points")
+        axis.plot(chosen[:, 1], chosen[:, 2], "--", color="k", linewidth=0.7,
+                  label="model, tt" if rng == HIGH else None)
+
+    axis.axvspan(FIT_LO, FIT_HI, color="0.93", zorder=0)
+    axis.text(0.03, 0.95, "high range", transform=axis.transAxes, fontsize=8, va="top")
+    axis.text(0.97, 0.05, "low range", transform=axis.transAxes, fontsize=8, ha="right")
     axis.set_xlabel("VCTRL (V)")
     axis.set_ylabel("transducer gain (dB)")
-    axis.set_title("Gain at 2.44 GHz, high and low range, bias core extracted")
+    axis.set_title("Gain at 2.44 GHz, fit window shaded", fontsize=10)
     axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=8, loc="lower right")
-    figure.tight_layout()
-    figure.savefig(output)
-    print(f"wrote {output}")
+    axis.legend(fontsize=7, loc="center left", ncol=2)
+    sheet.save(plot, output, SCRIPT, shown, [corner for corner, _ in corners],
+               f"{sheet.EXTRACTED}, dashed line {sheet.MODEL} at tt")
 
 
 if __name__ == "__main__":
-    main()
+    sheet.main(draw, SCRIPT, "doc/gain.png")

@@ -103,9 +103,10 @@ def gain_error_db(gain_db, final_db):
     return _shaped(np.abs(gain - final), gain_db, final_db)
 
 
-def linearity_error_db(x, gain_db, lo, hi):
-    """Largest distance of the gain from its least-squares line over lo..hi.
+def linearity_residuals_db(x, gain_db, lo, hi):
+    """Points in lo..hi and the gain's distance from its least-squares line there.
 
+    Returns (x_window, residual_db), residual_db being gain less line.
     Points within 1e-9 of either end belong to the window, so a sweep
     grid built by repeated addition still keeps its end points.
     At least 3 points must fall inside the window.
@@ -132,7 +133,16 @@ def linearity_error_db(x, gain_db, lo, hi):
     x_centre = x_fit - x_fit.mean()
     slope = np.dot(x_centre, gain_fit - gain_fit.mean()) / np.dot(x_centre, x_centre)
     line = gain_fit.mean() + slope * x_centre
-    return float(np.max(np.abs(gain_fit - line)))
+    return x_fit, gain_fit - line
+
+
+def linearity_error_db(x, gain_db, lo, hi):
+    """Largest distance of the gain from its least-squares line over lo..hi.
+
+    The window and the fit are those of linearity_residuals_db.
+    """
+    _, residual = linearity_residuals_db(x, gain_db, lo, hi)
+    return float(np.max(np.abs(residual)))
 
 
 # ---------------------------------------------------------------------

@@ -17,6 +17,10 @@ from schivo.measure import linearity_error_db, transducer_gain_db, worst
 POINTS = 31
 RANGES = (1, 0)
 
+# dB-linearity fit window of VCTRL (V)
+FIT_LO = 0.12
+FIT_HI = 1.08
+
 
 def read_rows(path, tag, fields):
     """Lines ``TAG F1 F2 ...`` that a deck appends with echo, as a float array.
@@ -73,7 +77,7 @@ def read_points(path, points=POINTS):
             for rng, rows in ranges.items()}
 
 
-def gain_figures(rows, fit_lo=0.12, fit_hi=1.08):
+def gain_figures(rows, fit_lo=FIT_LO, fit_hi=FIT_HI):
     """Peak gain, span and dB-linearity of a two-range gain sweep.
 
     rows is what read_points returns. The peak is the high-range gain at

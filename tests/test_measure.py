@@ -15,6 +15,7 @@ from schivo import (
     compression_point_dbm,
     gain_error_db,
     linearity_error_db,
+    linearity_residuals_db,
     loop_gain_tian,
     phase_margin_deg,
     read_wrdata,
@@ -103,6 +104,15 @@ def test_linearity_kink_seen_only_at_window_end(end):
     else:
         gain = 20.0 * x - 20.0 * np.maximum(0.0, 0.14 - x)
     assert linearity_error_db(x, gain, 0.12, 1.08) == pytest.approx(0.849231 * 0.4, abs=1e-6)
+
+
+def test_linearity_residuals_known_answer():
+    # A flat-topped bump fits to a level line at 0.5 dB, and the point at
+    # x = 4 lies outside the window.
+    x, residual = linearity_residuals_db([0, 1, 2, 3, 4], [0, 1, 1, 0, 9], 0, 3)
+    assert x == pytest.approx([0, 1, 2, 3])
+    assert residual == pytest.approx([-0.5, 0.5, 0.5, -0.5], abs=1e-12)
+    assert linearity_error_db([0, 1, 2, 3, 4], [0, 1, 1, 0, 9], 0, 3) == pytest.approx(0.5)
 
 
 def test_linearity_too_few_points():

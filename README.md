@@ -114,6 +114,7 @@ Corner crossings outside CI, and the RF stage's alpha at the ends of each range,
 | `make`         | draws the core, runs the main benches at typical (pd at ff_hot, compression at ss_hot) and writes build/results.md |
 | `make layout`  | writes build/gds/bias_core.gds from layout/bias_core.py |
 | `make picture` | redraws doc/bias_core_layout.png from that GDS |
+| `make datasheet` | draws the datasheet plots in doc/ and writes doc/characteristics.rst from a finished sign-off run (RUN, build/signoff/schivo by default), simulating nothing |
 | `make test`    | runs pytest, draws the core and runs `signoff run` on every configuration in signoff/ |
 | `make crossings` | runs the corner crossings of bench/crossings.toml outside CI, with R1 and R2 also at opposite extremes |
 | `bash .ci/run` | installs the Python packages, runs `make test` and prints signoff/pending |
