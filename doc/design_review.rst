@@ -207,11 +207,12 @@ reference and RF stage as schematics, unless a block bench is named.
    * - FC7
      - The documents said gm follows the bias current.
      - minor
-     - README.md states the law with alpha, and bench/blocks/rf_alpha.sp
-       prints alpha against current. The datasheet that plots it is not
-       written yet.
-     - bench/blocks/rf_alpha.sp; the datasheet stands in
-       signoff/pending.
+     - The datasheet states the law with alpha (section 4.2) and plots
+       alpha against current at the five corners from the model's gain
+       law. bench/blocks/rf_alpha.sp prints alpha at the ends of each
+       range.
+     - model bench (alpha.txt at each corner, doc/alpha.png by
+       doc/plot_alpha.py); bench/blocks/rf_alpha.sp.
 
 3 Review of the changed plan
 ============================
@@ -237,10 +238,11 @@ findings are below.
        high, and a bench of the stage gave 0.78 to 0.84 dB with slow
        devices, low passives and K high, against 0.75 dB.
      - serious
-     - K lowered a further 10%, to 1.70 /V (R2 of 2 x 88.8 um). The
-       whole chain then reads 0.73 dB with K 29% high and 0.68 dB at
-       ss_cold with low passives, and the span keeps 25.4 dB with K 21%
-       low at 85 C (make crossings, schematic).
+     - K lowered a further 10%, to 1.70 /V (R2 of 2 x 88.8 um). With
+       the cascode bypass of 8.4 pF the whole chain reads 0.68 dB with
+       K 29% high and 0.65 dB at ss_cold with low passives, the span
+       keeps 25.4 dB with K 21% low at 85 C (make crossings, schematic),
+       and the budget's estimate is 0.72 dB (doc/notes.rst, section 5).
      - make crossings, gain bench at k_high_cold, k_low_hot and the new
        crossing ss_cold_passive_low (doc/notes.rst, section 5).
    * - R2
@@ -263,6 +265,6 @@ findings are below.
      - The plan's inversion coefficient of 1.5 to 2 at IMAX is low; the
        reviewer's bench gives 2.5 to 4.6.
      - minor
-     - No circuit change. README.md gives the stage's law by alpha
+     - No circuit change. The datasheet gives the stage's law by alpha
        rather than by inversion level.
      - bench/blocks/rf_alpha.sp (gm and alpha against current).

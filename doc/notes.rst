@@ -321,80 +321,80 @@ wake settling time is the worst of the four carrier-free settings.
      - Wake settling (us)
      - Wake gain (dB)
    * - ff, 1.62 V, 85 C, passives low
-     - 14.52
-     - 29.43
-     - 0.47
+     - 14.82
+     - 29.47
+     - 0.45
      - 9.93
-     - 0.079
-     - 0.001
-     - 0.95
+     - 0.082
+     - 0.026
+     - 0.94
      - 0.006
    * - ss, 1.62 V, 85 C, passives low
-     - 14.36
-     - 29.62
-     - 0.46
+     - 14.65
+     - 29.60
+     - 0.44
      - 9.80
      - 0.001
      - 0.016
-     - 1.01
+     - 1.02
      - 0.001
    * - ff, 1.98 V, -40 C, passives high
-     - 17.97
-     - 31.22
-     - 0.49
+     - 18.33
+     - 31.34
+     - 0.47
      - 10.35
-     - 0.035
-     - 0.028
+     - 0.018
+     - 0.010
      - 1.03
-     - 0.001
-   * - ss, 1.62 V, -40 C, passives low
-     - 16.10
-     - 33.94
-     - 0.68
-     - 9.65
-     - 0.012
-     - 0.009
-     - 0.84
      - 0.000
+   * - ss, 1.62 V, -40 C, passives low
+     - 16.42
+     - 33.93
+     - 0.65
+     - 9.65
+     - 0.007
+     - 0.013
+     - 0.84
+     - 0.001
    * - ss, 1.62 V, 85 C, R1 high, R2 low
-     - 15.28
-     - 25.38
-     - 0.28
+     - 15.59
+     - 25.44
+     - 0.27
      - not run
-     - 0.002
-     - 0.015
-     - 1.10
+     - 0.001
+     - 0.012
+     - 1.08
      - 0.000
    * - ss, 1.62 V, -40 C, R1 high, R2 low
-     - 17.01
-     - 28.35
-     - 0.40
+     - 17.34
+     - 28.43
+     - 0.39
      - not run
-     - 0.249
-     - 0.085
-     - 0.88
-     - 0.001
+     - 0.219
+     - 0.019
+     - 0.89
+     - 0.000
    * - ff, 1.98 V, 85 C, R1 low, R2 high
-     - 14.98
-     - 30.88
-     - 0.44
+     - 15.28
+     - 30.91
+     - 0.42
      - not run
-     - 0.102
-     - 0.013
+     - 0.101
+     - 0.012
      - 0.98
      - 0.008
    * - ff, 1.98 V, -40 C, R1 low, R2 high
-     - 17.15
-     - 37.94
-     - 0.73
+     - 17.48
+     - 37.98
+     - 0.68
      - not run
-     - 0.012
-     - 0.032
+     - 0.015
+     - 0.014
      - 1.12
      - 0.001
 
 Every crossing meets every row. The linearity is largest at -40 C with K
-high (0.73 dB) and the span least at 85 C with K low (25.4 dB). The slow
+high (0.68 dB) and the span least at 85 C with K low (25.4 dB). The slow
 and cold crossing with low passives was added on review of the changed
 plan.
 
@@ -412,32 +412,67 @@ exact exponential across the window.
      - Low window alpha (bottom, top)
      - Bend, high and low (dB)
    * - tt
-     - 0.89, 0.53
+     - 0.90, 0.54
      - 1.04, 0.96
-     - 0.43, 0.14
+     - 0.41, 0.13
    * - ss_hot
-     - 0.86, 0.47
+     - 0.86, 0.48
      - 1.09, 1.00
-     - 0.37, 0.12
+     - 0.36, 0.12
    * - ss_cold
-     - 0.90, 0.47
+     - 0.90, 0.49
      - 1.07, 0.95
-     - 0.54, 0.23
+     - 0.52, 0.22
    * - ff_hot
-     - 0.89, 0.57
-     - 1.01, 0.95
-     - 0.35, 0.09
+     - 0.89, 0.59
+     - 1.00, 0.95
+     - 0.33, 0.08
    * - ff_cold
-     - 0.91, 0.54
-     - 1.10, 0.92
-     - 0.54, 0.36
+     - 0.91, 0.56
+     - 1.10, 0.91
+     - 0.51, 0.35
    * - ff, -40 C, K 29% high
-     - 0.98, 0.55
+     - 0.98, 0.57
      - 1.04, 0.92
-     - 0.73, 0.41
+     - 0.68, 0.40
 
 The budget of the plan is a bend of at most 0.75 dB at ff_cold and with
-K 29% high. The fitted bend meets it (0.54 and 0.73 dB). The parabola
-estimate d_alpha * L / 12 from the end values gives 0.54 dB at ff_cold
-and 0.76 dB with K 29% high, 0.01 dB over, because alpha does not fall
-linearly across the window. The whole chain reads 0.73 dB there.
+K 29% high. Before the cascode bypass grew to 8.4 pF (section 6.1), the
+parabola estimate d_alpha * L / 12 from the end values gave 0.76 dB with
+K 29% high, 0.01 dB over, after three attempts on K (2.3, 1.89 and
+1.70 /V). The better-grounded cascode gate lifts alpha at the top of the
+high window, and the estimate is now 0.51 dB at ff_cold and 0.72 dB with
+K 29% high (window of 17.4 and 21.0 dB of current). The fitted bend is
+0.51 and 0.68 dB, and the whole chain reads 0.68 dB there.
+
+6 Failures met building the model
+=================================
+
+6.1 The cascode bypass cost half a dB
+-------------------------------------
+
+The model bench takes the RF stage's gain with ideal sources on VBN and
+VCAS. Its first run read the model 0.25 to 0.43 dB above the whole chain
+at tt, with the largest error at IMAX (model bench, tt). The cascode gate
+was bypassed by one 2.1 pF MIM capacitor, 31 ohm at 2.44 GHz, so the gate
+moved with the cascode's source through its gate-source capacitance.
+Feeding VCAS through 10 kohm in the block run gave the chain's gain within
+0.04 dB, which located the loss. The bypass is now four such units
+(8.4 pF), the model agrees within 0.12 dB at tt, and the peak gain at tt
+rose from 16.60 to 16.91 dB (gain bench, sign-off run). VCAS now charges
+four times slower after PD release, but the worst wake settling time stays
+1.17 us at ss_hot (wake bench, sign-off run), because the bias core sets
+it.
+
+A single capacitor of one side 3.2 um instead of 32 um is the planted
+model fault. The binding gain rows still pass with it (16.19 dB peak at
+tt), while the model row reads 0.84 dB.
+
+6.2 Sampled half-sine chips raised the ACP
+------------------------------------------
+
+At 16 samples a chip, the ACP of random chips read 0.63 dB above the
+closed form of MSK. Every chip carries the same sampled half-sine pulse,
+so the pulse's sampling images add coherently in the adjacent band. The
+test signal is made at 128 samples a chip, where the lift is 0.01 dB
+(tests/test_acp.py, against the closed form integrated numerically).
