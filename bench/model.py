@@ -11,8 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from schivo import acp
-from schivo.measure import carrier_ratio, worst
-from schivo.model import HIGH, LOW, RANGES, AmPm, BiasLaw, Compression, Driver, GainLaw
+from schivo.measure import carrier_ratio, transducer_gain_db, worst
+from schivo.model import HIGH, LOW, RANGES, BiasLaw, Compression, Driver, GainLaw
 from schivo.post import run, run_folder
 from schivo.sweep import read_points, read_ranges, read_rows
 from schivo.wrdata import read_wrdata
@@ -104,7 +104,7 @@ def gain_sweep(folder, vcas):
 def power_sweep(folder, vbn, vcas):
     """Complex gain at each input level, one bias; rows as LEVELS_DBM."""
     ngspice(write_deck(DECKS / "rf_power.sp", folder, {"vbn": vbn, "vcas": vcas}))
-    data = read_wrdata(folder / "power.txt", ["time", "v(rfsrc)", "v(rfout)", "i(vdd)"])
+    data = read_wrdata(folder / "power.txt", ["time", "v(rfsrc)", "v(rfout)"])
     gains = []
     for k in range(len(LEVELS_DBM)):
         stop = (k + 1) * STEP - 0.2e-9
@@ -205,7 +205,8 @@ def main():
     with open(folder / "curves.txt", "w") as handle:
         for rng in RANGES:
             for vctrl, v_out, _, _ in points[rng]:
-                chain_db = 20.0 * math.log10(2.0 * abs(v_out))
+                # source EMF is 1 V
+                chain_db = transducer_gain_db(v_out, 1.0)
                 model_db = float(driver.gain_db(vctrl, rng))
                 errors.append(abs(model_db - chain_db))
                 handle.write(f"curve {rng} {vctrl:.2f} {model_db:.4f} {chain_db:.4f}\n")

@@ -102,8 +102,10 @@ The top cell ``schivo`` (ip/schivo.spice) has the pins below.
 The corners are tt (1.80 V, 27 C), ss_hot and ss_cold (1.62 V, 85 and
 -40 C, resistors and capacitors high) and ff_hot and ff_cold (1.98 V, 85
 and -40 C, resistors and capacitors low). Each row below is a figure of
-the sign-off run (`signoff run signoff/schivo.toml`), taken at every
-corner the row covers. Transistor figures come from the whole chain with
+the release sign-off run (`signoff run signoff/schivo.toml --release`),
+taken at every corner the row covers. Every figure and plot in this
+datasheet that names the sign-off run comes from that run, and `make
+datasheet` draws the plots and the table from it again. Transistor figures come from the whole chain with
 the bias core extracted (capacitance only). Rows on model figures come
 from the behavioural model of section 8, fitted at the same corner. Rows
 with samples are 30 fixed-seed mismatch samples at tt. Stretch rows are
@@ -350,4 +352,35 @@ stage's alpha at the ends of each range.
 9.4 Release and open items
 --------------------------
 
-RELEASE
+`signoff run signoff/schivo.toml --release` and `signoff run
+signoff/bias_core.toml --release` both end in SIGNOFF PASS, and the
+three planted faults are caught. No row stands in signoff/pending. Both
+stretch rows are met, the output P1dB with 3.4 dB to spare and the ACP
+with 0.6 dB, which belongs to the test signal (section 6.2).
+
+The figures below pass with the least margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 20 20 25
+
+   * - Figure
+     - Worst
+     - Limit
+     - Row
+   * - wake-up, 5% settling time
+     - 1.17 us at ss_hot
+     - 1.2 us
+     - wake_settle (own)
+   * - clamped IMAX, sigma over 30 samples
+     - 2.41%
+     - 2.7%
+     - imax_clamp_mismatch_sigma (own)
+   * - phase margin of the V-I loops
+     - 52.3 deg at ff_hot
+     - 45 deg
+     - stability
+   * - ACP of the test signal
+     - -40.59 dBc
+     - -40 dBc
+     - acp (stretch)

@@ -56,7 +56,8 @@ def _inside(name, value, axis, unit):
     value = np.asarray(value, dtype=float)
     if not np.all(np.isfinite(value)):
         raise ValueError(f"{name} contains NaN or infinite values")
-    if np.any(value < axis[0] * (1 - 1e-9)) or np.any(value > axis[-1] * (1 + 1e-9)):
+    slack = 1e-9 * (axis[-1] - axis[0])
+    if np.any(value < axis[0] - slack) or np.any(value > axis[-1] + slack):
         raise ValueError(f"{name} {value.min():.4g}..{value.max():.4g} {unit} is outside "
                          f"the table's {axis[0]:.4g}..{axis[-1]:.4g} {unit}")
     return np.clip(value, axis[0], axis[-1])

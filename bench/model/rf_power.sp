@@ -33,7 +33,7 @@ rl  rfout 0 50
 
 x1 vdd 0 rfin rfout vbn vcas rf_stage
 
-.save v(rfsrc) v(rfout) i(vdd)
+.save v(rfsrc) v(rfout)
 .tran 2p 176n 0 10p
 
 .control
@@ -41,8 +41,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-linearize v(rfsrc) v(rfout) i(vdd)
-wrdata power.txt v(rfsrc) v(rfout) i(vdd)
+linearize v(rfsrc) v(rfout)
+wrdata power.txt v(rfsrc) v(rfout)
 .endc
 
 .end
