@@ -126,7 +126,7 @@ bench of the sign-off run (transistors, bias core extracted), with the
 model at tt dashed. The least peak gain is 15.25 dB and the least span
 27.90 dB, both at ff_hot. The law's constant K, fitted to the model's
 bias law over the window, is 1.66 /V at tt, 1.39 /V at ss_hot and
-2.08 /V at ff_cold.
+2.08 /V at ff_cold (model bench, sign-off run).
 
 .. figure:: gain.png
 
@@ -155,8 +155,9 @@ is fitted to a block run of the RF stage with an ideal bias.
 
 The dB-linearity error is the distance of the gain from its
 least-squares line over VCTRL 0.12 to 1.08 V, the central 80% of the
-control range. The worst is 0.56 dB at ss_cold, in the high range, and
-the specification allows 1.0 dB.
+control range. The worst is 0.56 dB at ss_cold, in the high range (gain
+bench, sign-off run, transistors with the bias core extracted), and the
+specification allows 1.0 dB.
 
 .. figure:: linearity.png
 
@@ -173,8 +174,9 @@ After PD is released, the reference, the bias core and the RF mirror
 start together. The RF bias stays within 5% of its final value from
 1.17 us after release at the slowest corner (ss_hot), at every one of
 the four wake settings, and the carrier gain 2 us after release is
-within 0.001 dB of its final value. The figure shows the RF bias current
-at ss_hot, normalised to its final value.
+within 0.001 dB of its final value (wake bench, sign-off run,
+transistors with the bias core extracted). The figure shows the RF bias
+current at ss_hot, normalised to its final value.
 
 .. figure:: wake.png
 
@@ -187,11 +189,11 @@ at ss_hot, normalised to its final value.
 
 With PD high every branch is off and the RF bias nodes are pulled to
 VSS. The supply current is 0.36 uA at ff_hot, the corner of most
-leakage (pd bench, transistors with the bias core extracted). The bench
-current into IREF still flows to VSS through its diode and is not
-counted. RANGE and PD may be switched while powered. The RF bias then
-settles to 5% within 1.04 us and returns to its first value within
-0.072% (toggle bench).
+leakage (pd bench, sign-off run, transistors with the bias core
+extracted). The bench current into IREF still flows to VSS through its
+diode and is not counted. RANGE and PD may be switched while powered.
+The RF bias then settles to 5% within 1.04 us and returns to its first
+value within 0.072% (toggle bench, sign-off run).
 
 6 Linearity
 ===========
@@ -199,14 +201,16 @@ settles to 5% within 1.04 us and returns to its first value within
 6.1 Compression
 ---------------
 
-The output 1 dB compression point at peak gain is 3.40 dBm at ss_hot on
-the transistors (compression bench), against the specification's 0 dBm.
-The model gives 3.71 dBm at the same corner and 6.36 dBm at tt. The
+The output 1 dB compression point at peak gain is 3.40 dBm at ss_hot
+(compression bench, sign-off run, transistors with the bias core
+extracted), against the specification's 0 dBm. The model gives 3.71 dBm
+at the same corner and 6.36 dBm at tt (model bench, sign-off run). The
 figure shows the RF stage's gain and phase change against input power
 at the bias currents of the model's tables. At the least currents the
 stage expands, because a large input raises the mean drain current of a
 device biased near threshold, so at 0.18 mA the gain has risen 1 dB by
-about -21 dBm of input.
+about -21 dBm of input (the model's table at tt, from a block run of the
+RF stage schematic).
 
 .. figure:: amam.png
 
@@ -221,7 +225,8 @@ O-QPSK PHY for the 2450 MHz band of the *IEEE Standard for Low-Rate
 Wireless Networks*, at -6 dBm output and peak gain. ACP is the power in
 a 2 MHz band 5 MHz from the carrier, the worse side, relative to a
 2 MHz band on the carrier. It reads -40.59 dBc from the model at every
-corner, against the specification's -40 dBc.
+corner (model bench, sign-off run), against the specification's
+-40 dBc.
 
 The ideal signal alone reads the same -40.59 dBc. Half-sine O-QPSK has a
 constant envelope, so the driver's AM-AM and AM-PM only scale and
@@ -253,7 +258,8 @@ picture` (doc/plot_layout.py).
 signoff/bias_core.toml holds the drawn core on its own. The kit's
 KLayout deck and Magic's full rules both find zero DRC errors, LVS
 matches the schematic, and the extracted core drives the RF stage at
-9.98 mA at tt and 9.67 to 10.39 mA over the corners (row core_imax).
+9.98 mA at tt and 9.67 to 10.39 mA over the corners (row core_imax of
+the release run of signoff/bias_core.toml).
 
 8 Behavioural model
 ===================
@@ -345,7 +351,8 @@ schematic of this release: fast and hot at 1.62 V, passives against
 transistors at the slow and fast corners, and R1 and R2 at opposite
 extremes, which moves K about 21% low or 29% high. Every crossing meets
 every row. The linearity error is largest at -40 C with K high
-(0.68 dB), and the span is least at 85 C with K low (25.4 dB). The
+(0.68 dB), and the span is least at 85 C with K low (25.4 dB), both from
+`make crossings` on the schematic. The
 design notes, section 5, give every crossing's figures and the RF
 stage's alpha at the ends of each range.
 
@@ -358,7 +365,10 @@ three planted faults are caught. No row stands in signoff/pending. Both
 stretch rows are met, the output P1dB with 3.4 dB to spare and the ACP
 with 0.6 dB, which belongs to the test signal (section 6.2).
 
-The figures below pass with the least margin.
+The figures below pass with the least margin in the release sign-off
+run, all from transistors with the bias core extracted. The loops bench
+opens the loops between the schematic subcircuits, so the phase margin
+is of the schematic.
 
 .. list-table::
    :header-rows: 1

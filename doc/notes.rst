@@ -466,7 +466,8 @@ it.
 
 A single capacitor of one side 3.2 um instead of 32 um is the planted
 model fault. The binding gain rows still pass with it (16.19 dB peak at
-tt), while the model row reads 0.84 dB.
+tt), while the model row reads 0.84 dB (gain and model benches on a
+patched copy, tt).
 
 6.2 Sampled half-sine chips raised the ACP
 ------------------------------------------
