@@ -82,11 +82,6 @@ def limit_text(spec):
     return text + (" (stretch)" if spec.get("stretch") else "")
 
 
-def missed(spec, values):
-    return any(("min" in spec and value < spec["min"]) or ("max" in spec and value > spec["max"])
-               for value in values)
-
-
 def summary(spec, found, path):
     """Cells of one row, and the corners or samples it lacks."""
     name = spec["name"]
@@ -126,10 +121,10 @@ def summary(spec, found, path):
         cells = ["all" if covered == sheet.corners() else ", ".join(covered),
                  number(min(numbers)), typical_text, number(max(numbers))]
 
-    limit = limit_text(spec) + (", missed" if missed(spec, numbers) else "")
-    source = sheet.MODEL if spec["figure"].startswith("model.") else sheet.EXTRACTED
+    bench = spec["figure"].split(".")[0]
+    source = {"model": sheet.MODEL, "loops": sheet.SCHEMATIC}.get(bench, sheet.EXTRACTED)
     about = spec.get("about", "")
-    return [f"``{name}``", about[:1].upper() + about[1:], *cells, limit,
+    return [f"``{name}``", about[:1].upper() + about[1:], *cells, limit_text(spec),
             units.pop() or NONE, source], lacking
 
 

@@ -105,8 +105,10 @@ and -40 C, resistors and capacitors low). Each row below is a figure of
 the release sign-off run (`signoff run signoff/schivo.toml --release`),
 taken at every corner the row covers. Every figure and plot in this
 datasheet that names the sign-off run comes from that run, and `make
-datasheet` draws the plots and the table from it again. Transistor figures come from the whole chain with
-the bias core extracted (capacitance only). Rows on model figures come
+datasheet` draws the plots and the table from it again. Transistor
+figures come from the whole chain with the bias core extracted
+(capacitance only), except the phase margins of the loops bench, which
+opens each loop between the schematic subcircuits. Rows on model figures come
 from the behavioural model of section 8, fitted at the same corner. Rows
 with samples are 30 fixed-seed mismatch samples at tt. Stretch rows are
 printed and gate nothing. Rows with a name of the project's own hold

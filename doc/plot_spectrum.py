@@ -14,14 +14,11 @@ import numpy as np
 
 import sheet
 from bench.model import ACP_OUTPUT_DBM
+from schivo.acp import BANDWIDTH, OFFSET
 from schivo.sweep import read_rows
 
 SCRIPT = "doc/plot_spectrum.py"
 CORNER = "tt"
-
-# main and adjacent channels of the ACP measure (Hz)
-OFFSET = 5e6
-BANDWIDTH = 2e6
 
 FLOOR_DB = -90.0
 

@@ -10,6 +10,8 @@ from scipy.signal import welch
 from schivo.measure import _positive, _same_length, _scalar, _values
 
 CHIP_RATE         = 2.0e6
+OFFSET            = 5.0e6
+BANDWIDTH         = 2.0e6
 REFERENCE_SYMBOLS = 1000
 SEGMENT           = 32768
 
@@ -172,7 +174,7 @@ def band_power(freq, psd, centre, width):
 # Adjacent-channel power
 # ---------------------------------------------------------------------
 
-def adjacent_power_dbc(signal, sample_rate, offset=5e6, bandwidth=2e6, segment=SEGMENT):
+def adjacent_power_dbc(signal, sample_rate, offset=OFFSET, bandwidth=BANDWIDTH, segment=SEGMENT):
     """Power in the bands at -offset and +offset relative to the main band.
 
     Every band is bandwidth wide, and the main band is centred on the
@@ -201,6 +203,6 @@ def adjacent_power_dbc(signal, sample_rate, offset=5e6, bandwidth=2e6, segment=S
     return ratios[0], ratios[1]
 
 
-def acp_dbc(signal, sample_rate, offset=5e6, bandwidth=2e6, segment=SEGMENT):
+def acp_dbc(signal, sample_rate, offset=OFFSET, bandwidth=BANDWIDTH, segment=SEGMENT):
     """Adjacent-channel power in dBc, the worse of the two sides."""
     return max(adjacent_power_dbc(signal, sample_rate, offset, bandwidth, segment))
