@@ -26,12 +26,12 @@ rl  rfout 0 50
 
 x1 vdd 0 rfin rfout vctrl iref range pd schivo
 
-.save v(x1.vp) @m.x1.xrf.xm1.msky130_fd_pr__nfet_01v8[id]
+.save v(x1.vp) i(l.x1.xl.l1)
 .tran 10n 12u
 
 .control
 run
-meas tran irf avg @m.x1.xrf.xm1.msky130_fd_pr__nfet_01v8[id] from=11u to=12u
+meas tran irf avg i(l.x1.xl.l1) from=11u to=12u
 meas tran vp avg v(x1.vp) from=11u to=12u
 let imax = 1e3*irf
 echo "imax_ma = $&imax"

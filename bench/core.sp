@@ -7,6 +7,7 @@ Schivo drawn core bench: RF-stage bias from the extracted bias core at VCTRL 1.2
 * so the deck includes their schematics itself.
 .include ../ip/ref.spice
 .include ../ip/rf_stage.spice
+.include ../ip/coil.spice
 
 * =========================== supplies ================================
 vdd   vdd  0 pwl(0 0 1u {vdd})
@@ -30,20 +31,20 @@ rl  rfout 0 50
 * =========================== driver ==================================
 * The top level's wiring, with its wire estimates between blocks
 xref  vdd 0 pd vp voff ref
-xcore vdd 0 pd range vctrl iref vp voff vbn vcas bias_core
-xrf   vdd 0 rfin rfout vbn vcas rf_stage
+xcore vdd 0 pd vctrl iref vp voff ibias bias_core
+xrf   vdd 0 pd range ibias rfin rfout lx rf_stage
+xl    vdd lx coil l=2n
 
-cw_vp   vp   0 30f
-cw_voff voff 0 30f
-cw_vbn  vbn  0 50f
-cw_vcas vcas 0 50f
+cw_vp    vp    0 30f
+cw_voff  voff  0 30f
+cw_ibias ibias 0 50f
 
-.save v(vp) @m.xrf.xm1.msky130_fd_pr__nfet_01v8[id]
+.save v(vp) i(l.xl.l1)
 .tran 10n 12u
 
 .control
 run
-meas tran irf avg @m.xrf.xm1.msky130_fd_pr__nfet_01v8[id] from=11u to=12u
+meas tran irf avg i(l.xl.l1) from=11u to=12u
 meas tran vp avg v(vp) from=11u to=12u
 let imax = 1e3*irf
 echo "imax_ma = $&imax"

@@ -33,7 +33,7 @@ foreach rng 1 0
     alter vctrl dc = $vc
     op
     let vp = v(x1.vp)
-    let irf = 1e3*@m.x1.xrf.xm1.msky130_fd_pr__nfet_01v8[id]
+    let irf = 1e3*i(l.x1.xl.l1)
     echo "vp_v = $&vp"
     echo "irf_ma = $&irf"
     set vpkeep = "$&vp"

@@ -39,7 +39,7 @@ vpr_fol fngx fng dc 0 ac 0
 ipr_fol 0 fngx dc 0 ac 0
 
 * =========================== bias_core ===============================
-XBANK vdd 0 pd iref vbp ip imax vbn bias_mirrors
+XBANK vdd 0 pd iref vbp ip imax ibias bias_mirrors
 
 * V-I main cell
 XCM vdd 0 vctrl voff tapm gatem xm imain vi_cell
@@ -61,13 +61,13 @@ vpr_exp sx s dc 0 ac 0
 ipr_exp 0 sx dc 0 ac 0
 
 * clamp, amplifier to bypass gate
-XCC vdd 0 pd vbp iexp imax vb vbn clamp_core
+XCC vdd 0 pd vbp iexp imax vb ibias clamp_core
 XCA vdd 0 pd imax vbx clamp_amp
 vpr_clp vbx vb dc 0 ac 0
 ipr_clp 0 vbx dc 0 ac 0
 
-XRFM vdd 0 pd range vbn vcas rf_mirror
-XRF  vdd 0 rfin rfout vbn vcas rf_stage
+XRF  vdd 0 pd range ibias rfin rfout lx rf_stage
+XL   vdd lx coil l=2n
 
 * parents' wire estimates
 cw_imain imain 0 20f
@@ -76,8 +76,7 @@ cw_ip    ip    0 10f
 cw_iexp  iexp  0 20f
 cw_vp    vp    0 30f
 cw_voff  voff  0 30f
-cw_vbn   vbn   0 50f
-cw_vcas  vcas  0 50f
+cw_ibias ibias 0 50f
 
 .control
 set wr_singlescale

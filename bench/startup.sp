@@ -40,7 +40,7 @@ xramp vddr 0 rfinr rfoutr vctrl irefr range pd schivo
 
 .ic v(xgood.xref.pg) = 0.3
 
-.save v(xramp.vp) v(xgood.vp) @m.xramp.xrf.xm1.msky130_fd_pr__nfet_01v8[id] @m.xgood.xrf.xm1.msky130_fd_pr__nfet_01v8[id]
+.save v(xramp.vp) v(xgood.vp) i(l.xramp.xl.l1) i(l.xgood.xl.l1)
 
 .control
 set wr_singlescale
@@ -63,15 +63,15 @@ foreach setting 1 2 3
 
   alter @vramp[pwl] = [ 0 0 1u $&@vgood[dc] ]
   tran 10n 20u 0 50n
-  let iramp = @m.xramp.xrf.xm1.msky130_fd_pr__nfet_01v8[id]
-  let igood = @m.xgood.xrf.xm1.msky130_fd_pr__nfet_01v8[id]
+  let iramp = i(l.xramp.xl.l1)
+  let igood = i(l.xgood.xl.l1)
   wrdata fast_{$setting}.txt iramp igood v(xramp.vp) v(xgood.vp)
   destroy all
 
   alter @vramp[pwl] = [ 0 0 100u $&@vgood[dc] ]
   tran 10n 120u 0 200n
-  let iramp = @m.xramp.xrf.xm1.msky130_fd_pr__nfet_01v8[id]
-  let igood = @m.xgood.xrf.xm1.msky130_fd_pr__nfet_01v8[id]
+  let iramp = i(l.xramp.xl.l1)
+  let igood = i(l.xgood.xl.l1)
   wrdata slow_{$setting}.txt iramp igood v(xramp.vp) v(xgood.vp)
   destroy all
 end

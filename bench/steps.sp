@@ -29,7 +29,7 @@ rl  rfout 0 50
 
 x1 vdd 0 rfin rfout vctrl iref range pd schivo
 
-.save v(x1.vp) @m.x1.xrf.xm1.msky130_fd_pr__nfet_01v8[id]
+.save v(x1.vp) i(l.x1.xl.l1)
 
 .control
 set wr_singlescale
@@ -41,7 +41,7 @@ foreach setting 1 2
     alter vctrl dc = 1.2
   end
   tran 5p 14u 0 5n
-  let irf = @m.x1.xrf.xm1.msky130_fd_pr__nfet_01v8[id]
+  let irf = i(l.x1.xl.l1)
   wrdata steps_{$setting}.txt irf v(x1.vp)
   destroy all
 end

@@ -32,7 +32,7 @@ rl  rfout 0 50
 
 x1 vdd 0 rfin rfout vctrl iref range pd schivo
 
-.save v(rfout) v(x1.xrf.g) v(x1.xrf.x) v(x1.xrf.d) v(x1.vcas) v(x1.vp)
+.save v(rfout) v(x1.xrf.g) v(x1.xrf.x) v(x1.lx) v(x1.xrf.vcas) v(x1.vp)
 
 .control
 let drive = 0.05
@@ -54,9 +54,9 @@ end
 let vds_cs  = abs(v(x1.xrf.x))
 let vgs_cs  = abs(v(x1.xrf.g))
 let vgd_cs  = abs(v(x1.xrf.g) - v(x1.xrf.x))
-let vds_cas = abs(v(x1.xrf.d) - v(x1.xrf.x))
-let vgs_cas = abs(v(x1.vcas) - v(x1.xrf.x))
-let vgd_cas = abs(v(x1.vcas) - v(x1.xrf.d))
+let vds_cas = abs(v(x1.lx) - v(x1.xrf.x))
+let vgs_cas = abs(v(x1.xrf.vcas) - v(x1.xrf.x))
+let vgd_cas = abs(v(x1.xrf.vcas) - v(x1.lx))
 meas tran vds_cs_v  max vds_cs  from=20n to=30n
 meas tran vgs_cs_v  max vgs_cs  from=20n to=30n
 meas tran vgd_cs_v  max vgd_cs  from=20n to=30n

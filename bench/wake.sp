@@ -43,7 +43,7 @@ rgrid2 grid2 0 1k
 
 x1 vdd 0 rfin rfout vctrl iref range pd schivo
 
-.save v(x1.vp) v(rfsrc) v(rfout) @m.x1.xrf.xm1.msky130_fd_pr__nfet_01v8[id]
+.save v(x1.vp) v(rfsrc) v(rfout) i(l.x1.xl.l1)
 
 .control
 set wr_singlescale
@@ -71,7 +71,7 @@ foreach setting 1 2 3 4
     alter vctrl dc = 1.08
   end
   tran 5p 10.51u 0 50n
-  let irf = @m.x1.xrf.xm1.msky130_fd_pr__nfet_01v8[id]
+  let irf = i(l.x1.xl.l1)
   wrdata bias_{$setting}.txt irf v(x1.vp)
   destroy all
 end

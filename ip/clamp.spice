@@ -33,7 +33,7 @@ XMQ1 VB PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.15 as=0.15 pd=1.58 p
 
 * ============================ clamp_core =============================
 
-.subckt clamp_core VDD VSS PD VBP IEXP IMAX VB VBN
+.subckt clamp_core VDD VSS PD VBP IEXP IMAX VB IBIAS
 
 * power-down decode
 XMIP PDB PD VDD VDD sky130_fd_pr__pfet_01v8 W=1   L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -76,12 +76,12 @@ XMG7 XG N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.5
 XMG8 XG N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMGC P VCN XG VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* Output mirror into VBN, 4 um fingers on the diode side. The output
+* Output mirror into IBIAS, 4 um fingers on the diode side. The output
 * fingers are 4.05 um (1:19.76), which centres IMAX plus IMIN on 10.0 mA
 * in the RF stage at tt with the extracted core.
 XMP1 P   P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4   L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP2 P   P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4   L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPO VBN P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=158.1 L=1 nf=39 ad=23.5 as=24.1 pd=172.5 ps=180.6
+XMPO IBIAS P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=158.1 L=1 nf=39 ad=23.5 as=24.1 pd=172.5 ps=180.6
 
 * Power-down: output mirror and clamp amplifier off. The cascode cuts
 * N from its diode, so a switch across it keeps N diode-connected. A
@@ -96,7 +96,7 @@ XMQN N    PD  XO  VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.15 as=0.15 pd=1.5
 * ============================ clamp ==================================
 * The limiter loop closes here, between the core and the amplifier.
 
-.subckt clamp VDD VSS PD VBP IEXP IMAX VBN
-XCORE VDD VSS PD VBP IEXP IMAX VB VBN clamp_core
+.subckt clamp VDD VSS PD VBP IEXP IMAX IBIAS
+XCORE VDD VSS PD VBP IEXP IMAX VB IBIAS clamp_core
 XAMP  VDD VSS PD IMAX VB clamp_amp
 .ends clamp

@@ -2,15 +2,22 @@
 * rf_stage.spice  cascoded common-source RF stage with output match
 * ---------------------------------------------------------------------
 
-.include coil.spice
+.include rf_mirror.spice
 
-.subckt rf_stage VDD VSS RFIN RFOUT VBN VCAS
+* The coil connects between LX and VDD outside the block. IBIAS is the
+* bias core's output current, which the rf_mirror diode sinks.
+.subckt rf_stage VDD VSS PD RANGE IBIAS RFIN RFOUT LX
+
+* ---- mirror reference -----------------------------------------------
+* Beside the common source, so the 1:12.5 ratio shares its ground and
+* its gradients, and only a current crosses from the bias core.
+XRFM  VDD VSS PD RANGE IBIAS VCAS rf_mirror
 
 * ---- input DC block and gate bias -----------------------------------
 * 4.0 pF against about 0.4 pF of gate keeps the divider loss near 0.8 dB
 XCIN  RFIN G   sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 * 9.9 kohm: far above the gate and source impedance, 40 ns with CIN on wake
-XRB   VBN  G   VSS sky130_fd_pr__res_high_po w=0.35 l=9
+XRB   IBIAS G   VSS sky130_fd_pr__res_high_po w=0.35 l=9
 
 * ---- common source and cascode --------------------------------------
 * 750 um (75 x 10 um) at L = 0.18 um keeps the common source in moderate
@@ -22,26 +29,26 @@ XRB   VBN  G   VSS sky130_fd_pr__res_high_po w=0.35 l=9
 XM1   X    G    VSS VSS sky130_fd_pr__nfet_01v8 W=750 L=0.18 nf=75 ad=108.75 as=110.2 pd=793.5 ps=804.08
 * The cascode stays 250 um: a smaller one starves V(X) at 10 mA at the
 * slow corners, a larger one lowers the X-node pole at the least current.
-XM2   D    VCAS X   VSS sky130_fd_pr__nfet_01v8 W=250 L=0.15 nf=25 ad=36.25 as=37.7 pd=264.5 ps=275.08
+XM2   LX   VCAS X   VSS sky130_fd_pr__nfet_01v8 W=250 L=0.15 nf=25 ad=36.25 as=37.7 pd=264.5 ps=275.08
 * 8.4 pF (7.8 ohm at 2.44 GHz) holds the cascode gate to AC ground. A
 * single 2.1 pF cost 0.47 dB of gain at IMAX and up to 0.48 dB at low
 * current, against an ideal gate bias.
 XCC   VCAS VSS  sky130_fd_pr__cap_mim_m3_1 w=32 l=32 m=4
 
 * ---- tank -----------------------------------------------------------
-* 2 nH at Q = 8 gives R_P = 245 ohm; 1.33 pF tunes the tank to 2.44 GHz at tt
-XL    VDD  D    coil l=2n
-XCT   D    VSS  sky130_fd_pr__cap_mim_m3_1 w=25.56 l=25.56
+* 1.33 pF tunes the 2 nH coil to 2.44 GHz at tt (R_P = 245 ohm at Q = 8)
+XCT   LX   VSS  sky130_fd_pr__cap_mim_m3_1 w=25.56 l=25.56
 
 * ---- output match ---------------------------------------------------
 * Series 0.7 pF with the tank coil as the shunt arm is an L-section from
 * R_P down to 50 ohm, and also blocks the drain DC from RFOUT.
-XCM   D    RFOUT sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+XCM   LX   RFOUT sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
 
 * ---- wire loads -----------------------------------------------------
 * gate and X wiring run the length of the 750 um common source
 cw_G      G      VSS  40f
 cw_X      X      VSS  20f
-cw_D      D      VSS  30f
+cw_LX     LX     VSS  30f
+cw_VCAS   VCAS   VSS  50f
 cw_RFOUT  RFOUT  VSS  20f
 .ends rf_stage

@@ -52,7 +52,7 @@ LAYERS = {
 }
 
 SUPPLIES = ("VDD", "VSS")
-PORTS = ["VDD", "VSS", "PD", "RANGE", "VCTRL", "IREF", "VP", "VOFF", "VBN", "VCAS"]
+PORTS = ["VDD", "VSS", "PD", "VCTRL", "IREF", "VP", "VOFF", "IBIAS"]
 
 
 def snap(value):
@@ -688,7 +688,7 @@ BANK_N = [
 
 def bias_mirrors(rows):
     name = namer("xbank", {"PD": "PD", "IREF": "IREF", "VBP": "VBP", "IP": "IP",
-                           "IMAX": "IMAX", "IMIN": "VBN"})
+                           "IMAX": "IMAX", "IMIN": "IBIAS"})
     fets(rows["bank_p"], BANK_P, name)
     fets(rows["bank_n"], BANK_N, name, up=("MS",))
 
@@ -706,7 +706,7 @@ CLAMP_P = [
     ("MLN", "pfet_01v8_lvt", "VCN",  "VBP",  "VDD", 4,   4,   1),
     ("MP1", "pfet_01v8_lvt", "P",    "P",    "VDD", 4,   1,   1),
     ("MP2", "pfet_01v8_lvt", "P",    "P",    "VDD", 4,   1,   1),
-    ("MPO", "pfet_01v8_lvt", "VBN",  "P",    "VDD", 158.1, 1, 39),
+    ("MPO", "pfet_01v8_lvt", "IBIAS", "P",    "VDD", 158.1, 1, 39),
 ]
 CLAMP_N = [
     ("MIN", "nfet_01v8", "PDB",  "PD",  "VSS", 0.5, 0.5, 1),
@@ -740,7 +740,7 @@ CLAMP_AMP_CQ = [("XCQ", "Q", "VSS", 8, 8)]
 
 def clamp(rows):
     core = namer("xclmp.xcore", {"PD": "PD", "VBP": "VBP", "IEXP": "IEXP", "IMAX": "IMAX",
-                                 "VB": "xclmp.VB", "VBN": "VBN"})
+                                 "VB": "xclmp.VB", "IBIAS": "IBIAS"})
     amp = namer("xclmp.xamp", {"PD": "PD", "Q": "IMAX", "VB": "xclmp.VB"})
     fets(rows["clamp_p"], CLAMP_P, core)
     fets(rows["clamp_p"], CLAMP_AMP_P, amp)
@@ -752,54 +752,16 @@ def clamp(rows):
     mims(passive, CLAMP_AMP_CQ, amp)
 
 
-# =========================== rf_mirror ===============================
-
-RF_N = []
-for unit in range(1, 9):
-    RF_N += [
-        (f"MR{unit}", "nfet_01v8", f"N{unit}", "VBN", "VSS", 61.8, 0.18, 6),
-        (f"MC{unit}", "nfet_01v8", "VBN", "VCAS" if unit == 1 else "CGS", f"N{unit}", 20.6, 0.15, 2),
-    ]
-RF_N += [
-    ("MIN",  "nfet_01v8", "RANGEB", "RANGE",  "VSS", 1,  0.5,  1),
-    ("MTN",  "nfet_01v8", "VCAS",   "RANGEB", "CGS", 2,  0.15, 1),
-    ("MOFF", "nfet_01v8", "CGS",    "RANGE",  "VSS", 1,  0.15, 1),
-    ("MDB",  "nfet_01v8", "VBN",    "PD",     "VSS", 10, 0.15, 1),
-    ("MDC",  "nfet_01v8", "VCAS",   "PD",     "VSS", 2,  0.15, 1),
-]
-RF_P = [
-    ("MIP", "pfet_01v8", "RANGEB", "RANGE", "VDD", 1, 0.5,  1),
-    ("MTP", "pfet_01v8", "VCAS",   "RANGE", "CGS", 2, 0.15, 1),
-    ("MPD", "pfet_01v8", "TOP",    "PD",    "VDD", 4, 0.35, 1),
-]
-RF_DIVIDER = [
-    ("XRT", "TOP",  "VCAS", 0.35, 13.3),
-    ("XRB", "VCAS", "VSS",  0.35, 57.8),
-]
-
-
-def rf_mirror(rows):
-    name = namer("xrfm", {"PD": "PD", "RANGE": "RANGE", "VBN": "VBN", "VCAS": "VCAS"})
-
-    # cascodes turn their drains up so that each N stays in the lower channel
-    cascodes = tuple(f"MC{unit}" for unit in range(1, 9))
-    fets(rows["rf_n"], RF_N, name, up=cascodes)
-    fets(rows["rf_p"], RF_P, name)
-    passive = rows["passive"]
-    passive.skip(1.0)
-    resistors(passive, RF_DIVIDER, name)
-
-
 # =========================== core ====================================
 
 ROWS = [
-    ("rf_n", "n"), ("rf_p", "p"), ("clamp_n", "n"), ("clamp_p", "p"),
+    ("clamp_n", "n"), ("clamp_p", "p"),
     ("bank_n", "n"), ("bank_p", "p"), ("vi_n", "n"), ("vi_p", "p"),
     ("exp", "n"), ("pair", "n"), ("passive", "r"),
 ]
 
 # least likely to change first
-BLOCKS = [exp_gen, vi_stage, bias_mirrors, rf_mirror, clamp]
+BLOCKS = [exp_gen, vi_stage, bias_mirrors, clamp]
 
 
 def main():

@@ -34,9 +34,9 @@ foreach rng 1 0
   foreach vc 0.00 0.04 0.08 0.12 0.16 0.20 0.24 0.28 0.32 0.36 0.40 0.44 0.48 0.52 0.56 0.60 0.64 0.68 0.72 0.76 0.80 0.84 0.88 0.92 0.96 1.00 1.04 1.08 1.12 1.16 1.20
     alter vctrl dc = $vc
     op
-    let irf = 1e3*@m.x1.xrf.xm1.msky130_fd_pr__nfet_01v8[id]
-    let vbn = v(x1.vbn)
-    let vcas = v(x1.vcas)
+    let irf = 1e3*i(l.x1.xl.l1)
+    let vbn = v(x1.ibias)
+    let vcas = v(x1.xrf.vcas)
     let vp = v(x1.vp)
     echo "law $rng $vc $&irf $&vbn $&vcas $&vp" >> law.txt
     destroy all
