@@ -13,6 +13,7 @@ import numpy as np
 from schivo import acp
 from schivo.measure import carrier_ratio, transducer_gain_db, worst
 from schivo.model import HIGH, LOW, RANGES, BiasLaw, Compression, Driver, GainLaw
+from schivo.netlist import expose_nets
 from schivo.post import run, run_folder
 from schivo.sweep import read_points, read_ranges, read_rows
 from schivo.wrdata import read_wrdata
@@ -34,30 +35,48 @@ ACP_SEED = 1
 
 # =========================== decks ===================================
 
+# the configuration's cells, which signoff's netlist holds
+CELLS = ("ref", "bias_core", "rf_stage")
+INCLUDE = re.compile(r"^\.include\s+\S*ip/(\w+)\.spice\s*$", re.MULTILINE | re.IGNORECASE)
+
+
+def other_include(name):
+    """An include of ip/ that is no cell, such as the coil, by its full path."""
+    return f".include {ROOT / 'ip' / name}.spice"
+
+
 def top_level():
-    """The top level of ip/schivo.spice without its includes."""
-    lines = (ROOT / "ip" / "schivo.spice").read_text().splitlines()
-    return "\n".join(line for line in lines if not line.lower().startswith(".include")) + "\n"
+    """The top level of ip/schivo.spice with the cells' includes left out."""
+    text = (ROOT / "ip" / "schivo.spice").read_text()
+    local = re.compile(r"^\.include\s+(\w+)\.spice\s*$", re.MULTILINE | re.IGNORECASE)
+    return local.sub(lambda match: "" if match.group(1) in CELLS else other_include(match.group(1)),
+                     text)
 
 
-def write_deck(source, folder, params=None):
+def write_deck(source, folder, params=None, expose=None):
     """Copy a deck into folder with signoff's models and cells in place of its own.
 
-    The deck's one include of ip/ becomes the corner's header, the cells
-    of the configuration and, for the whole chain, the top level.
+    The deck's one include of the top level or of a cell becomes the
+    corner's header, the configuration's cells and, for the whole chain,
+    the top level. Other includes of ip/ are kept. expose (cell, nets,
+    name) adds a copy of a cell with inner nets brought out as ports.
     """
     text = Path(source).read_text()
-    include = re.compile(r"^\.include\s+\S*ip/(\w+)\.spice\s*$", re.MULTILINE | re.IGNORECASE)
-    found = include.findall(text)
+    found = [name for name in INCLUDE.findall(text) if name in CELLS + ("schivo",)]
     if len(found) != 1:
-        raise ValueError(f"{source}: expected one include of ip/, found {len(found)}")
+        raise ValueError(f"{source}: expected one include of a cell or the top level, found {len(found)}")
     folder.mkdir(parents=True, exist_ok=True)
-    lines = [f".include {os.environ['SIGNOFF_HEADER']}",
-             f".include {os.environ['SIGNOFF_NETLIST']}"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    lines = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {netlist}"]
     if found[0] == "schivo":
         (folder / "top.spice").write_text(top_level())
         lines.append(".include top.spice")
-    text = include.sub(lambda match: "\n".join(lines), text)
+    if expose:
+        cell, nets, name = expose
+        (folder / f"{name}.spice").write_text(expose_nets(Path(netlist).read_text(), cell, nets, name))
+        lines.append(f".include {name}.spice")
+    text = INCLUDE.sub(lambda match: "\n".join(lines) if match.group(1) == found[0]
+                       else other_include(match.group(1)), text)
 
     for name, value in (params or {}).items():
         pattern = re.compile(rf"^\.param\s+{name}\s*=.*$", re.MULTILINE)
@@ -88,22 +107,26 @@ def ngspice(deck):
 # =========================== block runs ==============================
 
 def bias_law(folder):
-    """Rows of VCTRL, RF current, VBN, VCAS and V_P for each range."""
+    """Rows of VCTRL, RF current, IBIAS node voltage, VCAS and V_P for each range."""
     ngspice(write_deck(DECKS / "bias_law.sp", folder))
     return read_ranges(folder / "law.txt", "law", 6)
 
 
+# the RF block with its cascode gate brought out for an ideal source
+IDEAL_CASCODE = ("rf_stage", ["VCAS"], "rf_stage_vcas")
+
+
 def gain_sweep(folder, vcas):
-    """Small-signal gain of the RF stage over its gate bias."""
-    ngspice(write_deck(DECKS / "rf_gain.sp", folder, {"vcas": vcas}))
+    """Small-signal gain of the RF stage over its bias current."""
+    ngspice(write_deck(DECKS / "rf_gain.sp", folder, {"vcas": vcas}, IDEAL_CASCODE))
     rows = read_rows(folder / "rf.txt", "rf", 4)
     # source EMF is 1 V
     return rows[:, 0], rows[:, 1], 2.0 * (rows[:, 2] + 1j * rows[:, 3])
 
 
-def power_sweep(folder, vbn, vcas):
+def power_sweep(folder, ibias, vcas):
     """Complex gain at each input level, one bias; rows as LEVELS_DBM."""
-    ngspice(write_deck(DECKS / "rf_power.sp", folder, {"vbn": vbn, "vcas": vcas}))
+    ngspice(write_deck(DECKS / "rf_power.sp", folder, {"ibias": ibias, "vcas": vcas}, IDEAL_CASCODE))
     data = read_wrdata(folder / "power.txt", ["time", "v(rfsrc)", "v(rfout)"])
     gains = []
     for k in range(len(LEVELS_DBM)):
@@ -161,7 +184,7 @@ def main():
     print(f"vcas_v = {vcas:.4f}")
 
     # small-signal gain law of the RF stage alone
-    vbn, current, gain = gain_sweep(folder / "rf_gain", vcas)
+    ibias, current, gain = gain_sweep(folder / "rf_gain", vcas)
     keep = (current > 0.5 * currents.min()) & (current < 1.5 * currents.max())
     if np.count_nonzero(keep) < 20:
         raise ValueError("the RF stage sweep holds too few points in the bias law's range")
@@ -171,17 +194,16 @@ def main():
             handle.write(f"alpha {i:.5f} {float(gain_law.alpha(i)):.4f}\n")
 
     # power sweeps at the peak current and below it
-    peak_vbn = law[HIGH][-1, 2]
     peak_current = law[HIGH][-1, 1]
     targets = [peak_current]
     while targets[-1] > currents.min():
         targets.append(targets[-1] / 10.0 ** (TABLE_STEP_DB / 20.0))
     log_current = np.log(current[keep])
-    table_vbn = [peak_vbn] + [float(np.interp(math.log(i), log_current, vbn[keep]))
-                              for i in targets[1:]]
-    table_current = [peak_current] + [float(np.exp(np.interp(v, vbn[keep], log_current)))
-                                      for v in table_vbn[1:]]
-    rows = [power_sweep(folder / f"power_{k}", v, vcas) for k, v in enumerate(table_vbn)]
+    log_ibias = np.log(ibias[keep])
+    table_ibias = [float(np.exp(np.interp(math.log(i), log_current, log_ibias))) for i in targets]
+    table_current = [float(np.exp(np.interp(math.log(i), log_ibias, log_current)))
+                     for i in table_ibias]
+    rows = [power_sweep(folder / f"power_{k}", i, vcas) for k, i in enumerate(table_ibias)]
     order = np.argsort(table_current)
     amplitude = np.array([amplitude_of(level) for level in LEVELS_DBM])
     compression = Compression(np.array(table_current)[order], amplitude,

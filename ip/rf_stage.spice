@@ -15,7 +15,12 @@ XRFM  VDD VSS PD RANGE IBIAS VCAS rf_mirror
 
 * ---- input DC block and gate bias -----------------------------------
 * 4.0 pF against about 0.4 pF of gate keeps the divider loss near 0.8 dB
-XCIN  RFIN G   sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+XCIN  RFIN GA  sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+* 20 ohm in series with the gate gives the input real loss. Without it
+* the nearly lossless gate and the feedback through Cgd made the driver
+* only conditionally stable (mu down to -0.86 near 1.8 GHz at ff_cold).
+* It costs about 1.3 dB of peak gain.
+XRG   GA   G   sky130_fd_pr__res_generic_po w=4 l=1.66
 * 9.9 kohm: far above the gate and source impedance, 40 ns with CIN on wake
 XRB   IBIAS G   VSS sky130_fd_pr__res_high_po w=0.35 l=9
 

@@ -363,6 +363,51 @@ def phase_margin_deg(freq, loop_gain):
     return float(min(margins))
 
 
+def s_parameters(v1_drive1, v2_drive1, v1_drive2, v2_drive2, emf=1.0):
+    """S11, S21, S12 and S22 from two .ac runs of a two-port.
+
+    Each port is fed through a resistor equal to the reference impedance.
+    In the first run only port 1's source has AC magnitude emf, in the
+    second only port 2's, and v1, v2 are the port voltages of each run.
+    The incident wave at a driven port is emf / 2, so
+
+        S11 = 2 v1 / emf - 1,   S21 = 2 v2 / emf     (first run)
+        S22 = 2 v2 / emf - 1,   S12 = 2 v1 / emf     (second run)
+    """
+    arrays = {name: np.atleast_1d(_values(name, value, allow_complex=True))
+              for name, value in (("v1_drive1", v1_drive1), ("v2_drive1", v2_drive1),
+                                  ("v1_drive2", v1_drive2), ("v2_drive2", v2_drive2))}
+    _same_length(**arrays)
+    emf = _scalar("emf", emf)
+    if emf == 0.0:
+        raise ValueError("emf is zero")
+    s11 = 2.0 * arrays["v1_drive1"] / emf - 1.0
+    s21 = 2.0 * arrays["v2_drive1"] / emf
+    s12 = 2.0 * arrays["v1_drive2"] / emf
+    s22 = 2.0 * arrays["v2_drive2"] / emf - 1.0
+    return s11, s21, s12, s22
+
+
+def stability_mu(s11, s21, s12, s22):
+    """Edwards-Sinsky factor mu of a two-port at each frequency.
+
+        mu = (1 - |S11|^2) / (|S22 - conj(S11) D| + |S12 S21|),
+        D  = S11 S22 - S12 S21
+
+    mu > 1 is necessary and sufficient for unconditional stability, and a
+    larger mu is a larger distance from the unstable source region.
+    """
+    arrays = {name: np.atleast_1d(_values(name, value, allow_complex=True))
+              for name, value in (("s11", s11), ("s21", s21), ("s12", s12), ("s22", s22))}
+    _same_length(**arrays)
+    s11, s21, s12, s22 = (arrays[name] for name in ("s11", "s21", "s12", "s22"))
+    delta = s11 * s22 - s12 * s21
+    denominator = np.abs(s22 - np.conj(s11) * delta) + np.abs(s12 * s21)
+    if np.any(denominator == 0.0):
+        raise ValueError("mu is undefined where S22 - conj(S11) D and S12 S21 both vanish")
+    return (1.0 - np.abs(s11) ** 2) / denominator
+
+
 # ---------------------------------------------------------------------
 # Large signal
 # ---------------------------------------------------------------------

@@ -1,20 +1,23 @@
 Schivo model, RF stage: single-tone power sweep at one bias current
 * ---------------------------------------------------------------------
-* rf_power.sp  AM-AM and AM-PM of the RF stage, ideal bias ports
+* rf_power.sp  AM-AM and AM-PM of the RF stage, ideal cascode gate
 * ---------------------------------------------------------------------
 
 .include ../../ip/rf_stage.spice
+.include ../../ip/coil.spice
 
-* The model bench sets vbn for each bias current of its tables, and vcas
-* to the cascode gate voltage of its bias law.
-.param vbn  = 0.7
-.param vcas = 1.45
-.param fc   = 2.44g
+* The model bench sets ibias for each bias current of its tables, and
+* vcas to the cascode gate voltage of its bias law.
+.param ibias = 100u
+.param vcas  = 1.45
+.param fc    = 2.44g
 
-* =========================== bias ports ==============================
-vdd  vdd  0 {vdd}
-vbn  vbn  0 {vbn}
-vcas vcas 0 {vcas}
+* =========================== bias ====================================
+vdd   vdd   0 {vdd}
+vcas  vcas  0 {vcas}
+ibias vdd   ibias {ibias}
+erng  range 0 vdd 0 1
+vpd   pd    0 0
 
 * =========================== RF ports ================================
 * EMF amplitude in 8 ns steps of 2 dB, -40 to +2 dBm available
@@ -31,7 +34,8 @@ brf rfsrc 0 v = v(env) * sin(2 * pi * fc * time)
 rs  rfsrc rfin 50
 rl  rfout 0 50
 
-x1 vdd 0 rfin rfout vbn vcas rf_stage
+x1 vdd 0 pd range ibias rfin rfout lx vcas rf_stage_vcas
+xl vdd lx coil l=2n
 
 .save v(rfsrc) v(rfout)
 .tran 2p 176n 0 10p

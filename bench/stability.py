@@ -1,0 +1,41 @@
+# ---------------------------------------------------------------------
+# stability.py  least mu of the driver from its S-parameters
+# ---------------------------------------------------------------------
+
+import os
+
+import numpy as np
+
+from schivo.measure import s_parameters, stability_mu, worst
+from schivo.post import run, run_folder
+from schivo.wrdata import read_wrdata
+
+SETTINGS = [(rng, vctrl) for rng in ("1", "0") for vctrl in ("0.0", "0.6", "1.2")]
+COLUMNS = ["frequency", "v(rfin)", "v(rfout)"]
+CARRIER = 2.44e9
+
+
+def main():
+    folder = run_folder()
+    least = []
+    for rng, vctrl in SETTINGS:
+        runs = [read_wrdata(os.path.join(folder, f"s_{rng}_{vctrl}_{port}.txt"), COLUMNS)
+                for port in (1, 2)]
+        freq = runs[0]["frequency"].real
+        if not np.array_equal(freq, runs[1]["frequency"].real):
+            raise ValueError(f"the two runs at range {rng}, VCTRL {vctrl} V differ in frequency")
+        s11, s21, s12, s22 = s_parameters(runs[0]["v(rfin)"], runs[0]["v(rfout)"],
+                                          runs[1]["v(rfin)"], runs[1]["v(rfout)"])
+        mu = stability_mu(s11, s21, s12, s22)
+        k = int(np.argmin(mu))
+        carrier = int(np.argmin(np.abs(freq - CARRIER)))
+        tag = f"{'high' if rng == '1' else 'low'}_{vctrl.replace('.', 'p')}"
+        print(f"mu_{tag} = {mu[k]:.4f}")
+        print(f"mu_{tag}_freq_ghz = {freq[k] / 1e9:.3f}")
+        print(f"s11_{tag}_db = {20 * np.log10(abs(s11[carrier])):.3f}")
+        least.append(mu[k])
+    print(f"mu_min = {worst(least, 'min'):.4f}")
+
+
+if __name__ == "__main__":
+    run(main, "stability.py")
