@@ -9,7 +9,7 @@ BENCHES := gain clamp supply pd carrier compression
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all results test pytest signoff layout picture datasheet crossings clean
+.PHONY: all results test pytest signoff layout picture datasheet crossings montecarlo clean
 
 all: results
 
@@ -72,6 +72,13 @@ crossings:
 	for corner in k_high_hot k_high_cold; do for bench in gain wake; do \
 	  signoff sim bench/crossings.toml $$bench --corner $$corner -D netlists=$(SKEW)/high --out build/signoff/x_$${bench}_$$corner || exit 1; \
 	done; done
+
+# 300 fixed-seed mismatch samples of the clamp bench at tt, outside CI
+MONTECARLO := build/signoff/montecarlo
+
+montecarlo: layout
+	signoff sim signoff/schivo.toml clamp --corner tt --samples 300 --out $(MONTECARLO)
+	$(PYTHON) doc/montecarlo.py $(MONTECARLO) | tee $(MONTECARLO)/summary.txt
 
 clean:
 	rm -rf build
