@@ -37,9 +37,13 @@ layout:
 signoff: layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# layout picture for the README, from the GDS of `make layout`
+# layout pictures for the datasheet, from the GDS of `make layout`
+DRAWN := bias_core ref rf_stage
+
 picture: layout
-	klayout -zz -r doc/plot_layout.py
+	for block in $(DRAWN); do \
+	  klayout -zz -r doc/plot_layout.py -rd gds=build/gds/$$block.gds -rd png=doc/$${block}_layout.png || exit 1; \
+	done
 
 # datasheet plots and table, from a finished sign-off run; nothing is simulated
 RUN   ?= build/signoff/schivo

@@ -1,10 +1,12 @@
 # ---------------------------------------------------------------------
-# plot_layout.py  bias core layout picture for the notes
+# plot_layout.py  layout picture of one drawn block
 # ---------------------------------------------------------------------
 
-"""Writes doc/bias_core_layout.png from the GDS that `make layout` builds.
+"""Writes a block's layout picture from the GDS that `make layout` builds.
 
 Usage: klayout -zz -r doc/plot_layout.py [-rd gds=PATH] [-rd png=PATH]
+
+The picture's longer side is 900 pixels, and its shape follows the block.
 """
 
 import os
@@ -24,5 +26,8 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 560, 900)
+
+box = view.active_cellview().cell.dbbox()
+scale = 900.0 / max(box.width(), box.height())
+view.save_image(png, max(200, round(box.width() * scale)), max(200, round(box.height() * scale)))
 print(f"wrote {png}")
