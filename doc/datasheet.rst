@@ -36,19 +36,22 @@ The signal and bias paths are shown below.
 
 .. code-block:: text
 
-                      +---------------------------- bias_core ------------------------------+
-  VCTRL --------------> vi_stage --IMAIN,IREP--> exp_gen --IEXP--> clamp --IBIAS--> rf_mirror --VBN, VCAS--+
-  ref --VP, VOFF-----^                            ^ IP              ^ IMAX, IMIN      ^ RANGE              |
-  IREF, PD ---------> bias_mirrors ---------------+-----------------+                                      |
-                      +-----------------------------------------------------------------------+            |
-  RFIN (50 ohm) ---------------------------------------------------------------------> rf_stage <---------+
-                                                                                        | coil, match
-                                                                                        +--> RFOUT (50 ohm)
+                   +---------------- bias_core -------------------------------+
+  VCTRL ---------->| vi_stage --IMAIN,IREP--> exp_gen --IEXP--> clamp         |--IBIAS--+
+  ref --VP, VOFF-->|                           ^ IP             ^ IMAX, IMIN  |         |
+  IREF, PD ------->| bias_mirrors -------------+----------------+             |         |
+                   +----------------------------------------------------------+         |
+                   +---------------- rf_stage --------------------------------+         |
+  RANGE, PD ------>| rf_mirror --VBN, VCAS--> common source, cascode          |<--------+
+  RFIN (50 ohm) -->| DC block, gate resistor, tank capacitor, output match    |--> RFOUT (50 ohm)
+                   +-----------------------------|----------------------------+
+                                                 LX --- coil (model) --- VDD
 
-The bias core (vi_stage, exp_gen, clamp, bias_mirrors and rf_mirror) is
-drawn and extracted. The reference and the RF stage are schematics with
-junction areas and estimated wire loads, and the coil is a lumped model
-with a Q of 8.
+The reference, the bias core (vi_stage, exp_gen, clamp and
+bias_mirrors) and the RF stage with its mirror are drawn and extracted.
+Only a current, IBIAS, crosses from the bias core to the RF stage, so
+the mirror's 1:12.5 ratio is set beside the common source, on its ground.
+The coil is a lumped model with a Q of 8 outside the drawn blocks.
 
 2 Pins
 ======

@@ -7,17 +7,19 @@ The datasheet is doc/datasheet.rst.
 ## 1 Block diagram
 
 ```
-                     +---------------------------- bias_core ------------------------------+
- VCTRL --------------> vi_stage --IMAIN,IREP--> exp_gen --IEXP--> clamp --IBIAS--> rf_mirror --VBN, VCAS--+
- ref --VP, VOFF-----^                            ^ IP              ^ IMAX, IMIN      ^ RANGE              |
- IREF, PD ---------> bias_mirrors ---------------+-----------------+                                      |
-                     +-----------------------------------------------------------------------+            |
- RFIN (50 ohm) ---------------------------------------------------------------------> rf_stage <---------+
-                                                                                       | coil, match
-                                                                                       +--> RFOUT (50 ohm)
+                  +---------------- bias_core -------------------------------+
+ VCTRL ---------->| vi_stage --IMAIN,IREP--> exp_gen --IEXP--> clamp         |--IBIAS--+
+ ref --VP, VOFF-->|                           ^ IP             ^ IMAX, IMIN  |         |
+ IREF, PD ------->| bias_mirrors -------------+----------------+             |         |
+                  +----------------------------------------------------------+         |
+                  +---------------- rf_stage --------------------------------+         |
+ RANGE, PD ------>| rf_mirror --VBN, VCAS--> common source, cascode          |<--------+
+ RFIN (50 ohm) -->| DC block, gate resistor, tank capacitor, output match    |--> RFOUT (50 ohm)
+                  +-----------------------------|----------------------------+
+                                                LX --- coil (model) --- VDD
 ```
 
-VCTRL becomes a current in the V-I stage, and a subthreshold pair makes it exponential, I_EXP = I_P exp(K (VCTRL - V_P)), after the dB-linear converter of *A CMOS dB-Linear RF VGA for SAW-less WEDGE Transmitters* (Section III.B). A clamp holds the current below IMAX, and a switched cascode mirror copies it into a cascoded common-source stage with a 2 nH coil load and an output match. RANGE picks one or all eight mirror units. The bias core is drawn and extracted; the reference and the RF stage are schematics.
+VCTRL becomes a current in the V-I stage, and a subthreshold pair makes it exponential, I_EXP = I_P exp(K (VCTRL - V_P)), after the dB-linear converter of *A CMOS dB-Linear RF VGA for SAW-less WEDGE Transmitters* (Section III.B). A clamp holds the current below IMAX, and the clipped current, IBIAS, is the only signal that crosses into the RF stage. There a switched cascode mirror copies it into a cascoded common-source stage with a 2 nH coil load and an output match. RANGE picks one or all eight mirror units. The reference, the bias core and the RF stage are drawn and extracted, and the coil is a lumped model outside them.
 
 ## 2 Results
 
