@@ -28,9 +28,29 @@ XMP2 OUT  mir  VDD  VDD sky130_fd_pr__pfet_01v8 W=11.2 L=2.8 ad=3.248 as=3.248 p
 XMT1 tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XMT2 tail NBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
-cw_tail tail VSS 2f
-cw_mir  mir  VSS 2f
 .ends ref_amp
+
+* ---------------------------------------------------------------------
+* Ten resistor segments
+* ---------------------------------------------------------------------
+* Every resistor of the reference is a series string of one res_high_po
+* segment, drawn in one array. Each segment has its own contact head, so
+* the schematic lists the segments to carry the drawn value. At
+* l = 9.45 um every string lies within 0.7% of the single body it was
+* trimmed as, and with the same share of head in every string the ratios
+* hold over temperature.
+.subckt ref_r10 A B VSS
+XS1  A  s1 VSS sky130_fd_pr__res_high_po w=1 l=9.45
+XS2  s1 s2 VSS sky130_fd_pr__res_high_po w=1 l=9.45
+XS3  s2 s3 VSS sky130_fd_pr__res_high_po w=1 l=9.45
+XS4  s3 s4 VSS sky130_fd_pr__res_high_po w=1 l=9.45
+XS5  s4 s5 VSS sky130_fd_pr__res_high_po w=1 l=9.45
+XS6  s5 s6 VSS sky130_fd_pr__res_high_po w=1 l=9.45
+XS7  s6 s7 VSS sky130_fd_pr__res_high_po w=1 l=9.45
+XS8  s7 s8 VSS sky130_fd_pr__res_high_po w=1 l=9.45
+XS9  s8 s9 VSS sky130_fd_pr__res_high_po w=1 l=9.45
+XS10 s9 B  VSS sky130_fd_pr__res_high_po w=1 l=9.45
+.ends ref_r10
 
 * ---------------------------------------------------------------------
 * Core, output stages, start-up and power-down
@@ -55,7 +75,13 @@ XMC2 NB   PG  VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=10 ad=2.9 as=2.9 pd=20.
 * ratio of 24 rather than 8 lowers the gain from amplifier offset to V_P.
 * R1/R0 near 10 cancels the V_BE slope of -1.83 mV/K.
 XQ1  VSS VSS NA  sky130_fd_pr__pnp_05v5_W3p40L3p40
-XR0  NB  ne2 VSS sky130_fd_pr__res_high_po w=1 l=157.4
+* R0, 15 segments
+XR0_1 NB   r0_1 VSS ref_r10
+XR0_2 r0_1 r0_2 VSS sky130_fd_pr__res_high_po w=1 l=9.45
+XR0_3 r0_2 r0_3 VSS sky130_fd_pr__res_high_po w=1 l=9.45
+XR0_4 r0_3 r0_4 VSS sky130_fd_pr__res_high_po w=1 l=9.45
+XR0_5 r0_4 r0_5 VSS sky130_fd_pr__res_high_po w=1 l=9.45
+XR0_6 r0_5 ne2  VSS sky130_fd_pr__res_high_po w=1 l=9.45
 XQ2_1 VSS VSS ne2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2_2 VSS VSS ne2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2_3 VSS VSS ne2 sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -80,12 +106,42 @@ XQ2_21 VSS VSS ne2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2_22 VSS VSS ne2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2_23 VSS VSS ne2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2_24 VSS VSS ne2 sky130_fd_pr__pnp_05v5_W3p40L3p40
-* R1A is made 4% longer than R1B on purpose. Below PNP turn-on the core has
-* a continuum of states with VA = VB = I R1, where a supply ramp of 100 us
-* parked it at VP = 0.15 V. The skew makes VA > VB there, so the amplifier
-* pushes the current up, and R0 and R_O were trimmed with it in place.
-XR1A NA  VSS VSS sky130_fd_pr__res_high_po w=1 l=1098
-XR1B NB  VSS VSS sky130_fd_pr__res_high_po w=1 l=1056
+* R1A is made 4% longer than R1B on purpose (103 and 99 segments). Below
+* PNP turn-on the core has a continuum of states with VA = VB = I R1, where
+* a supply ramp of 100 us parked it at VP = 0.15 V. The skew makes VA > VB
+* there, so the amplifier pushes the current up, and R0 and R_O were
+* trimmed with it in place.
+XR1A_1  NA     r1a_1  VSS ref_r10
+XR1A_2  r1a_1  r1a_2  VSS ref_r10
+XR1A_3  r1a_2  r1a_3  VSS ref_r10
+XR1A_4  r1a_3  r1a_4  VSS ref_r10
+XR1A_5  r1a_4  r1a_5  VSS ref_r10
+XR1A_6  r1a_5  r1a_6  VSS ref_r10
+XR1A_7  r1a_6  r1a_7  VSS ref_r10
+XR1A_8  r1a_7  r1a_8  VSS ref_r10
+XR1A_9  r1a_8  r1a_9  VSS ref_r10
+XR1A_10 r1a_9  r1a_10 VSS ref_r10
+XR1A_11 r1a_10 r1a_11 VSS sky130_fd_pr__res_high_po w=1 l=9.45
+XR1A_12 r1a_11 r1a_12 VSS sky130_fd_pr__res_high_po w=1 l=9.45
+XR1A_13 r1a_12 VSS    VSS sky130_fd_pr__res_high_po w=1 l=9.45
+XR1B_1  NB     r1b_1  VSS ref_r10
+XR1B_2  r1b_1  r1b_2  VSS ref_r10
+XR1B_3  r1b_2  r1b_3  VSS ref_r10
+XR1B_4  r1b_3  r1b_4  VSS ref_r10
+XR1B_5  r1b_4  r1b_5  VSS ref_r10
+XR1B_6  r1b_5  r1b_6  VSS ref_r10
+XR1B_7  r1b_6  r1b_7  VSS ref_r10
+XR1B_8  r1b_7  r1b_8  VSS ref_r10
+XR1B_9  r1b_8  r1b_9  VSS ref_r10
+XR1B_10 r1b_9  r1b_10 VSS sky130_fd_pr__res_high_po w=1 l=9.45
+XR1B_11 r1b_10 r1b_11 VSS sky130_fd_pr__res_high_po w=1 l=9.45
+XR1B_12 r1b_11 r1b_12 VSS sky130_fd_pr__res_high_po w=1 l=9.45
+XR1B_13 r1b_12 r1b_13 VSS sky130_fd_pr__res_high_po w=1 l=9.45
+XR1B_14 r1b_13 r1b_14 VSS sky130_fd_pr__res_high_po w=1 l=9.45
+XR1B_15 r1b_14 r1b_15 VSS sky130_fd_pr__res_high_po w=1 l=9.45
+XR1B_16 r1b_15 r1b_16 VSS sky130_fd_pr__res_high_po w=1 l=9.45
+XR1B_17 r1b_16 r1b_17 VSS sky130_fd_pr__res_high_po w=1 l=9.45
+XR1B_18 r1b_17 VSS    VSS sky130_fd_pr__res_high_po w=1 l=9.45
 
 * --- amplifier tail bias, 1.85 uA ---
 XMB1 NBIAS PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=10 ad=1.45 as=1.45 pd=10.6 ps=10.6
@@ -98,7 +154,18 @@ XMO1 VP   PG  VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=10 ad=2.9 as=2.9 pd=20.
 XMO2 VP   PG  VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=10 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XMO3 VP   PG  VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=10 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XMO4 VP   PG  VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=10 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XRO  VP   VSS VSS sky130_fd_pr__res_high_po w=1 l=306.5
+* R_O, 29 segments
+XRO_1  VP    ro_1  VSS ref_r10
+XRO_2  ro_1  ro_2  VSS ref_r10
+XRO_3  ro_2  ro_3  VSS sky130_fd_pr__res_high_po w=1 l=9.45
+XRO_4  ro_3  ro_4  VSS sky130_fd_pr__res_high_po w=1 l=9.45
+XRO_5  ro_4  ro_5  VSS sky130_fd_pr__res_high_po w=1 l=9.45
+XRO_6  ro_5  ro_6  VSS sky130_fd_pr__res_high_po w=1 l=9.45
+XRO_7  ro_6  ro_7  VSS sky130_fd_pr__res_high_po w=1 l=9.45
+XRO_8  ro_7  ro_8  VSS sky130_fd_pr__res_high_po w=1 l=9.45
+XRO_9  ro_8  ro_9  VSS sky130_fd_pr__res_high_po w=1 l=9.45
+XRO_10 ro_9  ro_10 VSS sky130_fd_pr__res_high_po w=1 l=9.45
+XRO_11 ro_10 VSS   VSS sky130_fd_pr__res_high_po w=1 l=9.45
 
 * --- start-up ---
 * MS3 senses NA rather than a bias current, because a bias current is
@@ -117,17 +184,6 @@ XMPN1 NBIAS PD  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.5
 XMPN2 st    PD  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPN3 VP    PD  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* --- wire loads ---
-cw_pg   PG    VSS 10f
-cw_na   NA    VSS 2f
-cw_nb   NB    VSS 2f
-cw_ne2  ne2   VSS 5f
-cw_nbias NBIAS VSS 2f
-cw_vp   VP    VSS 10f
-cw_st   st    VSS 2f
-cw_nsu  nsu   VSS 2f
-cw_nsu2 nsu2  VSS 2f
-cw_pdb  pdb   VSS 2f
 .ends ref_core
 
 * ---------------------------------------------------------------------
@@ -141,7 +197,9 @@ cw_pdb  pdb   VSS 2f
 * follows IB R_B. MF2 absorbs the 3 to 8 uA of the dividers.
 XMF4 vin  PG  VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=10 ad=1.45 as=1.45 pd=10.6 ps=10.6
 XMF3 vin  vin nrb VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XRB  nrb  VSS VSS sky130_fd_pr__res_high_po w=1 l=211.6
+* R_B, 20 segments
+XRB_1 nrb  rb_1 VSS ref_r10
+XRB_2 rb_1 VSS  VSS ref_r10
 XMF5 NG   PG  VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=10 ad=1.45 as=1.45 pd=10.6 ps=10.6
 XMF1 NG   vin VOFF VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
 XMF2 VOFF GATE VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
@@ -153,11 +211,6 @@ XMPN4 VOFF  PD  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.5
 XMPN5 NG    PD  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPN6 vin   PD  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* --- wire loads ---
-cw_voff VOFF  VSS 10f
-cw_vin  vin   VSS 2f
-cw_nrb  nrb   VSS 2f
-cw_ng   NG    VSS 2f
 .ends ref_follower
 
 * ---------------------------------------------------------------------
