@@ -59,6 +59,7 @@ class Shapes:
     def __init__(self):
         self.boxes = []
         self.labels = []
+        self.cells = []
 
     def box(self, layer, x1, y1, x2, y2):
         self.boxes.append((layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
@@ -66,11 +67,17 @@ class Shapes:
     def label(self, layer, x, y, text):
         self.labels.append((layer, x, y, text))
 
+    def cell(self, source, name, x, y):
+        """An instance of a fixed cell read from a GDS file, origin at x, y."""
+        self.cells.append((source, name, x, y))
+
     def extend(self, other, dx=0.0, dy=0.0):
         for layer, x1, y1, x2, y2 in other.boxes:
             self.boxes.append((layer, x1 + dx, y1 + dy, x2 + dx, y2 + dy))
         for layer, x, y, text in other.labels:
             self.labels.append((layer, x + dx, y + dy, text))
+        for source, name, x, y in other.cells:
+            self.cells.append((source, name, x + dx, y + dy))
 
 
 class Pin:
@@ -452,6 +459,17 @@ def write_gds(shapes, name, path):
         cell.shapes(index[layer]).insert(region.merged())
     for layer, x, y, text in shapes.labels:
         cell.shapes(index[layer]).insert(db.Text(text, db.Trans(round(snap(x) * 1000), round(snap(y) * 1000))))
+
+    # fixed cells, copied once each from their own GDS
+    fixed = {}
+    for source, name, x, y in shapes.cells:
+        if name not in fixed:
+            library = db.Layout()
+            library.read(str(source))
+            fixed[name] = layout.create_cell(name)
+            fixed[name].copy_tree(library.cell(name))
+        place = db.Trans(round(snap(x) * 1000), round(snap(y) * 1000))
+        cell.insert(db.CellInstArray(fixed[name].cell_index(), place))
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(path))
     return cell.dbbox()
