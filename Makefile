@@ -30,9 +30,10 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the drawn bias core; signoff judges the GDS and builds nothing
+# the drawn blocks; signoff judges the GDS and builds nothing
 layout:
 	$(PYTHON_EXE) layout/bias_core.py build/gds/bias_core.gds
+	$(PYTHON_EXE) layout/ref.py build/gds/ref.gds
 
 signoff: layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
