@@ -5,9 +5,12 @@ Schivo reference start-up bench: supply ramps with no initial conditions against
 
 * Three copies of the reference, each loaded as in the driver by the V-I
 * stage's two 300 kohm dividers to VOFF, one from VP and one from VCTRL
-* at 0 V. xfast and xslow start from zero on ramped supplies. xgood has a
-* steady supply and starts from .ic at the settled state of tt, from
-* which it relaxes to its own corner's state without the start-up pull.
+* at 0 V. xfast and xslow start from zero on ramped supplies in a run
+* with no initial conditions. xgood has a steady supply and is forced in
+* a run of its own, whose operating point holds its inner nodes at the
+* settled values of tt. Released, it relaxes to its own corner's state
+* with the start-up circuit idle, so a reference that cannot start still
+* finds its target there.
 
 .include ../ip/ref.spice
 
@@ -56,18 +59,24 @@ cs  vps   0 20f
 
 .control
 save v(vpg) v(vpf) v(vps)
+
+* forced run first; its plot stays as tran1
+tran 20n 30u
+meas tran vp_good avg v(vpg) from=20u to=30u
+
+* supply ramps with no initial conditions
 tran 20n 140u uic
-meas tran vp_good avg v(vpg) from=130u to=140u
 meas tran vp_fast avg v(vpf) from=130u to=140u
 meas tran vp_slow avg v(vps) from=130u to=140u
-let dev_fast = 100 * abs(vp_fast - vp_good) / vp_good
-let dev_slow = 100 * abs(vp_slow - vp_good) / vp_good
+let good = tran1.vp_good
+let dev_fast = 100 * abs(vp_fast - good) / good
+let dev_slow = 100 * abs(vp_slow - good) / good
 let dev = dev_fast
 if dev_slow > dev_fast
   let dev = dev_slow
 end
 echo "vp_dev_pct = $&dev"
-echo "vp_v = $&vp_good"
+echo "vp_v = $&good"
 echo "vp_fast_v = $&vp_fast"
 echo "vp_slow_v = $&vp_slow"
 .endc
