@@ -477,3 +477,62 @@ closed form of MSK. Every chip carries the same sampled half-sine pulse,
 so the pulse's sampling images add coherently in the adjacent band. The
 test signal is made at 128 samples a chip, where the lift is 0.01 dB
 (tests/test_acp.py, against the closed form integrated numerically).
+
+7 Failures met drawing the reference
+====================================
+
+The reference is drawn by layout/ref.py and signed off by
+signoff/ref.toml. It measures 190.6 by 191.8 um. In `signoff run
+signoff/ref.toml` the extracted reference reaches the forced run's V_P
+after both supply ramps at every corner, with no deviation at the
+printed precision, and V_P is 1.1353 to 1.1419 V (refup bench, extracted
+layout). The layout failures below were reported by
+`signoff run signoff/ref.toml --only drc,lvs,pex`, and the schematic
+figures come from bench/blocks/ref.toml run with `signoff sim` at the five
+corners.
+
+7.1 PSDM between PNP cells
+--------------------------
+
+The kit's PNP cell carries PSDM out to its own edge. At a pitch of 7.0 um
+the 6.7 um cells left 0.30 um of PSDM spacing, below the 0.38 um minimum
+(KLayout psdm.1, 40 places). The array pitch is now 7.1 um.
+
+7.2 Contacts off the 5 nm grid
+------------------------------
+
+The contacts onto the PNP's collector ring were centred 0.3775 um inside
+the cell, so snapping their edges to the grid made them 0.175 um long
+(KLayout ct.1_b, 140 places). A ground pin centred on such a ring gave a
+via1 of the wrong size (KLayout via.1a and Magic's via.1a + 2 * via.4a).
+The ring contacts and the pins are now centred on the grid.
+
+7.3 Every resistor segment carries a head
+-----------------------------------------
+
+Netgen merges the series segments of the resistor array, but the
+extraction keeps each segment with its own contact head of about 300 ohm,
+so a string of n segments simulates n - 1 heads above one single body
+of the same total length (10% for R1A at 103 segments). The schematic now
+lists the segments, with every resistor a whole number of one w = 1 um,
+l = 9.45 um segment. From the kit's res_high_po equations at nominal, R0,
+R1A, R1B, R_O and R_B lie within +0.63, -0.30, -0.37, +0.28 and 0.00% of
+the values they were trimmed at, and R1A stays 4.0% above R1B. With the
+segments and without the wire loads, V_P is 1.1353 to 1.1419 V over the
+corners (corner bench, schematic), against 1.1335 to 1.1399 V before.
+V_P settles after PD release within 0.52 to 1.00 us (wake bench), and
+the 30 mismatch samples at tt span 1.1231 to 1.1650 V with a sigma of
+11.6 mV (corner bench).
+
+7.4 Forced start-up run that needed the start-up
+------------------------------------------------
+
+The first start-up bench forced its reference with .ic in the same run as
+the ramps, under uic. The nodes without .ic began at 0 V, so the
+amplifier's load pulled PG to VDD and the reference collapsed, and only
+the start-up circuit brought it back. With the start-up pull-down open
+(the start-up fault applied to a copy, refup bench with --schematic at
+tt) the forced copy read 0.9 uV and the bench 81%. The forced copy now
+runs first on its own, with its inner nodes held at their settled values
+while the operating point is found. With the same fault it holds
+1.1419 V, and the bench reads 100% at tt and ss_cold.
