@@ -2,6 +2,8 @@
 # measure.py  figures of merit from simulated waveforms
 # ---------------------------------------------------------------------
 
+import math
+
 import numpy as np
 
 
@@ -360,6 +362,51 @@ def phase_margin_deg(freq, loop_gain):
         fraction = log_magnitude[k] / (log_magnitude[k] - log_magnitude[k + 1])
         crossing_phase = phase[k] + fraction * (phase[k + 1] - phase[k])
         margins.append(180.0 + crossing_phase)
+    return float(min(margins))
+
+
+def gain_margin_db(freq, loop_gain):
+    """Gain margin -20 log10 |T| in dB where the phase of T reaches -180 degrees.
+
+    T is the return ratio, as for phase_margin_deg, and the phase is
+    unwrapped from the lowest frequency, which must lie within 135 degrees
+    of zero. Every crossing of an odd multiple of 180 degrees, falling or
+    rising, is interpolated in log frequency (phase and log |T| both
+    linear), and the smallest margin is returned. A margin is positive
+    when |T| is below 1 there, so a crossing with |T| above 1 gives a
+    negative figure. A phase that never reaches -180 degrees over the
+    sweep has no crossing, and math.inf is returned.
+    """
+    freq = np.atleast_1d(_values("freq", freq, minimum=2))
+    loop_gain = np.atleast_1d(_values("loop_gain", loop_gain, minimum=2, allow_complex=True))
+    _same_length(freq=freq, loop_gain=loop_gain)
+    if np.any(freq <= 0.0):
+        raise ValueError("freq must be positive")
+    if np.any(np.diff(freq) <= 0.0):
+        raise ValueError("freq must be strictly increasing")
+
+    magnitude = np.abs(loop_gain)
+    if np.any(magnitude == 0.0):
+        raise ValueError("loop_gain is zero at some frequency")
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    if abs(phase[0]) > 135.0:
+        raise ValueError(f"T has phase {phase[0]:.1f} deg at {freq[0]:.4g} Hz, "
+                         "expected the return ratio (positive at DC)")
+
+    # crossings of -180, +180, -540, ... between neighbouring points
+    log_magnitude = np.log10(magnitude)
+    margins = []
+    for k in range(freq.size - 1):
+        low, high = sorted((phase[k], phase[k + 1]))
+        if low == high:
+            continue
+        for turn in range(math.ceil((low - 180.0) / 360.0), math.floor((high - 180.0) / 360.0) + 1):
+            level = 180.0 + 360.0 * turn
+            fraction = (level - phase[k]) / (phase[k + 1] - phase[k])
+            crossing = log_magnitude[k] + fraction * (log_magnitude[k + 1] - log_magnitude[k])
+            margins.append(-20.0 * crossing)
+    if not margins:
+        return math.inf
     return float(min(margins))
 
 

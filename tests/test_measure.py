@@ -14,6 +14,7 @@ from schivo import (
     carrier_gain_db,
     compression_point_dbm,
     gain_error_db,
+    gain_margin_db,
     linearity_error_db,
     linearity_residuals_db,
     loop_gain_tian,
@@ -418,6 +419,66 @@ def test_phase_margin_rejects_bad_loops():
         phase_margin_deg(freq, -loop_gain)
     with pytest.raises(ValueError):
         phase_margin_deg(freq[::-1], loop_gain)
+
+
+# ---------------------------------------------------------------------
+# Gain margin
+# ---------------------------------------------------------------------
+
+def test_gain_margin_three_equal_poles():
+    # Each pole lags 60 degrees at sqrt(3) f_p, where |T| = A / 4^1.5 = A / 8.
+    dc_gain, pole = 2.0, 1e4
+    freq = np.logspace(0, 9, 451)
+    loop_gain = dc_gain / (1 + 1j * freq / pole) ** 3
+    expected = 20.0 * math.log10(8.0 / dc_gain)
+    assert expected == pytest.approx(12.041, abs=0.001)
+    assert gain_margin_db(freq, loop_gain) == pytest.approx(expected, abs=0.01)
+
+    # |T| above 1 at the crossing reads negative
+    assert gain_margin_db(freq, 5 * loop_gain) == pytest.approx(expected - 20 * math.log10(5), abs=0.01)
+
+
+def test_gain_margin_without_phase_crossing_is_infinite():
+    freq = np.logspace(0, 9, 91)
+    loop_gain = 100.0 / ((1 + 1j * freq / 1e3) * (1 + 1j * freq / 150e3))
+    assert gain_margin_db(freq, loop_gain) == math.inf
+
+
+def _two_phase_crossings(first_db, second_db):
+    # The phase falls through -180 degrees at 10^2.7 Hz and rises back
+    # through it at 10^5.5 Hz, with |T| flat around each crossing.
+    freq = np.logspace(0, 9, 181)
+    log_freq = np.log10(freq)
+    magnitude_db = np.interp(log_freq, [0, 2, 3.2, 5, 6, 9], [40, first_db, first_db, second_db, second_db, -40])
+    phase = np.interp(log_freq, [0, 3, 5, 6, 9], [0, -200, -200, -160, -160])
+    return freq, 10 ** (magnitude_db / 20) * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("first, second", [(-20.0, -8.0), (-8.0, -20.0)])
+def test_gain_margin_takes_worst_crossing(first, second):
+    freq, loop_gain = _two_phase_crossings(first, second)
+    assert gain_margin_db(freq, loop_gain) == pytest.approx(8.0, abs=1e-9)
+
+
+def test_gain_margin_rejects_bad_loops():
+    freq = np.logspace(0, 9, 91)
+    loop_gain = 2.0 / (1 + 1j * freq / 1e4) ** 3
+    with pytest.raises(ValueError):
+        gain_margin_db(freq, -loop_gain)
+    with pytest.raises(ValueError):
+        gain_margin_db(freq[::-1], loop_gain)
+    with pytest.raises(ValueError):
+        gain_margin_db(freq[:-1], loop_gain)
+    with pytest.raises(ValueError):
+        gain_margin_db(None, loop_gain)
+    with pytest.raises(ValueError):
+        gain_margin_db(freq, [])
+    with pytest.raises(ValueError):
+        gain_margin_db(freq, np.where(freq > 1e6, np.nan, loop_gain))
+    with pytest.raises(ValueError):
+        gain_margin_db(freq, ["garbled"] * freq.size)
+    with pytest.raises(ValueError):
+        gain_margin_db(-freq, loop_gain)
 
 
 # ---------------------------------------------------------------------
