@@ -3,21 +3,18 @@
 # ---------------------------------------------------------------------
 
 import math
-import os
-import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
 from schivo import acp
+from schivo.deck import ROOT, ngspice, write_deck
 from schivo.measure import carrier_ratio, transducer_gain_db, worst
 from schivo.model import HIGH, LOW, RANGES, BiasLaw, Compression, Driver, GainLaw
 from schivo.post import run, run_folder
 from schivo.sweep import read_points, read_ranges, read_rows
 from schivo.wrdata import read_wrdata
 
-ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "bench" / "model"
 
 FREQ = 2.44e9
@@ -30,59 +27,6 @@ TABLE_STEP_DB = 5.0
 
 ACP_OUTPUT_DBM = -6.0
 ACP_SEED = 1
-
-
-# =========================== decks ===================================
-
-def top_level():
-    """The top level of ip/schivo.spice without its includes."""
-    lines = (ROOT / "ip" / "schivo.spice").read_text().splitlines()
-    return "\n".join(line for line in lines if not line.lower().startswith(".include")) + "\n"
-
-
-def write_deck(source, folder, params=None):
-    """Copy a deck into folder with signoff's models and cells in place of its own.
-
-    The deck's one include of ip/ becomes the corner's header, the cells
-    of the configuration and, for the whole chain, the top level.
-    """
-    text = Path(source).read_text()
-    include = re.compile(r"^\.include\s+\S*ip/(\w+)\.spice\s*$", re.MULTILINE | re.IGNORECASE)
-    found = include.findall(text)
-    if len(found) != 1:
-        raise ValueError(f"{source}: expected one include of ip/, found {len(found)}")
-    folder.mkdir(parents=True, exist_ok=True)
-    lines = [f".include {os.environ['SIGNOFF_HEADER']}",
-             f".include {os.environ['SIGNOFF_NETLIST']}"]
-    if found[0] == "schivo":
-        (folder / "top.spice").write_text(top_level())
-        lines.append(".include top.spice")
-    text = include.sub(lambda match: "\n".join(lines), text)
-
-    for name, value in (params or {}).items():
-        pattern = re.compile(rf"^\.param\s+{name}\s*=.*$", re.MULTILINE)
-        if len(pattern.findall(text)) != 1:
-            raise ValueError(f"{source}: no single .param {name} to set")
-        text = pattern.sub(f".param {name} = {value:.6g}", text)
-
-    deck = folder / Path(source).name
-    deck.write_text(text)
-    return deck
-
-
-def ngspice(deck):
-    """Run one deck in its own folder; any simulator error ends the bench."""
-    log = deck.with_suffix(".log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text()
-    bad = [line for line in text.splitlines()
-           if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE)
-           or "timestep too small" in line.lower()]
-    if result.returncode != 0 or bad:
-        detail = bad[0].strip() if bad else f"exit {result.returncode}"
-        raise ValueError(f"{deck}: ngspice failed ({detail}), see {log}")
 
 
 # =========================== block runs ==============================
