@@ -1,48 +1,152 @@
 # ---------------------------------------------------------------------
-# loops.py  phase margin of every loop from the Tian probes
+# loops.py  loops bench: every loop opened in the simulated netlist
 # ---------------------------------------------------------------------
 
 import os
+from pathlib import Path
 
-from schivo.measure import loop_gain_tian, phase_margin_deg
+from schivo.deck import ROOT, ngspice, write_deck
+from schivo.measure import gain_margin_db, loop_gain_tian, phase_margin_deg
+from schivo.netlist import (flatten, open_loop, read_subckts, replace_subckt,
+                            same_devices, write_subckt)
 from schivo.post import run, run_folder
+from schivo.sweep import read_rows
 from schivo.wrdata import read_wrdata
 
-# probe, its x and y nodes, and the VCTRL settings it runs at
+DECK = ROOT / "bench" / "loops.sp"
+DUT = "xdut"
+SWEEP = "ac dec 20 1k 10g"
+
+# VCTRL of each setting, high range
+SETTINGS = {"0p0": 0.0, "1p2": 1.2}
+
+# Each loop is broken at the gates on one net whose channel touches a
+# second net, so the driving side keeps the net and its wiring:
+#   ref  reference amplifier output PG, at the core, output and follower mirrors
+#   fol  V_OFF follower's NG, at the sink on VOFF
+#   vim  V-I amplifier output, main cell, at the follower
+#   vir  V-I amplifier output, replica cell, at the follower
+#   exp  I_P loop node, at the pair's tail
+#   clp  clamp amplifier output VB, at the bypass
 LOOPS = [
-    ("ref", "rpgx", "rpg", ["0p0"]),
-    ("fol", "fngx", "fng", ["0p0", "1p2"]),
-    ("vim", "gatemx", "gatem", ["0p0", "1p2"]),
-    ("vir", "gaterx", "gater", ["0p0", "1p2"]),
-    ("exp", "sx", "s", ["0p0", "1p2"]),
-    ("clp", "vbx", "vb", ["1p2"]),
+    ("ref", "ref",       "pg",        "vdd",           ["0p0"]),
+    ("fol", "ref",       "ng",        "voff",          ["0p0", "1p2"]),
+    ("vim", "bias_core", "xvi_gatem", "xvi_xm",        ["0p0", "1p2"]),
+    ("vir", "bias_core", "xvi_gater", "xvi_xr",        ["0p0", "1p2"]),
+    ("exp", "bias_core", "ip",        "xexp_s",        ["0p0", "1p2"]),
+    ("clp", "bias_core", "xclmp_vb",  "xclmp_xcore_n", ["1p2"]),
 ]
 
 # loops whose margin also has a row of its own
-OWN_FIGURES = {"clp": "pm_clamp_deg"}
+OWN_FIGURES = {"clp": ["pm_clamp_deg"], "vim": ["pm_vi_deg"], "vir": ["pm_vi_deg"]}
+
+# gate widths at a break may differ from the schematic by LVS's tolerance
+WIDTH_TOLERANCE = 0.01
 
 
-def margin(folder, probe, x, y, setting):
-    names = [f"v({x})", f"v({y})", f"i(vpr_{probe})"]
-    columns = ["frequency"] + names
-    runs = []
-    for kind in ("v", "i"):
-        data = read_wrdata(os.path.join(folder, f"{probe}_{setting}_{kind}.txt"), columns)
-        runs.append(data)
+# =========================== opening =================================
+
+def instances(schematic):
+    """Instance name of each leaf cell in the top level."""
+    found = {}
+    for element in schematic["schivo"].elements:
+        if element.letter == "x":
+            found.setdefault(element.model, []).append(element.name)
+    return found
+
+
+def open_cells(netlist, schematic):
+    """Open every loop in a flat copy of its cell; the probes' paths and breaks."""
+    used = read_subckts(netlist)
+    text = Path(netlist).read_text()
+    top = instances(schematic)
+    breaks = {}
+    for cell in dict.fromkeys(loop[1] for loop in LOOPS):
+        if cell not in used:
+            raise ValueError(f"{netlist} holds no cell {cell}")
+        if len(top.get(cell, [])) != 1:
+            raise ValueError(f"the top level holds {len(top.get(cell, []))} instances of {cell}")
+        path = f"{DUT}.{top[cell][0]}"
+
+        opened = flatten(used, cell)
+        drawn = flatten(schematic, cell)
+        view = "schematic" if same_devices(opened, drawn) else "extracted"
+        for probe, owner, net, channel, _ in LOOPS:
+            if owner != cell:
+                continue
+            opened, cut = open_loop(opened, probe, net, channel)
+            drawn, reference = open_loop(drawn, probe, net, channel)
+            if abs(cut.width_um - reference.width_um) > WIDTH_TOLERANCE * reference.width_um:
+                raise ValueError(f"loop {probe}: {cut.width_um:.3f} um of gate on {net} in the "
+                                 f"{view} {cell}, {reference.width_um:.3f} um in the schematic")
+            breaks[probe] = (path, cut)
+            gates = f"{len(cut.gates)} gate" + ("s" if len(cut.gates) > 1 else "")
+            print(f"loop {probe}: opened in the {view} netlist of {cell} at {net}, "
+                  f"{gates} of {cut.width_um:.2f} um moved to {cut.probe_node}")
+        text = replace_subckt(text, cell, write_subckt(opened, f"{cell}, {view}, loops opened"))
+    return text, breaks
+
+
+def control(breaks):
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for setting, vctrl in SETTINGS.items():
+        lines += [f"alter vctrl dc = {vctrl}", "op", f"let vp = v({DUT}.vp)",
+                  f'echo "vp {vctrl} $&vp" >> vp.txt', "destroy all"]
+        for probe, _, _, _, settings in LOOPS:
+            if setting not in settings:
+                continue
+            path, cut = breaks[probe]
+            vectors = " ".join(vectors_of(path, cut, probe))
+            for kind, source in (("v", f"@v.{path}.vpr_{probe}[acmag]"),
+                                 ("i", f"@i.{path}.ipr_{probe}[acmag]")):
+                lines += [f"alter {source} = 1", SWEEP,
+                          f"wrdata {probe}_{setting}_{kind}.txt {vectors}",
+                          f"alter {source} = 0", "destroy all"]
+    lines.append(".endc")
+    return "\n".join(lines) + "\n"
+
+
+def vectors_of(path, cut, probe):
+    return [f"v({path}.{cut.net})", f"v({path}.{cut.probe_node})", f"i(v.{path}.vpr_{probe})"]
+
+
+# =========================== margins =================================
+
+def margins(folder, path, cut, probe, setting):
+    names = vectors_of(path, cut, probe)
+    runs = [read_wrdata(folder / f"{probe}_{setting}_{kind}.txt", ["frequency"] + names)
+            for kind in ("v", "i")]
     freq = runs[0]["frequency"].real
-    loop = loop_gain_tian(*(runs[0][n] for n in names), *(runs[1][n] for n in names))
-    return phase_margin_deg(freq, loop)
+    loop = loop_gain_tian(*(runs[0][name] for name in names), *(runs[1][name] for name in names))
+    gain_margin = gain_margin_db(freq, loop)
+    if gain_margin == float("inf"):
+        raise ValueError(f"loop {probe} at {setting}: the phase never reaches -180 deg "
+                         f"below {freq[-1]:.3g} Hz, so the gain margin is not measured")
+    return phase_margin_deg(freq, loop), gain_margin
 
 
 def main():
-    folder = run_folder()
-    for probe, x, y, settings in LOOPS:
+    folder = Path(run_folder())
+    schematic = read_subckts(ROOT / "ip" / "schivo.spice")
+
+    print("loops opened in a copy of the cells' netlist")
+    text, breaks = open_cells(os.environ["SIGNOFF_NETLIST"], schematic)
+    netlist = folder / "cells_open.spice"
+    netlist.write_text(text)
+    ngspice(write_deck(DECK, folder / "loops", netlist=netlist, control=control(breaks)))
+
+    for _, vp in read_rows(folder / "loops" / "vp.txt", "vp", 2):
+        print(f"vp_v = {vp:.4f}")
+    for probe, _, _, _, settings in LOOPS:
+        path, cut = breaks[probe]
         for setting in settings:
-            pm = margin(folder, probe, x, y, setting)
+            pm, gm = margins(folder / "loops", path, cut, probe, setting)
             print(f"pm_{probe}_{setting}_deg = {pm:.2f}")
+            print(f"gm_{probe}_{setting}_db = {gm:.2f}")
             print(f"pm_deg = {pm:.2f}")
-            if probe in OWN_FIGURES:
-                print(f"{OWN_FIGURES[probe]} = {pm:.2f}")
+            print(f"gm_db = {gm:.2f}")
+            for name in OWN_FIGURES.get(probe, []):
+                print(f"{name} = {pm:.2f}")
 
 
 if __name__ == "__main__":

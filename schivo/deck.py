@@ -7,13 +7,28 @@ import re
 import subprocess
 from pathlib import Path
 
+from schivo.netlist import read_subckts
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def top_level():
-    """The top level of ip/schivo.spice without its includes."""
-    lines = (ROOT / "ip" / "schivo.spice").read_text().splitlines()
-    return "\n".join(line for line in lines if not line.lower().startswith(".include")) + "\n"
+def top_level(netlist):
+    """The top level of ip/schivo.spice for a deck that includes netlist.
+
+    An include of a file that defines a cell of netlist is dropped, since
+    netlist replaces it. Any other (the coil) points at ip/.
+    """
+    cells = set(read_subckts(netlist))
+    lines = []
+    for line in (ROOT / "ip" / "schivo.spice").read_text().splitlines():
+        words = line.split()
+        if not words or words[0].lower() != ".include":
+            lines.append(line)
+            continue
+        target = (ROOT / "ip" / words[1].strip("'\"")).resolve()
+        if not cells.intersection(read_subckts(target, follow=False)):
+            lines.append(f".include {target}")
+    return "\n".join(lines) + "\n"
 
 
 def write_deck(source, folder, params=None, netlist=None, control=None):
@@ -31,10 +46,10 @@ def write_deck(source, folder, params=None, netlist=None, control=None):
         raise ValueError(f"{source}: expected one include of ip/, found {len(found)}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    lines = [f".include {os.environ['SIGNOFF_HEADER']}",
-             f".include {netlist or os.environ['SIGNOFF_NETLIST']}"]
+    netlist = netlist or os.environ["SIGNOFF_NETLIST"]
+    lines = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {netlist}"]
     if found[0] == "schivo":
-        (folder / "top.spice").write_text(top_level())
+        (folder / "top.spice").write_text(top_level(netlist))
         lines.append(".include top.spice")
     text = include.sub(lambda match: "\n".join(lines), text)
 
