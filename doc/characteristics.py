@@ -122,7 +122,7 @@ def summary(spec, found, path):
                  number(min(numbers)), typical_text, number(max(numbers))]
 
     bench = spec["figure"].split(".")[0]
-    source = {"model": sheet.MODEL, "loops": sheet.SCHEMATIC}.get(bench, sheet.EXTRACTED)
+    source = sheet.MODEL if bench == "model" else sheet.EXTRACTED
     about = spec.get("about", "")
     return [f"``{name}``", about[:1].upper() + about[1:], *cells, limit_text(spec),
             units.pop() or NONE, source], lacking

@@ -20,7 +20,6 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "schivo.toml"
 
 EXTRACTED = "transistors, bias core extracted"
-SCHEMATIC = "transistors, loops opened between the schematic subcircuits"
 MODEL = "model"
 
 SIZE = (6.4, 4.0)
