@@ -26,9 +26,15 @@ XMN3 OUT N1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.6 
 XML1 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XML2 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Miller compensation with nulling resistor
-XRZ OUT ZC VSS sky130_fd_pr__res_high_po w=1 l=24
-XCC ZC  N1 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* Miller compensation with nulling resistor. The drawn core puts about
+* 0.1 pF of wiring on OUT and on the follower's source, which left the
+* loop 35 degrees and 8 dB of gain margin at ff_hot with a 12 um cap and
+* 8 kohm (loops bench, extracted core). Twice the cap halves the
+* crossing, and 20 kohm sets the zero just above it, against the poles at
+* OUT and the follower's source: at least 68 degrees and 15 dB at every
+* corner (same bench).
+XRZ OUT ZC VSS sky130_fd_pr__res_high_po w=1 l=60
+XCC ZC  N1 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 
 * power-down clamps
 XMQ1 N1  PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58

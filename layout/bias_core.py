@@ -598,8 +598,8 @@ VI_AMP_N = [
     ("MQ1", "nfet_01v8",     "N1",  "PD", "VSS", 0.5, 0.5, 1),
     ("MQ2", "nfet_01v8",     "OUT", "PD", "VSS", 0.5, 0.5, 1),
 ]
-VI_AMP_RZ = [("XRZ", "OUT", "ZC", 1, 24)]
-VI_AMP_CC = [("XCC", "ZC", "N1", 12, 12)]
+VI_AMP_RZ = [("XRZ", "OUT", "ZC", 1, 60)]
+VI_AMP_CC = [("XCC", "ZC", "N1", 17, 17)]
 
 VI_CELL_DIVIDER = [
     ("XRD1", "VIN",  "RD12", 0.5, 150),
