@@ -477,3 +477,61 @@ closed form of MSK. Every chip carries the same sampled half-sine pulse,
 so the pulse's sampling images add coherently in the adjacent band. The
 test signal is made at 128 samples a chip, where the lift is 0.01 dB
 (tests/test_acp.py, against the closed form integrated numerically).
+
+7 Failures met opening the loops in the drawn core
+==================================================
+
+The loops bench opens every loop in a copy of the netlist that the other
+benches simulate, so a drawn block's loops carry its extracted
+capacitance. Each figure below is from `signoff sim signoff/schivo.toml
+BENCH --corner CORNER` with the bias core extracted and the reference
+and the RF stage as schematics.
+
+7.1 Command decks lost the coil
+-------------------------------
+
+Once the coil moved to the top level, the decks that a command bench
+writes held the simulated cells and the top level stripped of all its
+includes, so ngspice stopped at the coil instance with an unknown
+subcircuit (first loops run at tt). The model bench writes its decks the
+same way and stopped there too (its own bias-law deck at tt). The top
+level now keeps the include of every file that defines none of the
+simulated cells. The model bench then stops at its RF stage deck, whose
+port list predates the RF mirror's move into the RF block.
+
+7.2 V-I loops short of margin with the extracted wiring
+-------------------------------------------------------
+
+Opened between the schematic subcircuits, the V-I loops kept 57.8
+degrees at tt (loops bench, schematic core). Opened in the extracted
+core they kept 41.0 degrees at tt and 35.0 degrees with 8.1 dB of gain
+margin at ff_hot, below the 45 degrees of the stability row (loops
+bench, extracted core). The drawn core puts 105 and 126 fF of wiring on
+the two amplifier outputs, 33 fF of it between them, and about 80 fF on
+each follower's source. At ff_hot the phase of the loop gain then
+reached -180 degrees at 22.4 MHz, less than twice the 11.7 MHz unity-gain
+crossing (replica loop at VCTRL 0 V).
+
+The Miller cap is now 17 um square instead of 12 um, and the nulling
+resistor 20 kohm instead of 8 kohm, which sets its zero just above the
+crossing. The same loop now crosses unity at 6.9 MHz and reaches -180
+degrees at 41.1 MHz. The V-I loops keep at least 68.8 degrees (ff_hot)
+and 15.7 dB (ss_cold), and every loop at least 59.1 degrees and 11.9 dB,
+both on the reference loop at ss_cold (loops bench, extracted core, all
+five corners). A 32 kohm resistor alone reached 56.3 degrees and 12.2 dB
+at ff_hot. Twice the second-stage current reached 58.6 degrees with
+16 kohm, and with 24 kohm 65.7 degrees at ff_hot but 9.0 dB of gain
+margin at ss_cold (scratch copies of the opened extracted netlist, not
+kept).
+
+The V-I stage settles more slowly after PD release with the larger cap,
+and the worst wake-up settling time went from 1.149 to 1.155 us at
+ss_hot, and at ss_cold from 1.022 to 1.153 us at VCTRL 1.2 V, against
+the 1.2 us row (wake bench, extracted core). The step overshoot fell slightly (8.57 to 8.52% at
+ff_hot, steps bench, extracted core), and the gain and clamp figures at
+tt, ss_hot and ff_cold are unchanged (gain and clamp benches, extracted
+core). The extraction numbers the core's devices in a new order, so the
+30 mismatch samples at tt are drawn afresh. The clamped current's sigma
+over them went from 3.02% to 2.77%, above the 2.7% of its own row both
+times, and the worst sample from 9.31 to 10.68 mA (clamp bench,
+extracted core).
