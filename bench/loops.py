@@ -69,16 +69,16 @@ def open_cells(netlist, schematic):
         path = f"{DUT}.{top[cell][0]}"
 
         opened = flatten(used, cell)
-        drawn = flatten(schematic, cell)
-        view = "schematic" if same_devices(opened, drawn) else "extracted"
+        intended = flatten(schematic, cell)
+        view = "schematic" if same_devices(opened, intended) else "extracted"
         for probe, owner, net, channel, _ in LOOPS:
             if owner != cell:
                 continue
             opened, cut = open_loop(opened, probe, net, channel)
-            drawn, reference = open_loop(drawn, probe, net, channel)
-            if abs(cut.width_um - reference.width_um) > WIDTH_TOLERANCE * reference.width_um:
+            intended, expected = open_loop(intended, probe, net, channel)
+            if abs(cut.width_um - expected.width_um) > WIDTH_TOLERANCE * expected.width_um:
                 raise ValueError(f"loop {probe}: {cut.width_um:.3f} um of gate on {net} in the "
-                                 f"{view} {cell}, {reference.width_um:.3f} um in the schematic")
+                                 f"{view} {cell}, {expected.width_um:.3f} um in the schematic")
             breaks[probe] = (path, cut)
             gates = f"{len(cut.gates)} gate" + ("s" if len(cut.gates) > 1 else "")
             print(f"loop {probe}: opened in the {view} netlist of {cell} at {net}, "
