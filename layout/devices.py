@@ -502,3 +502,154 @@ def mims(row, table, name):
 def dummy(model, w, l, nf=1):
     supply = "VSS" if model.startswith("n") else "VDD"
     return ("DUMMY", model, supply, supply, supply, w, l, nf)
+
+
+# =========================== large-current parts =====================
+
+STRAP = 1.00       # metal1 gate strap over each bar of a strapped device
+SIDE = 0.60        # metal1 column joining the two gate straps
+ROOM = 1.50        # room for a side column and its metal2 stub
+
+# cut size, pitch and the enclosure kept by the metals above and below
+VIAS = {
+    "mcon": (0.17, 0.36, 0.06),
+    "via1": (0.15, 0.32, 0.085),
+    "via2": (0.20, 0.40, 0.085),
+    "via3": (0.20, 0.40, 0.09),
+}
+
+
+def via_field(shapes, layer, x1, y1, x2, y2):
+    """Fills a rectangle with cuts; the caller draws the metals."""
+    size, pitch, margin = VIAS[layer]
+    for x in array(min(x1, x2) + margin, max(x1, x2) - margin, size, pitch):
+        for y in array(min(y1, y2) + margin, max(y1, y2) - margin, size, pitch):
+            cut(shapes, layer, snap(x), snap(y), size)
+
+
+def mos_strapped(shapes, x0, kind, w, l, nf, d, g, s, room=(ROOM, ROOM), sides=(False, False)):
+    """Transistor for large currents, its diffusion from y = 0 to w.
+
+    Every finger is contacted at both ends and both gate bars are strapped
+    on metal1, joined by side columns where asked. Sources rise to a metal2
+    bus over the upper half of the fingers and drains to one over the lower
+    half. A dummy (d, g and s alike) gets one plate over the whole device,
+    straps included. Returns the width and a dict of boxes: diff, source,
+    drain or plate, top and bottom (the straps), left and right (the side
+    columns).
+    """
+    left, right = room
+    length = nf * l + (nf + 1) * SD
+    dx = x0 + left
+    end = dx + length + right
+    shapes.box("diff", dx, 0, dx + length, w)
+    shapes.box("nsdm" if kind == "n" else "psdm", dx - 0.125, -0.125, dx + length + 0.125, w + 0.125)
+
+    # fingers between two contacted bars
+    bars = (-BAR_GAP - BAR, w + BAR_GAP)
+    centres = []
+    for i in range(nf):
+        gx = dx + SD + i * (l + SD)
+        shapes.box("poly", gx, bars[0], gx + l, bars[1] + BAR)
+        centres.append(gx + l / 2)
+    bar_left = min(dx + SD, centres[0] - 0.165)
+    bar_right = max(dx + length - SD, centres[-1] + 0.165)
+    for yb in bars:
+        shapes.box("poly", bar_left, yb, bar_right, yb + BAR)
+        shapes.box("li", bar_left, yb, bar_right, yb + BAR)
+        shapes.box("npc", bar_left - 0.1, yb - 0.02, bar_right + 0.1, yb + BAR + 0.02)
+        for cx in centres:
+            cut(shapes, "licon", snap(cx), snap(yb + BAR / 2), 0.17)
+            cut(shapes, "mcon", snap(cx), snap(yb + BAR / 2), 0.17)
+    parts = {
+        "diff": (dx, 0, dx + length, w),
+        "top": (x0, bars[1], end, bars[1] + STRAP),
+        "bottom": (x0, bars[0] + BAR - STRAP, end, bars[0] + BAR),
+    }
+    shapes.box("met1", *parts["top"])
+    shapes.box("met1", *parts["bottom"])
+    for name, on, x in (("left", sides[0], x0), ("right", sides[1], end - SIDE)):
+        if on:
+            parts[name] = (x, parts["bottom"][1], x + SIDE, parts["top"][3])
+            shapes.box("met1", *parts[name])
+
+    # source and drain stripes, each with its vias to one bus
+    licons = array(0.06, w - 0.06, 0.17, 0.34)
+    mcons = array(0.06, w - 0.06, 0.17, 0.36)
+    low, high = mcons[0] - 0.145, mcons[-1] + 0.145
+    middle = w / 2
+    dummy = d == g == s
+    for i in range(nf + 1):
+        cx = dx + SD / 2 + i * (l + SD)
+        for cy in licons:
+            cut(shapes, "licon", snap(cx), snap(cy), 0.17)
+        shapes.box("li", cx - 0.115, min(licons[0], mcons[0]) - 0.165,
+                   cx + 0.115, max(licons[-1], mcons[-1]) + 0.165)
+        for cy in mcons:
+            cut(shapes, "mcon", snap(cx), snap(cy), 0.17)
+        shapes.box("met1", cx - METAL / 2, low, cx + METAL / 2, high)
+        if dummy:
+            span = (low, high)
+        elif i % 2 == 0:
+            span = (middle + 0.2, high)
+        else:
+            span = (low, middle - 0.2)
+        for cy in array(span[0] + 0.085, span[1] - 0.085, 0.15, 0.32):
+            cut(shapes, "via1", snap(cx), snap(cy), 0.15)
+
+    # buses, kept off the straps, or one plate tied to them
+    if dummy:
+        parts["plate"] = (dx, parts["bottom"][1], dx + length, parts["top"][3])
+        shapes.box("met2", *parts["plate"])
+        for strap in (parts["top"], parts["bottom"]):
+            for cx in centres:
+                cut(shapes, "via1", snap(cx), snap((strap[1] + strap[3]) / 2), 0.15)
+    else:
+        parts["source"] = (dx, middle + 0.2, dx + length, w)
+        parts["drain"] = (dx, 0, dx + length, middle - 0.2)
+        shapes.box("met2", *parts["source"])
+        shapes.box("met2", *parts["drain"])
+    return end - x0, parts
+
+
+def tap_bar(shapes, x1, y1, x2, y2):
+    """Substrate tap, lying or upright, under metal1 along its length."""
+    shapes.box("tap", x1, y1, x2, y2)
+    shapes.box("psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    shapes.box("li", x1, y1, x2, y2)
+    shapes.box("met1", x1 - 0.05, y1 - 0.05, x2 + 0.05, y2 + 0.05)
+    lying = x2 - x1 > y2 - y1
+    # the ends stay free of cuts, where bars cross in a ring
+    if lying:
+        xs, ys = array(x1 + 0.6, x2 - 0.6, 0.17, 0.5), [(y1 + y2) / 2]
+    else:
+        xs, ys = [(x1 + x2) / 2], array(y1 + 0.6, y2 - 0.6, 0.17, 0.5)
+    for x in xs:
+        for y in ys:
+            cut(shapes, "licon", snap(x), snap(y), 0.17)
+            cut(shapes, "mcon", snap(x), snap(y), 0.17)
+
+
+def res_generic_po(shapes, x0, w, l, a, b):
+    """N+ poly resistor standing upright, head a at the top."""
+    head = 0.70
+    cx = x0 + w / 2
+    total = l + 2 * head
+    shapes.box("poly", x0, 0, x0 + w, total)
+    shapes.box("polyres", x0, head, x0 + w, head + l)
+    pins = []
+    for net, side in ((b, "bottom"), (a, "top")):
+        yc = head - 0.35 if side == "bottom" else head + l + 0.35
+        for x in array(x0 + 0.08, x0 + w - 0.08, 0.17, 0.34):
+            cut(shapes, "licon", snap(x), snap(yc), 0.17)
+        shapes.box("li", x0, yc - 0.165, x0 + w, yc + 0.165)
+        shapes.box("npc", x0 - 0.1, yc - 0.185, x0 + w + 0.1, yc + 0.185)
+        for x in array(x0 + 0.06, x0 + w - 0.06, 0.17, 0.36):
+            cut(shapes, "mcon", snap(x), snap(yc), 0.17)
+        if side == "bottom":
+            shapes.box("met1", x0, -0.6, x0 + w, yc + 0.145)
+            pins.append(Pin(net, cx, -0.6, "bottom", width=w))
+        else:
+            shapes.box("met1", x0, yc - 0.145, x0 + w, total + 0.6)
+            pins.append(Pin(net, cx, total + 0.6, "top", width=w))
+    return w, total + 0.6, pins
