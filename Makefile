@@ -33,6 +33,7 @@ pytest:
 # the drawn bias core; signoff judges the GDS and builds nothing
 layout:
 	$(PYTHON_EXE) layout/bias_core.py build/gds/bias_core.gds
+	$(PYTHON_EXE) layout/rf_stage.py build/gds/rf_stage.gds
 
 signoff: layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
