@@ -324,17 +324,17 @@ def kelvin(top, at):
 
 # =========================== capacitors and gate input ===============
 
-# name, top, bottom, side (um)
-BYPASS = [("XCC", "VCAS", "VSS", 32.0)] * 4
-TANK = [("XCT", "LX", "VSS", 24.2), ("XCM", "LX", "RFOUT", 18.5)]
-INPUT = ("XCIN", "RFIN", "GA", 44.0)
+# name, top, bottom, w, l (um)
+BYPASS = [("XCC", "VCAS", "VSS", 32.0, 32.0)] * 4
+TANK = [("XCT", "LX", "VSS", 24.2, 24.2), ("XCM", "LX", "RFOUT", 18.5, 18.5)]
+INPUT = ("XCIN", "RFIN", "GA", 44.0, 44.0)
 GATE = ("XRG", "GA", "G", 4.0, 1.66)
 
 
-def capacitor(top, x0, side, pad_top):
+def capacitor(top, x0, w, l, pad_top):
     """A MIM capacitor whose top pad ends at pad_top; returns its pins."""
     shapes = Shapes()
-    width, height, pins = cap_mim(shapes, x0, side, side, "top", "bottom")
+    width, height, pins = cap_mim(shapes, x0, w, l, "top", "bottom")
     y0 = pad_top - height
     top.extend(shapes, 0, y0)
     return width, {pin.net: (pin.x, pin.y + y0) for pin in pins}
@@ -352,8 +352,8 @@ def capacitors(top, at):
     # bypass row under the bank, pads up to VCAS
     x = CORE_X
     low, high = VSS_BOTTOM
-    for name, net, ground, side in BYPASS:
-        width, pins = capacitor(top, x, side, CAP_PADS)
+    for name, net, ground, w, l in BYPASS:
+        width, pins = capacitor(top, x, w, l, CAP_PADS)
         cx, y = pins["top"]
         top.box("met3", cx - 1.0, CAP_PADS - 0.5, cx + 1.0, LINES["VCAS"][0] + 0.5)
         cx, y = pins["bottom"]
@@ -363,14 +363,14 @@ def capacitors(top, at):
 
     # tank capacitor and output match beside it, pads up to LX
     x += 2.0
-    width, pins = capacitor(top, x, TANK[0][3], CAP_PADS)
+    width, pins = capacitor(top, x, *TANK[0][3:], CAP_PADS)
     cx, y = pins["top"]
     top.box("met3", cx - 1.0, CAP_PADS - 0.5, cx + 1.0, LINES["LX"][0] + 0.5)
     cx, y = pins["bottom"]
     top.box("met3", cx - 1.0, low, cx + 1.0, y + 0.5)
     ends["VSS_BOTTOM"] = cx + 1.0
     x += width + 1.5
-    width, pins = capacitor(top, x, TANK[1][3], CAP_PADS)
+    width, pins = capacitor(top, x, *TANK[1][3:], CAP_PADS)
     cx, y = pins["top"]
     top.box("met3", cx - 1.0, CAP_PADS - 0.5, cx + 1.0, LINES["LX"][0] + 0.5)
     cx, y = pins["bottom"]
@@ -390,17 +390,18 @@ def gate_input(top, at):
     cx = x0 + w / 2
 
     # G down across VSS to the gate line
-    low = LINES["G"][0]
+    low, high = LINES["G"]
+    top.box("met2", x0, y0 - 0.6, x0 + w, y0)
     top.box("met2", cx - 1.0, low, cx + 1.0, y0)
     via_field(top, "via1", x0, y0 - 0.6, x0 + w, y0 - 0.05)
-    top.box("met2", x0, y0 - 0.6, x0 + w, y0)
-    via_field(top, "via2", cx - 1.0, low, cx + 1.0, LINES["G"][1])
+    via_field(top, "via2", cx - 1.0, low, cx + 1.0, high)
 
     # GA up into the input capacitor's bottom plate
     head = y0 + height
-    name, net, ground, side = INPUT
+    name, net, ground, w, l = INPUT
+    left = cx - w / 2 - 0.2
     shapes = Shapes()
-    width, cap_height, cap_pins = cap_mim(shapes, cx - side / 2 - 0.2, side, side, net, ground)
+    width, cap_height, pins = cap_mim(shapes, left, w, l, net, ground)
     cap_y = head + 1.0
     top.extend(shapes, 0, cap_y)
     top.box("met2", cx - 1.0, head - 0.6, cx + 1.0, cap_y)
@@ -409,7 +410,7 @@ def gate_input(top, at):
     via_field(top, "via2", cx - 1.0, head - 0.6, cx + 1.0, cap_y)
     pad = cap_y + cap_height
     label(top, "RFIN", cx - 1.0, pad - 1.8, cx + 1.0, pad)
-    return cx - side / 2 - 0.2
+    return left
 
 
 # =========================== lines and spine =========================
