@@ -3,7 +3,7 @@ RF stage gain law: gain at 2.44 GHz against an ideal bias current
 * rf_alpha.sp  RF gain and its slope against bias current
 * ---------------------------------------------------------------------
 .include ../../ip/rf_stage.spice
-.include ../../ip/rf_mirror.spice
+.include ../../ip/coil.spice
 
 * =========================== supply and logic ========================
 vdd    vdd   0     {vdd}
@@ -14,8 +14,8 @@ erange range 0     vdd 0 1
 * ideal current source in place of the bias core output
 ibias  vdd   vbn   0.1m
 
-XMIR vdd 0 pd range vbn vcas rf_mirror
-XRF  vddrf 0 rfin rfout vbn vcas rf_stage
+XRF vdd   0  pd range vbn rfin rfout lx rf_stage
+XL  vddrf lx coil l=2n
 
 * =========================== RF ports ================================
 vsrc emf  0 dc 0 ac 1

@@ -3,7 +3,7 @@ rf_mirror accuracy against IBIAS in both ranges
 * rf_mirror_dc.sp  RF current against IBIAS, settled transients
 * ---------------------------------------------------------------------
 .include ../../ip/rf_stage.spice
-.include ../../ip/rf_mirror.spice
+.include ../../ip/coil.spice
 
 * supply and logic
 vdd    vdd   0     {vdd}
@@ -14,8 +14,8 @@ vrange range 0     {vdd}
 * ideal current source in place of the bias core output
 ibias  vdd   vbn   0.8m
 
-XMIR vdd 0 pd range vbn vcas rf_mirror
-XRF  vddrf 0 rfin rfout vbn vcas rf_stage
+XRF vdd   0  pd range vbn rfin rfout lx rf_stage
+XL  vddrf lx coil l=2n
 rs   rfin  0 50
 rl   rfout 0 50
 

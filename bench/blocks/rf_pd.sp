@@ -3,7 +3,7 @@ rf_stage and rf_mirror power-down current
 * rf_pd.sp  power-down supply current of rf_stage and rf_mirror
 * ---------------------------------------------------------------------
 .include ../../ip/rf_stage.spice
-.include ../../ip/rf_mirror.spice
+.include ../../ip/coil.spice
 
 * supply and logic
 vdd    vdd   0     {vdd}
@@ -13,8 +13,8 @@ vrange range 0     {vdd}
 * the bias core output is off in power-down, so its ideal stand-in is zero
 ibias  vdd   vbn   0
 
-XMIR vdd 0 pd range vbn vcas rf_mirror
-XRF  vdd 0 rfin rfout vbn vcas rf_stage
+XRF vdd 0  pd range vbn rfin rfout lx rf_stage
+XL  vdd lx coil l=2n
 rs   rfin  0 50
 rl   rfout 0 50
 
@@ -32,7 +32,7 @@ while r < 2
   tran 10n 5u
   meas tran ivdd avg i(vdd) from=4u to=5u
   meas tran vbn_pd max v(vbn) from=4u to=5u
-  meas tran vcas_pd max v(vcas) from=4u to=5u
+  meas tran vcas_pd max v(xrf.vcas) from=4u to=5u
   let ipd = -ivdd*1e6
   let vbn_mv = vbn_pd*1000
   let vcas_mv = vcas_pd*1000

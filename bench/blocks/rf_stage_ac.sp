@@ -3,7 +3,7 @@ rf_stage transducer gain, output match and gain against RF current
 * rf_stage_ac.sp  transducer gain, S22 and gain against RF current
 * ---------------------------------------------------------------------
 .include ../../ip/rf_stage.spice
-.include ../../ip/rf_mirror.spice
+.include ../../ip/coil.spice
 
 * supply and logic
 vdd    vdd   0     {vdd}
@@ -14,8 +14,8 @@ vrange range 0     {vdd}
 * ideal current source in place of the bias core output
 ibias  vdd   vbn   0.8m
 
-XMIR vdd 0 pd range vbn vcas rf_mirror
-XRF  vddrf 0 rfin rfout vbn vcas rf_stage
+XRF vdd   0  pd range vbn rfin rfout lx rf_stage
+XL  vddrf lx coil l=2n
 
 * 50 ohm source (EMF) and 50 ohm load, each with its own AC drive
 vsrc emf  0 dc 0 ac 1
@@ -26,7 +26,7 @@ vout outp 0 dc 0 ac 0
 * stand-alone copy of the RF device for the ideal gm law
 vdgm dgm 0 0.6
 vggm ggm 0 0.6
-XMGM dgm ggm 0 0 sky130_fd_pr__nfet_01v8 W=250 L=0.15 nf=25 ad=36.25 as=37.7 pd=264.5 ps=275.08
+XMGM dgm ggm 0 0 sky130_fd_pr__nfet_01v8 W=750 L=0.18 nf=75 ad=108.75 as=110.2 pd=793.5 ps=804.08
 
 .control
 set noaskquit
@@ -70,7 +70,7 @@ end
 alter ibias = $&ib
 op
 let irf_ma = i(vrf)*1000
-let vcas_v = v(vcas)
+let vcas_v = v(xrf.vcas)
 let vx_v = v(xrf.x)
 echo "irf_ma = $&irf_ma"
 echo "vcas_v = $&vcas_v"

@@ -3,7 +3,7 @@ rf_mirror and rf_stage bias settling after PD release
 * rf_wake.sp  VBN, VCAS and RF current settling after PD falls
 * ---------------------------------------------------------------------
 .include ../../ip/rf_stage.spice
-.include ../../ip/rf_mirror.spice
+.include ../../ip/coil.spice
 
 * supply and logic; PD falls at 100 ns with a 1 ns edge
 vdd    vdd   0     {vdd}
@@ -14,8 +14,8 @@ vrange range 0     0
 * ideal current source in place of the bias core output, present throughout
 ibias  vdd   vbn   20u
 
-XMIR vdd 0 pd range vbn vcas rf_mirror
-XRF  vddrf 0 rfin rfout vbn vcas rf_stage
+XRF vdd   0  pd range vbn rfin rfout lx rf_stage
+XL  vddrf lx coil l=2n
 rs   rfin  0 50
 rl   rfout 0 50
 
@@ -32,11 +32,11 @@ while r < 2
   end
   tran 1n 5u 0 1n
   meas tran vbn_fin avg v(vbn) from=4.5u to=5u
-  meas tran vcas_fin avg v(vcas) from=4.5u to=5u
+  meas tran vcas_fin avg v(xrf.vcas) from=4.5u to=5u
   meas tran vg_fin avg v(xrf.g) from=4.5u to=5u
   meas tran irf_fin avg i(vrf) from=4.5u to=5u
   let evbn = abs(v(vbn) - vbn_fin) - 0.01*vbn_fin
-  let evcas = abs(v(vcas) - vcas_fin) - 0.01*vcas_fin
+  let evcas = abs(v(xrf.vcas) - vcas_fin) - 0.01*vcas_fin
   let evg = abs(v(xrf.g) - vg_fin) - 0.01*vg_fin
   let eirf = abs(i(vrf) - irf_fin) - 0.01*irf_fin
   meas tran tvbn when evbn=0 cross=last
