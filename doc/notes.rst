@@ -477,3 +477,194 @@ closed form of MSK. Every chip carries the same sampled half-sine pulse,
 so the pulse's sampling images add coherently in the adjacent band. The
 test signal is made at 128 samples a chip, where the lift is 0.01 dB
 (tests/test_acp.py, against the closed form integrated numerically).
+
+7 Failures met drawing the RF stage
+===================================
+
+The RF stage and its mirror are drawn by layout/rf_stage.py. Each failure
+below was reported by `signoff run signoff/rf_stage.toml --only
+drc,lvs,pex` on the drawing of its time unless another run is named.
+
+7.1 Cuts off the manufacturing grid
+-----------------------------------
+
+The first drawing gave 488 via1 cuts narrower than 0.15 um (KLayout's
+via.1a) and 784 places where Magic found two via1 cuts too close
+(via.2 - 2 * via.4a). A row of cuts centred between two grid points was
+rounded edge by edge to the 5 nm grid, so its cuts came out 0.145 or
+0.155 um wide. The new device functions snap each cut's centre to the
+grid before drawing it.
+
+7.2 Capacitor plates near their ground line
+-------------------------------------------
+
+The metal3 line that joins the bottom plates of the bypass capacitors ran
+0.6 um below their MIM layer, where Magic asks 1.34 um to unrelated metal3
+(capm.11, 264 places). The line now runs 1.6 um below.
+
+7.3 Wire estimates in the drawn schematic
+-----------------------------------------
+
+LVS refused the schematic's five wire-estimate capacitors as ideal
+elements, so they are removed and the extraction supplies the wiring. The
+extracted capacitance is far above the estimates, mostly the coupling
+between the 75 gate fingers and the source and drain stripes beside
+them. The table below gives the totals from `signoff extract
+signoff/rf_stage.toml` on the final layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Estimate (fF)
+     - Extracted (fF)
+     - Largest parts (fF)
+   * - G
+     - 40
+     - 114
+     - 83 to VSS, 22 to X
+   * - X
+     - 20
+     - 217
+     - 140 to VSS, 46 to LX, 22 to G
+   * - LX
+     - 30
+     - 163
+     - 73 to VSS, 46 to X, 30 to RFOUT
+   * - VCAS
+     - 50
+     - 444
+     - 401 to VSS, mostly the bypass capacitors' edges
+   * - RFOUT
+     - 20
+     - 39
+     - 30 to LX
+
+7.4 The drawn LX load detuned the tank
+--------------------------------------
+
+With the 1.33 pF tank capacitor, the extracted block peaked at 2.41 GHz
+at tt, 2.30 GHz at ss_hot and 2.53 GHz at ff_cold, against 2.49, 2.375
+and 2.625 GHz for the schematic, and its gain at 2.44 GHz at ss_hot fell
+from 14.13 to 12.99 dB (rf bench, `signoff sim signoff/rf_stage.toml rf`,
+extracted and with --schematic). The extra 0.13 pF on LX moved the tank
+by 3.3%. XCT came down to 24.2 um (1.19 pF), which puts the peaks back at
+2.49, 2.38 and 2.62 GHz and gives 13.59 dB at ss_hot (sign-off run of
+signoff/rf_stage.toml, extracted). The rf bench prints the peak as
+tune_ghz.
+
+7.5 Buses over the gate straps
+------------------------------
+
+The first drawing carried the source and drain buses of the common
+source and the cascode across their metal1 gate straps. That put 26 fF
+between G and X, which the stage's gain multiplies at the input, and
+88 fF between G and VSS. Kept to the fingers, the buses give 22 and 83 fF
+and the gain at tt rises by 0.07 dB to 15.01 dB (rf bench, extracted).
+The narrower buses still carry 10 mA (section 8.1).
+
+7.6 A peak-frequency measure that found nothing
+-----------------------------------------------
+
+A measure of the frequency where the gain equals its own maximum found
+nothing at tt and ss_hot, because the sweep reaches its maximum at one
+point and never crosses it. The rf bench takes the largest point of its
+5 MHz sweep instead.
+
+7.7 Block benches on the old ports
+----------------------------------
+
+The RF block decks under bench/blocks still placed rf_mirror and
+rf_stage as separate blocks with the old ports, and ngspice stopped with
+"Too few parameters for subcircuit type rf_stage" (rf_alpha block bench,
+tt). The decks now place the block with its eight ports and the coil
+between LX and the supply whose current they measure, and bench/blocks/rf.toml
+lists all five, which run at tt. They probe the schematic's devices, so
+they simulate the schematic, which now has neither wire loads nor the
+tank capacitor of 1.33 pF: the rf_alpha bench finds the peak at 2.59 GHz
+at tt (schematic).
+
+8 Drawn RF stage
+================
+
+8.1 Paths sized for 10 mA
+-------------------------
+
+Drain, source and supply paths follow the DC current-density rule of the
+kit's technology LEF for the sky130_fd_sc_hd library (DCCURRENTDENSITY
+AVERAGE at a junction temperature of 90 C): 2.8 mA/um on metal1 and
+metal2, 6.8 mA/um on metal3, and 0.29 and 0.48 mA a cut for via1 and
+via2. The table below gives each path of the 10 mA stage current, and of
+the 10.8 mA on VSS with the reference current, at 85 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Drawn
+     - Limit
+   * - each source or drain stripe (0.27 mA)
+     - metal1, 0.29 um; 14 via1 cuts to its bus
+     - 0.81 mA; 4.1 mA
+   * - source bus and drain bus (X) of the common source
+     - metal2, 4.8 um
+     - 13.4 mA
+   * - X between the rows
+     - metal2, 15.7 um
+     - 44 mA
+   * - source bus up to the VSS line
+     - metal2, 8 um; 200 via2 cuts
+     - 22 mA; 96 mA
+   * - VSS line to the spine
+     - metal3, 4 um; metal2, 4 um, with 50 via2 cuts at the spine
+     - 27 mA; 11.2 mA; 24 mA
+   * - VSS spine
+     - metal3, 2 um
+     - 13.6 mA
+   * - cascode drain bus down to the LX line
+     - metal2, 15.7 um; 390 via2 cuts
+     - 44 mA; 187 mA
+   * - LX line from the coil to the cascode
+     - metal3, 4 um
+     - 27 mA
+
+8.2 Source-bus drop and the mirror offset
+-----------------------------------------
+
+The common source's source bus is metal2 (0.125 ohm/sq in the same LEF),
+4.8 um wide and 48.5 um long over the upper half of its 38 source
+stripes, and it drains up to VSS through an 8 um exit at its centre. The
+mirror's reference units join this bus by a metal3 tap wire (0.047 ohm/sq)
+from the source bus of unit 1, which is the one unit on in the high
+range. The tap lands where the bus potential, plus the drop of the
+reference's own 0.8 mA in the tap wire, equals the current-weighted mean
+of the stripes at IMAX. `make layout` finds that point from the drawn
+geometry, treating the bus as a line along its length, and prints the
+figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at 10 mA
+     - Value
+   * - far end of the bus above the exit
+     - 1.135 mV
+   * - current-weighted mean of the source stripes above the exit
+     - 0.623 mV
+   * - tap, left of the exit
+     - 2.37 um
+   * - tap wire, metal3 and via2
+     - 0.414 ohm
+   * - reference sources against the stripe mean, high range
+     - -0.2 uV
+   * - reference sources against the stripe mean, low range (1.25 mA)
+     - +0.32 mV
+
+The reference units carry the same current per finger as the common
+source, whose gm/I_D is 12.7 /V at 10 mA and 19.8 /V at 1.25 mA
+(rf_stage_ac block bench, schematic, tt). Joined at the exit, the
+reference would sit 0.62 mV below the stripes' mean, and the stage would
+carry 0.8% less than its ratio at IMAX. With the tap the high range has
+no offset. In the low range the bus drop falls eightfold while the tap
+wire still carries 0.8 mA, so the stage runs 0.6% above its ratio there.
+Capacitance-only extraction shows none of this.
