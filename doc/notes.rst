@@ -506,11 +506,9 @@ The metal3 line that joins the bottom plates of the bypass capacitors ran
 -----------------------------------------
 
 LVS refused the schematic's five wire-estimate capacitors as ideal
-elements, so they are removed and the extraction supplies the wiring. The
-extracted capacitance is far above the estimates, mostly the coupling
-between the 75 gate fingers and the source and drain stripes beside
-them. The table below gives the totals from `signoff extract
-signoff/rf_stage.toml` on the final layout.
+elements, so they are removed and the extraction supplies the wiring,
+which is far above the estimates. The table below gives the totals from
+`signoff extract signoff/rf_stage.toml` on the final layout.
 
 .. list-table::
    :header-rows: 1
@@ -534,7 +532,7 @@ signoff/rf_stage.toml` on the final layout.
    * - VCAS
      - 50
      - 444
-     - 401 to VSS, mostly the bypass capacitors' edges
+     - 401 to VSS
    * - RFOUT
      - 20
      - 39
@@ -548,7 +546,7 @@ at tt, 2.30 GHz at ss_hot and 2.53 GHz at ff_cold, against 2.49, 2.375
 and 2.625 GHz for the schematic, and its gain at 2.44 GHz at ss_hot fell
 from 14.13 to 12.99 dB (rf bench, `signoff sim signoff/rf_stage.toml rf`,
 extracted and with --schematic). The extra 0.13 pF on LX moved the tank
-by 3.3%. XCT came down to 24.2 um (1.19 pF), which puts the peaks back at
+down by 3.2%. XCT came down to 24.2 um (1.19 pF), which puts the peaks back at
 2.49, 2.38 and 2.62 GHz and gives 13.59 dB at ss_hot (sign-off run of
 signoff/rf_stage.toml, extracted). The rf bench prints the peak as
 tune_ghz.
