@@ -83,6 +83,8 @@ def control():
 # =========================== RF core =================================
 
 FINGER = 10.0          # common source and cascode
+RF_L, RF_NF = 0.18, 75
+CASCODE_L, CASCODE_NF = 0.15, 25
 UNIT_FINGER = 10.3     # mirror units, 3% wider by design
 PITCH = 6.4            # mirror unit pitch in both rows
 ROW_B = 0.0            # cascode row
@@ -154,12 +156,12 @@ def core(top):
     width, at["dummy_ref_right"] = device(top, ROW_A, x, UNIT_FINGER, 0.18, 2, "VSS", "VSS", "VSS",
                                           room=(0.5, 0.5))
     x += width + 1.0
-    width, at["dummy_rf_left"] = device(top, ROW_A, x, FINGER, 0.18, 2, "VSS", "VSS", "VSS",
+    width, at["dummy_rf_left"] = device(top, ROW_A, x, FINGER, RF_L, 2, "VSS", "VSS", "VSS",
                                         room=(0.5, 0.5))
     x += width + 0.5
-    width, at["M1"] = device(top, ROW_A, x, FINGER, 0.18, 75, "X", "G", "VSS", sides=(True, True))
+    width, at["M1"] = device(top, ROW_A, x, FINGER, RF_L, RF_NF, "X", "G", "VSS", sides=(True, True))
     x += width + 0.5
-    width, at["dummy_rf_right"] = device(top, ROW_A, x, FINGER, 0.18, 2, "VSS", "VSS", "VSS",
+    width, at["dummy_rf_right"] = device(top, ROW_A, x, FINGER, RF_L, 2, "VSS", "VSS", "VSS",
                                          room=(0.5, 0.5))
     right = x + width + 1.0
 
@@ -177,9 +179,9 @@ def core(top):
                                           0.15, 2, "VSS", "VSS", "VSS", room=(0.5, 0.5))
     m1 = at["M1"]["diff"]
     centre = (m1[0] + m1[2]) / 2
-    length = 25 * 0.15 + 26 * SD
-    width, at["M2"] = device(top, ROW_B, centre - length / 2 - ROOM, FINGER, 0.15, 25, "LX", "VCAS", "X",
-                             sides=(True, True))
+    length = CASCODE_NF * CASCODE_L + (CASCODE_NF + 1) * SD
+    width, at["M2"] = device(top, ROW_B, centre - length / 2 - ROOM, FINGER, CASCODE_L, CASCODE_NF,
+                             "LX", "VCAS", "X", sides=(True, True))
 
     # tap ring with a strip between the rows
     bottom, top_strip = STRIPS["bottom"], STRIPS["top"] + TAP
@@ -257,7 +259,8 @@ def source_drop(at, tap_x, stage, reference):
     """
     x1, y1, x2, y2 = at["M1"]["source"]
     ohm_per_um = SHEET["met2"] / (y2 - y1)
-    stripes = [(x1 + SD / 2 + 2 * k * (0.18 + SD), stage / 75 * (1 if k == 0 else 2)) for k in range(38)]
+    stripes = [(x1 + SD / 2 + 2 * k * (RF_L + SD), stage / RF_NF * (1 if k == 0 else 2))
+               for k in range(RF_NF // 2 + 1)]
     loads = stripes + [(tap_x, reference)]
     left, right = at["exit"][0], at["exit"][2]
 
@@ -312,7 +315,7 @@ def kelvin(top, at):
     via_field(top, "via2", unit[0], y1, unit[2], y2)
     via_field(top, "via2", tap_x - 1.0, y1, tap_x + 1.0, y2)
 
-    # figures for the design notes
+    # the drop and the offset left at both ranges
     error, values, mean = offset(at, tap_x, I_STAGE, I_REFERENCE)
     low_range, _, _ = offset(at, tap_x, I_STAGE / 8, I_REFERENCE)
     print(f"source bus at 10 mA: far end {max(v for v, c in values) * 1e3:.3f} mV, "
