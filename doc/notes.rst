@@ -666,3 +666,13 @@ carry 0.8% less than its ratio at IMAX. With the tap the high range has
 no offset. In the low range the bus drop falls eightfold while the tap
 wire still carries 0.8 mA, so the stage runs 0.6% above its ratio there.
 Capacitance-only extraction shows none of this.
+
+8.3 The planted bypass fault on the drawn block
+-----------------------------------------------
+
+With the block drawn, a slip in the schematic alone would be caught by
+LVS (XCC's area of 409.6 um2 against 4096 um2 drawn). The planted fault
+therefore makes the same slip in the layout script, so that only the
+model can catch it. On a patched copy rebuilt with `make layout`, LVS
+passes and the model row reads 1.16 dB at tt, against 0.15 dB on the
+clean design (model bench, extracted RF block and bias core).
