@@ -34,6 +34,7 @@ pytest:
 layout:
 	$(PYTHON_EXE) layout/bias_core.py build/gds/bias_core.gds
 	$(PYTHON_EXE) layout/ref.py build/gds/ref.gds
+	$(PYTHON_EXE) layout/rf_stage.py build/gds/rf_stage.gds
 
 signoff: layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
