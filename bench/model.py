@@ -43,7 +43,7 @@ IDEAL_CASCODE = ("rf_stage", ["VCAS"], "rf_stage_vcas")
 
 def gain_sweep(folder, vcas):
     """Small-signal gain of the RF stage over its bias current."""
-    ngspice(write_deck(DECKS / "rf_gain.sp", folder, {"vcas": vcas}, IDEAL_CASCODE))
+    ngspice(write_deck(DECKS / "rf_gain.sp", folder, {"vcas": vcas}, expose=IDEAL_CASCODE))
     rows = read_rows(folder / "rf.txt", "rf", 4)
     # source EMF is 1 V
     return rows[:, 0], rows[:, 1], 2.0 * (rows[:, 2] + 1j * rows[:, 3])
@@ -51,7 +51,8 @@ def gain_sweep(folder, vcas):
 
 def power_sweep(folder, ibias, vcas):
     """Complex gain at each input level, one bias; rows as LEVELS_DBM."""
-    ngspice(write_deck(DECKS / "rf_power.sp", folder, {"ibias": ibias, "vcas": vcas}, IDEAL_CASCODE))
+    ngspice(write_deck(DECKS / "rf_power.sp", folder, {"ibias": ibias, "vcas": vcas},
+                           expose=IDEAL_CASCODE))
     data = read_wrdata(folder / "power.txt", ["time", "v(rfsrc)", "v(rfout)"])
     gains = []
     for k in range(len(LEVELS_DBM)):
