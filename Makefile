@@ -16,7 +16,7 @@ all: results
 # main benches at tt, one table
 results: layout
 	mkdir -p build
-	echo "# Schivo results at typical (bias core extracted)" > build/results.md
+	echo "# Schivo results at typical (every block extracted)" > build/results.md
 	for bench in $(BENCHES); do \
 	  corner=tt; [ $$bench = pd ] && corner=ff_hot; [ $$bench = compression ] && corner=ss_hot; \
 	  signoff sim signoff/schivo.toml $$bench --corner $$corner || exit 1; \

@@ -35,9 +35,11 @@ rs     rfsrc rfin 50
 rl     rfout 0 50
 
 * Time grid. The edges of these pulse trains put a breakpoint every
-* 10 ps inside each 20 ns burst and leave long steps between them.
-vgrid1 grid1 0 pulse(0 1 2.48u 10p 10p 10p 40p 500)
-vgrid2 grid2 0 pulse(0 1 10.48u 10p 10p 10p 40p 500)
+* 20 ps (20 a carrier period) inside each 20 ns burst and leave long
+* steps between them. A 10 ps grid gave the same gains within 0.02 dB
+* at 2.4 times the run time with every block drawn.
+vgrid1 grid1 0 pulse(0 1 2.48u 20p 20p 20p 80p 250)
+vgrid2 grid2 0 pulse(0 1 10.48u 20p 20p 20p 80p 250)
 rgrid1 grid1 0 1k
 rgrid2 grid2 0 1k
 
@@ -51,8 +53,8 @@ set wr_vecnames
 
 * carrier-free runs: 1 high 1.2 V, 2 low 0 V, 3 high 0.6 V, 4 high 1.08 V
 * The time grid is moved past the end of these runs, which need no carrier.
-alter @vgrid1[pulse] = [ 0 1 20u 10p 10p 10p 40p 500 ]
-alter @vgrid2[pulse] = [ 0 1 20u 10p 10p 10p 40p 500 ]
+alter @vgrid1[pulse] = [ 0 1 20u 20p 20p 20p 80p 250 ]
+alter @vgrid2[pulse] = [ 0 1 20u 20p 20p 20p 80p 250 ]
 foreach setting 1 2 3 4
   if $setting = 1
     alter @erng[gain] = 1
@@ -78,8 +80,8 @@ end
 
 * burst runs at the two settings of the specification
 alter vburst dc = 1
-alter @vgrid1[pulse] = [ 0 1 2.48u 10p 10p 10p 40p 500 ]
-alter @vgrid2[pulse] = [ 0 1 10.48u 10p 10p 10p 40p 500 ]
+alter @vgrid1[pulse] = [ 0 1 2.48u 20p 20p 20p 80p 250 ]
+alter @vgrid2[pulse] = [ 0 1 10.48u 20p 20p 20p 80p 250 ]
 foreach setting 1 2
   if $setting = 1
     alter @erng[gain] = 1

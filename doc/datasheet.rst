@@ -109,9 +109,10 @@ the release sign-off run (`signoff run signoff/schivo.toml --release`),
 taken at every corner the row covers. Every figure and plot in this
 datasheet that names the sign-off run comes from that run, and `make
 datasheet` draws the plots and the table from it again. Transistor
-figures come from the whole chain with the bias core extracted
-(capacitance only), except the phase margins of the loops bench, which
-opens each loop between the schematic subcircuits. Rows on model figures come
+figures come from the whole chain with the reference, the bias core and
+the RF stage extracted from their layouts (capacitance only). The loops
+bench opens each loop in a flat copy of the same extracted netlist.
+Rows on model figures come
 from the behavioural model of section 8, fitted at the same corner. Rows
 with samples are 30 fixed-seed mismatch samples at tt. Stretch rows are
 printed and gate nothing. Rows with a name of the project's own hold
@@ -127,7 +128,7 @@ figures tighter than, or beside, the specification's.
 
 The gain rises in a straight line with VCTRL in both ranges. The figure
 shows the transducer gain at 2.44 GHz at the five corners, from the gain
-bench of the sign-off run (transistors, bias core extracted), with the
+bench of the sign-off run (transistors, every block extracted), with the
 model at tt dashed. The least peak gain is 15.25 dB and the least span
 27.90 dB, both at ff_hot. The law's constant K, fitted to the model's
 bias law over the window, is 1.66 /V at tt, 1.39 /V at ss_hot and
@@ -135,8 +136,7 @@ bias law over the window, is 1.66 /V at tt, 1.39 /V at ss_hot and
 
 .. figure:: gain.png
 
-   Gain against VCTRL (doc/plot_gain.py, sign-off run, transistors with
-   the bias core extracted; model dashed).
+   Gain against VCTRL (doc/plot_gain.py, sign-off run, transistors with every block extracted; model dashed).
 
 4.2 Gain slope against current
 ------------------------------
@@ -148,12 +148,13 @@ about 0.9 to 0.5 across the high range, where the 750 um device moves
 into moderate inversion, and stays near 1 in the low range. An
 exponential current therefore gives a gain that bends slightly at the
 top of the high range. The curves come from the model's gain law, which
-is fitted to a block run of the RF stage with an ideal bias.
+is fitted to a block run of the extracted RF stage driven by an ideal
+IBIAS, with its cascode gate held by an ideal source.
 
 .. figure:: alpha.png
 
    Alpha against RF bias current (doc/plot_alpha.py, model bench of the
-   sign-off run, RF stage schematic).
+   sign-off run, extracted RF stage).
 
 4.3 Linearity error
 -------------------
@@ -161,13 +162,29 @@ is fitted to a block run of the RF stage with an ideal bias.
 The dB-linearity error is the distance of the gain from its
 least-squares line over VCTRL 0.12 to 1.08 V, the central 80% of the
 control range. The worst is 0.56 dB at ss_cold, in the high range (gain
-bench, sign-off run, transistors with the bias core extracted), and the
+bench, sign-off run, transistors with every block extracted), and the
 specification allows 1.0 dB.
 
 .. figure:: linearity.png
 
    Linearity error against VCTRL (doc/plot_linearity.py, gain bench of
-   the sign-off run, transistors with the bias core extracted).
+   the sign-off run, transistors with every block extracted).
+
+4.4 Stability
+-------------
+
+The driver is unconditionally stable as a two-port, so a source or load
+of another impedance on the radio's die cannot make it oscillate. A
+20 ohm res_generic_po in series with the gate gives the otherwise nearly
+lossless input real loss, at a cost of about 1.3 dB of peak gain. The
+stability bench takes the S-parameters from two .ac runs with each port
+driven in turn through 50 ohm and prints the least Edwards-Sinsky factor
+mu from 100 MHz to 30 GHz at VCTRL 0, 0.6 and 1.2 V in both ranges. The
+least mu is «MU» at every corner, at 100 MHz where the DC-blocked input
+is nearly lossless (stability bench, sign-off run, transistors with
+every block extracted). Every feedback loop inside the driver keeps at
+least «PM» of phase margin and «GM» of gain margin (loops bench,
+sign-off run).
 
 5 Wake-up and power-down
 ========================
@@ -180,14 +197,13 @@ start together. The RF bias stays within 5% of its final value from
 1.17 us after release at the slowest corner (ss_hot), at every one of
 the four wake settings, and the carrier gain 2 us after release is
 within 0.001 dB of its final value (wake bench, sign-off run,
-transistors with the bias core extracted). The figure shows the RF bias
+transistors with every block extracted). The figure shows the RF bias
 current at ss_hot, normalised to its final value.
 
 .. figure:: wake.png
 
    RF bias current after PD release at the slowest corner
-   (doc/plot_wake.py, wake bench of the sign-off run, transistors with
-   the bias core extracted).
+   (doc/plot_wake.py, wake bench of the sign-off run, transistors with every block extracted).
 
 5.2 Power-down
 --------------
@@ -215,12 +231,12 @@ at the bias currents of the model's tables. At the least currents the
 stage expands, because a large input raises the mean drain current of a
 device biased near threshold, so at 0.18 mA the gain has risen 1 dB by
 about -21 dBm of input (the model's table at tt, from a block run of the
-RF stage schematic).
+extracted RF stage).
 
 .. figure:: amam.png
 
    AM-AM and AM-PM of the RF stage (doc/plot_amam.py, model bench of the
-   sign-off run, RF stage schematic with an ideal bias).
+   sign-off run, extracted RF stage with an ideal cascode gate).
 
 6.2 Spectrum and adjacent-channel power
 ---------------------------------------
@@ -244,27 +260,86 @@ with any compression would read the same.
    Output spectrum at -6 dBm and peak gain, tt (doc/plot_spectrum.py,
    model bench of the sign-off run, model).
 
-7 The drawn bias core
-=====================
+7 The drawn blocks
+==================
 
-The bias core is drawn by layout/bias_core.py with klayout.db, and `make
-layout` writes build/gds/bias_core.gds. It measures 282.3 by 455.7 um
-(0.129 mm2) and has one substrate ground. The exponential pair is drawn
-ABBA with dummies, the I_P and IMAX units are interleaved in one bank
-with dummies, the halves of R2 are drawn A B B A about their tap, and the
-divider units alternate main and replica. The picture is made by `make
-picture` (doc/plot_layout.py).
+The reference, the bias core and the RF stage are each drawn by one
+klayout.db script in layout/ (ref.py, bias_core.py and rf_stage.py),
+which share their device functions in layout/devices.py, and `make
+layout` writes their GDS into build/gds. Each block has one substrate
+ground and its ports labelled on metal. The coil stays a model. Each
+block is signed off on its own by a configuration of its own, in which
+the kit's KLayout deck and Magic's full rules both find zero DRC errors
+and LVS matches the schematic. The sizes below are those of the GDS of
+`make layout`, and the pictures are made by `make picture`
+(doc/plot_layout.py).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 62
+
+   * - Block
+     - Size
+     - Own sign-off
+   * - ref
+     - «REFSIZE»
+     - signoff/ref.toml, row ref_startup: V_P after supply ramps of 1 and
+       100 us within «REFSTART» of a forced run at every corner
+   * - bias_core
+     - 275.3 x 403.7 um (0.111 mm2)
+     - signoff/bias_core.toml, row core_imax: «COREIMAX»
+   * - rf_stage
+     - 206.0 x 172.2 um (0.035 mm2)
+     - signoff/rf_stage.toml, row rf_peak_gain: «RFPEAK»
+
+7.1 Reference
+-------------
+
+The 25 PNPs of the kit's fixed cell form a 5 by 5 array with Q1 at the
+centre. R0, R1A, R1B, R_O and R_B are strings of equal res_high_po
+segments in one array with dummies, with R1A and R1B alternating segment
+by segment. The lvt mirror units stand in one interleaved bank with
+dummies, and each device of the amplifier pair is split in two halves,
+drawn common-centroid.
+
+.. figure:: ref_layout.png
+
+   The drawn reference (doc/plot_layout.py, from the GDS of `make
+   layout`).
+
+7.2 Bias core
+-------------
+
+The exponential pair is drawn ABBA with dummies, the I_P and IMAX units
+are interleaved in one bank with dummies, the halves of R2 are drawn
+A B B A about their tap, and the divider units alternate main and
+replica.
 
 .. figure:: bias_core_layout.png
 
    The drawn bias core (doc/plot_layout.py, from the GDS of `make
    layout`).
 
-signoff/bias_core.toml holds the drawn core on its own. The kit's
-KLayout deck and Magic's full rules both find zero DRC errors, LVS
-matches the schematic, and the extracted core drives the RF stage at
-9.98 mA at tt and 9.67 to 10.39 mA over the corners (row core_imax of
-the release run of signoff/bias_core.toml).
+7.3 RF stage
+------------
+
+The common source is a symmetric array of 75 fingers of 10 um, with its
+gate fed from both ends, and the cascode stands beside it with a short,
+wide X node. The mirror's reference and cascode units sit beside the
+common source at the same orientation and finger pitch, with dummies.
+Their sources join the common source's source bus by a Kelvin tap,
+placed so that the bus potential there, with the tap wire's own drop,
+equals the current-weighted mean of the source stripes. At 10 mA the bus
+drops 0.62 mV on average, and the tap leaves the mirror about 0 mV of
+offset at IMAX and 0.32 mV in the low range, computed from the drawn
+geometry by `make layout` (doc/notes.rst, section 10.2), because
+capacitance-only extraction cannot show it. The 10 mA paths are sized to
+the kit's current-density rule at 90 C (2.8 mA/um on metal1 and metal2).
+
+.. figure:: rf_stage_layout.png
+
+   The drawn RF stage (doc/plot_layout.py, from the GDS of `make
+   layout`).
 
 8 Behavioural model
 ===================
@@ -291,12 +366,12 @@ fits every table at the corner it is given:
      - Block run
      - Deck
    * - bias law
-     - reference, bias core and the RF common source at DC, 31 VCTRL
-       points a range
+     - reference, bias core and RF stage at DC, 31 VCTRL points a range
      - bench/model/bias_law.sp
    * - gain law
-     - RF stage alone, .ac at 2.44 GHz over its gate bias, ideal VBN and
-       VCAS
+     - RF stage alone, .ac at 2.44 GHz over an ideal IBIAS of 1 uA to
+       1.26 mA, with the cascode gate brought out in a copy of the block
+       and held by an ideal source
      - bench/model/rf_gain.sp
    * - AM-AM and AM-PM
      - RF stage alone, 2 dB steps from -40 to +2 dBm at the peak current
@@ -318,17 +393,20 @@ disagreement (section 9.2).
 
 `signoff` is the project's sign-off tool. signoff/schivo.toml runs the
 benches of bench/ at the five corners and 30 mismatch samples, with the
-bias core extracted from its layout, and holds each figure to the locked
-limits. A bench runs at the corners its rows name. signoff/bias_core.toml
-holds the drawn core to DRC, LVS, extraction and its own locked limit.
-Only a run whose last line is SIGNOFF PASS is signed off. Section 9.4
-gives the verdicts of this release.
+reference, the bias core and the RF stage extracted from their layouts,
+and holds each figure to the locked limits. A bench runs at the corners
+its rows name. signoff/ref.toml, signoff/bias_core.toml and
+signoff/rf_stage.toml hold each drawn block to DRC, LVS, extraction and
+its own locked limit. Only a run whose last line is SIGNOFF PASS is
+signed off. Section 9.4 gives the verdicts of this release.
 
 9.2 Planted faults
 ------------------
 
 Each fault is a patch that the sign-off applies to a copy of the
-project, and each must turn a passing row into a failing one.
+project, and each must turn a passing row into a failing one. The two
+circuit faults are slips in the design, so each patch makes its slip in
+the schematic and in the layout script alike, and LVS still passes.
 
 .. list-table::
    :header-rows: 1
@@ -342,7 +420,8 @@ project, and each must turn a passing row into a failing one.
      - pivot_clamp (V_P near 0 V)
    * - cascode_bypass_short_side
      - one side of the cascode bypass capacitor typed as 3.2 um for 32 um
-     - model_agreement (0.84 dB), while the binding gain rows still pass
+     - model_agreement («FAULTDB» at tt), while the binding gain rows
+       still pass
    * - pair_gates_swapped (bias_core.toml)
      - the gates of two units of the exponential pair swapped in the
        layout script
@@ -351,51 +430,18 @@ project, and each must turn a passing row into a failing one.
 9.3 Crossings
 -------------
 
-The crossings that CI does not run are made by `make crossings` on the
-schematic of this release: fast and hot at 1.62 V, passives against
-transistors at the slow and fast corners, and R1 and R2 at opposite
-extremes, which moves K about 21% low or 29% high. Every crossing meets
-every row. The linearity error is largest at -40 C with K high
-(0.68 dB), and the span is least at 85 C with K low (25.4 dB), both from
-`make crossings` on the schematic. The
-design notes, section 5, give every crossing's figures and the RF
-stage's alpha at the ends of each range.
+The crossings that CI does not run are made by `make crossings`: fast
+and hot at 1.62 V, passives against transistors at the slow and fast
+corners, and R1 and R2 at opposite extremes, which moves K about 21% low
+or 29% high. They simulate the schematics, because R2 is scaled in a
+copy of the netlists. Run on the schematics of this release with the
+20 ohm gate resistor, before the RF stage was drawn, every crossing
+meets every row. The linearity error is largest at -40 C with K high
+(0.69 dB), the span least at 85 C with K low (25.1 dB), and the peak
+gain least at ss_hot with low passives (13.4 dB). The design notes,
+section 5, give every crossing's figures.
 
 9.4 Release and open items
 --------------------------
 
-`signoff run signoff/schivo.toml --release` and `signoff run
-signoff/bias_core.toml --release` both end in SIGNOFF PASS, and the
-three planted faults are caught. No row stands in signoff/pending. Both
-stretch rows are met, the output P1dB with 3.4 dB to spare and the ACP
-with 0.6 dB, which belongs to the test signal (section 6.2).
-
-The figures below pass with the least margin in the release sign-off
-run, all from transistors with the bias core extracted. The loops bench
-opens the loops between the schematic subcircuits, so the phase margin
-is of the schematic.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 35 20 20 25
-
-   * - Figure
-     - Worst
-     - Limit
-     - Row
-   * - wake-up, 5% settling time
-     - 1.17 us at ss_hot
-     - 1.2 us
-     - wake_settle (own)
-   * - clamped IMAX, sigma over 30 samples
-     - 2.41%
-     - 2.7%
-     - imax_clamp_mismatch_sigma (own)
-   * - phase margin of the V-I loops
-     - 52.3 deg at ff_hot
-     - 45 deg
-     - stability
-   * - ACP of the test signal
-     - -40.59 dBc
-     - -40 dBc
-     - acp (stretch)
+«RELEASE»

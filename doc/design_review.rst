@@ -268,3 +268,133 @@ findings are below.
      - No circuit change. The datasheet gives the stage's law by alpha
        rather than by inversion level.
      - bench/blocks/rf_alpha.sp (gm and alpha against current).
+
+4 Review of the second-release plan
+===================================
+
+The second release moves the RF mirror into the RF block, draws the
+reference and the RF stage, and adds a digital gain mode. Its plan was
+reviewed from the specification and the changed plan alone. SR5 belongs
+to the drawn RF stage and is built in this release. SR1 to SR4 and SR6
+belong to the digital gain mode, which is not built yet and stands in
+signoff/pending under digital_mode, so nothing covers them yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR1
+     - A free-running 16 MHz clock in power-down draws about 9 uA in
+       twenty flip-flops, against 2 uA, and no transistor bench sees it.
+     - serious
+     - Planned: the clock is gated in OFF by the kit's clock-gate cell,
+       and the logic's OFF-state power is added to the transistor figure.
+     - Nothing yet; the digital mode is pending (digital_mode).
+   * - SR2
+     - A 6-bit code steps 0.42 to 0.57 dB where the gain law is steepest.
+     - serious
+     - Planned: a 7-bit DAC, with the step checked in 30 samples.
+     - Nothing yet; the digital mode is pending (digital_mode).
+   * - SR3
+     - The DAC's full scale left the clamp code no room and its error
+       was not budgeted.
+     - serious
+     - Planned: V(VCTRL) = V_OFF + V_P * code / 128, clamp code 104 to
+       124, full-scale error 2% at 3 sigma.
+     - Nothing yet; the digital mode is pending (digital_mode).
+   * - SR4
+     - The stock sky130hd flow names no slow or fast corner.
+     - serious
+     - Planned: the design's own configuration names the slow and fast
+       Liberty files and derates by 5%.
+     - Nothing yet; the digital mode is pending (digital_mode).
+   * - SR5
+     - 10 mA along the common source's source bus drops about 3 mV, 3%
+       of IMAX, between the mirror's sources and the average finger, and
+       capacitance-only extraction cannot show it.
+     - minor
+     - The mirror's reference units sit beside the common source at its
+       finger pitch, and their sources join the source bus by a Kelvin
+       tap placed where the bus potential, with the tap wire's own drop
+       at 0.8 mA, equals the current-weighted mean of the source
+       stripes. The bus drops 0.62 mV on average at 10 mA (1.14 mV at
+       its far end), and the tap leaves the mirror an offset of about
+       0 mV at IMAX and +0.32 mV in the low range, computed from the
+       drawn geometry by `make layout`.
+     - The drop recorded in doc/notes.rst (section 10.2);
+       clamp bench on the drawn driver, rows imax_clamp,
+       imax_clamp_typical and imax_clamp_mismatch.
+   * - SR6
+     - A reset switches the carrier off at full power.
+     - minor
+     - Planned: reset is the one abrupt power-down, stated in the plan.
+     - Nothing yet; the digital mode is pending (digital_mode).
+
+5 Review of the first release as landed
+=======================================
+
+The first release was reviewed from its netlists, layout, benches,
+waveforms at the worst corners and a clean-clone CI run. The findings
+below are built in this release except L4, which stays open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - At peak gain the driver was only conditionally stable. The
+       Edwards-Sinsky factor mu fell to -0.41 at tt and -0.86 at ff_cold
+       between 1.4 and 2.1 GHz, and |S11| exceeded 1 at 2.44 GHz at the
+       fast corners.
+     - serious
+     - 20 ohm of res_generic_po in series with the gate (XRG) gives the
+       input real loss, for about 1.3 dB of peak gain. The least mu is
+       1.0001 at every corner, at 100 MHz where the DC-blocked input is
+       nearly lossless, and about 1.06 near 1.8 GHz at ff_cold, where it
+       was -0.86 (stability bench, schematic RF stage). Peak gain stays
+       above 10 dB at every corner.
+     - stability bench (bench/stability.sp), row stability_mu (mu at
+       least 1 from 100 MHz to 30 GHz, VCTRL 0, 0.6 and 1.2 V in both
+       ranges, every corner); tests/test_twoport.py for the S-parameter
+       and mu code.
+   * - L2
+     - The loops bench lost its wire loads when the core was drawn, so
+       its margins were taken with less capacitance than the drawn core
+       has.
+     - serious
+     - The loops bench is a command bench that opens each loop in a flat
+       copy of the netlist that the other benches simulate, with the
+       loop's driven gates moved to a Tian probe. With every block drawn
+       each loop carries its extracted capacitance, and the bench prints
+       which netlist each loop was opened in. It fails if a loop's break
+       point is not found.
+     - loops bench, rows stability and stability_clamp.
+   * - L3
+     - The V-I loops had the least margin (52.3 deg at ff_hot), and no
+       gain margin was printed, so a second crossing would pass unseen.
+     - minor
+     - With the extracted wiring the V-I loops fell to 35 degrees at
+       ff_hot. Their Miller cap grew from 12 to 17 um square and the
+       nulling resistor from 8 to 20 kohm. Each loop's gain margin is
+       printed beside its phase margin (doc/notes.rst, section 8.2).
+     - loops bench, rows stability_vi (55 deg) and
+       stability_gain_margin (10 dB); gain margin code tested in
+       tests/test_measure.py.
+   * - L4
+     - Under a 3:1 load mismatch at 0 dBm out the cascode's drain-source
+       voltage peaks at 2.05 to 2.17 V against 1.98 V.
+     - minor
+     - Open. The specification's load is 50 ohm, where rf_stress holds
+       (1.92 V at ff_cold). Ruggedness against mismatch is left for a
+       later release.
+     - Nothing yet.

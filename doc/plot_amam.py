@@ -52,7 +52,7 @@ def draw(run, output, shown):
     gain_axis.legend(fontsize=6.5, loc="upper left", ncol=2, title="bias current",
                      title_fontsize=6.5)
     sheet.save(plot, output, SCRIPT, shown, [CORNER],
-               "schematic RF stage alone with ideal bias, the block runs behind the model's "
+               "extracted RF stage alone with an ideal cascode gate, the block runs behind the model's "
                "tables; ACP input level from the model")
 
 

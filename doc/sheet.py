@@ -19,7 +19,7 @@ from schivo.wrdata import read_figures  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "schivo.toml"
 
-EXTRACTED = "transistors, bias core extracted"
+EXTRACTED = "transistors, every block extracted"
 MODEL = "model"
 
 SIZE = (6.4, 4.0)

@@ -23,7 +23,7 @@ VCTRL becomes a current in the V-I stage, and a subthreshold pair makes it expon
 
 ## 2 Results
 
-Every figure below comes from one `signoff run signoff/schivo.toml` of the circuits of this release, whose last line reads SIGNOFF PASS. Transistor figures are from the whole chain with the bias core extracted from its layout (capacitance only); model figures are from the behavioural model fitted at the same corner. The corners are tt (1.80 V, 27 C), ss_hot and ss_cold (1.62 V, 85 and -40 C, passives high) and ff_hot and ff_cold (1.98 V, 85 and -40 C, passives low).
+Every figure below comes from one `signoff run signoff/schivo.toml` of the circuits of this release, whose last line reads SIGNOFF PASS. Transistor figures are from the whole chain with the reference, the bias core and the RF stage extracted from their layouts (capacitance only); model figures are from the behavioural model fitted at the same corner. The corners are tt (1.80 V, 27 C), ss_hot and ss_cold (1.62 V, 85 and -40 C, passives high) and ff_hot and ff_cold (1.98 V, 85 and -40 C, passives low).
 
 | Row of the specification        | Limit            | tt        | Worst               | View        | Bench |
 |---------------------------------|------------------|-----------|---------------------|-------------|-------|
@@ -49,30 +49,31 @@ The drawn core is signed off on its own by signoff/bias_core.toml: zero DRC erro
 
 ## 3 Using the IP
 
-Each block is one SPICE subcircuit in ip/, with the reasons for its sizes beside the devices, and ip/schivo.spice is the top level. The pins are listed in the datasheet, section 2. layout/bias_core.py draws the bias core with klayout.db. schivo/model.py is the behavioural model, and schivo/acp.py computes adjacent-channel power from a complex-baseband signal.
+Each block is one SPICE subcircuit in ip/, with the reasons for its sizes beside the devices, and ip/schivo.spice is the top level. The pins are listed in the datasheet, section 2. layout/ref.py, layout/bias_core.py and layout/rf_stage.py draw the three blocks with klayout.db, from the device functions of layout/devices.py. schivo/model.py is the behavioural model, and schivo/acp.py computes adjacent-channel power from a complex-baseband signal.
 
 | Folder  | Contents |
 |---------|----------|
 | ip/     | the subcircuits, one a file |
 | bench/  | ngspice decks and their Python post scripts; bench/model/ holds the model's block decks, bench/blocks/ the block benches used in design |
 | schivo/ | measurement code, the behavioural model and the ACP code |
-| layout/ | the bias core's layout script |
+| layout/ | one layout script a drawn block, and the device functions they share |
 | signoff/| sign-off configurations, the locked limits and the pending list |
 | tests/  | pytest; tests/cases holds inputs the project writes, tests/faults the planted faults |
 | doc/    | datasheet, design review table, design notes, plots and their scripts |
 
 ## 4 Verification
 
-`signoff` is the sign-off tool that this project needs; install it before running the benches (read `signoff help`). signoff/schivo.toml runs the benches of bench/ at the corners each row names and 30 mismatch samples, with the bias core extracted, and holds every figure to the locked limits. signoff/bias_core.toml holds the drawn core to DRC, LVS, extraction and its own limit. Only a run whose last line is SIGNOFF PASS is signed off. Three planted faults, each a patch applied to a copy of the project, must be caught: an open start-up pull-down in the reference, a cascode bypass capacitor with one side a tenth of its length, and two swapped gates in the pair's layout.
+`signoff` is the sign-off tool that this project needs; install it before running the benches (read `signoff help`). signoff/schivo.toml runs the benches of bench/ at the corners each row names and 30 mismatch samples, with every block extracted, and holds every figure to the locked limits. signoff/ref.toml, signoff/bias_core.toml and signoff/rf_stage.toml hold each drawn block to DRC, LVS, extraction and its own limit. Only a run whose last line is SIGNOFF PASS is signed off. Three planted faults, each a patch applied to a copy of the project, must be caught: an open start-up pull-down in the reference, a cascode bypass capacitor with one side a tenth of its length, and two swapped gates in the pair's layout.
 
 | Command          | What it does |
 |------------------|--------------|
-| `make`           | draws the core, runs the main benches at typical and writes build/results.md |
-| `make layout`    | writes build/gds/bias_core.gds |
-| `make picture`   | redraws doc/bias_core_layout.png from that GDS |
-| `make test`      | runs pytest, draws the core and runs `signoff run` on every configuration in signoff/ |
+| `make`           | draws the blocks, runs the main benches at typical and writes build/results.md |
+| `make layout`    | writes build/gds/ref.gds, bias_core.gds and rf_stage.gds |
+| `make picture`   | redraws each block's layout picture in doc/ from its GDS |
+| `make test`      | runs pytest, draws the blocks and runs `signoff run` on every configuration in signoff/ |
 | `make datasheet` | redraws the datasheet's plots and its characteristics table from build/signoff/schivo |
 | `make crossings` | runs the corner crossings outside CI |
+| `make montecarlo` | runs the clamp bench over 300 fixed-seed mismatch samples at tt outside CI, and prints their statistics |
 | `bash .ci/run`   | installs what the tests use, runs `make test` and prints signoff/pending |
 
 The Python code uses numpy and scipy, the tests pytest, the plots matplotlib and the layout script klayout, all installed from PyPI by .ci/run. ngspice 45, Magic, Netgen, KLayout, signoff and the sky130A PDK under $PDK_ROOT come from the machine. Rows not yet met stand in signoff/pending, which CI prints.
