@@ -172,16 +172,21 @@ XRO_11 ro_10 VSS   VSS sky130_fd_pr__res_high_po w=1 l=9.45
 * already present in the low state. While NA is below about one NMOS
 * threshold, st is high and MS4 pulls PG down. In operation MS3 holds st
 * low against the weak pull-up.
+* In power-down MPU2 holds st high and MS6 opens MS4's source, so MS4
+* pulls at once on release instead of waiting for the weak pull-up to
+* charge st. L = 3 slows the pull so that PG undershoots less while NA,
+* behind the resistor strings' capacitance, catches up.
 XMS1 nsu  PD    VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS2 nsu2 VSS   nsu VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS5 st   VSS  nsu2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS3 st   NA    VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMS4 PG   st    VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS4 PG   st    su  VSS sky130_fd_pr__nfet_01v8 W=1 L=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS6 su   pdb   VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPU2 st  pdb   VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * --- power-down clamps ---
 XMPU1 PG    pdb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPN1 NBIAS PD  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPN2 st    PD  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPN3 VP    PD  VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends ref_core

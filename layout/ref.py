@@ -269,6 +269,7 @@ AMP_TAIL = [
 CORE_P = [
     ("MPD1", "pfet_01v8", "pdb",  "PD",  "VDD",  1,    0.5, 1),
     ("MPU1", "pfet_01v8", "PG",   "pdb", "VDD",  1,    0.5, 1),
+    ("MPU2", "pfet_01v8", "st",   "pdb", "VDD",  1,    0.5, 1),
     ("MS1",  "pfet_01v8", "nsu",  "PD",  "VDD",  1,    0.5, 1),
     ("MS2",  "pfet_01v8", "nsu2", "VSS", "nsu",  0.42, 20,  1),
     ("MS5",  "pfet_01v8", "st",   "VSS", "nsu2", 0.42, 20,  1),
@@ -276,9 +277,9 @@ CORE_P = [
 CORE_N = [
     ("MPD2", "nfet_01v8", "pdb",   "PD", "VSS", 1, 0.5, 1),
     ("MS3",  "nfet_01v8", "st",    "NA", "VSS", 8, 1,   1),
-    ("MS4",  "nfet_01v8", "PG",    "st", "VSS", 1, 1,   1),
+    ("MS4",  "nfet_01v8", "PG",    "st", "su",  1, 3,   1),
+    ("MS6",  "nfet_01v8", "su",    "pdb", "VSS", 1, 0.5, 1),
     ("MPN1", "nfet_01v8", "NBIAS", "PD", "VSS", 1, 0.5, 1),
-    ("MPN2", "nfet_01v8", "st",    "PD", "VSS", 1, 0.5, 1),
     ("MPN3", "nfet_01v8", "VP",    "PD", "VSS", 1, 0.5, 1),
 ]
 
