@@ -482,7 +482,7 @@ test signal is made at 128 samples a chip, where the lift is 0.01 dB
 ====================================
 
 The reference is drawn by layout/ref.py and signed off by
-signoff/ref.toml. It measures 190.6 by 191.8 um. In `signoff run
+signoff/ref.toml. It measures 192.0 by 195.0 um. In `signoff run
 signoff/ref.toml` the extracted reference reaches the forced run's V_P
 after both supply ramps at every corner, with no deviation at the
 printed precision, and V_P is 1.1353 to 1.1419 V (refup bench, extracted
@@ -536,6 +536,45 @@ tt) the forced copy read 0.9 uV and the bench 81%. The forced copy now
 runs first on its own, with its inner nodes held at their settled values
 while the operating point is found. With the same fault it holds
 1.1419 V, and the bench reads 100% at tt and ss_cold.
+
+7.5 Slow wake-up of the drawn reference
+---------------------------------------
+
+On the drawn driver the wake_settle row read 1.37 us at ss_hot and 1.36 us
+at ss_cold, against 1.2 us (wake bench, extracted blocks). V_P rose to
+about 1.5 V after PD release and came back within 5 mV of final only
+1.27 us after it. The block wake bench (bench/blocks/ref_wake.sp) run on
+the extracted reference showed the cause. The weak pull-up took about
+0.4 us to charge st from 0 V before MS4 pulled at all, and MS4 then drove
+PG about 0.3 V below its final level, because NA and NB lag PG behind the
+capacitance of the resistor strings and the extracted wiring. The
+amplifier's tail then slewed the 6 pF on PG back, and V_P settled after
+1.13 us at ss_hot and 1.35 us at ss_cold. In power-down st is now held
+high by MPU2, and MS6 opens MS4's source, so the pull starts at release.
+MS4 is 3 um long instead of 1 um, which halves its pull. The same bench on
+the extracted reference now reads the settling times below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - V_P within 5 mV (us)
+   * - tt
+     - 0.69
+   * - ss_hot
+     - 0.64
+   * - ss_cold
+     - 0.84
+   * - ff_hot
+     - 0.64
+   * - ff_cold
+     - 0.52
+
+On the whole driver (wake bench, extracted blocks) wake_settle is 0.92 us
+at ss_hot and 1.06 us at ss_cold, and V_P is within 5 mV of final after
+0.75 to 0.80 us at ss_hot and 0.80 to 0.84 us at ss_cold over the four
+settings. V_P still rises to about 1.5 V for a short time after release. The refup bench still reads 0% at every corner (sign-off
+run of the drawn reference).
 
 8 Failures met opening the loops in the drawn core
 ==================================================
