@@ -570,8 +570,8 @@ the extracted reference now reads the settling times below.
    * - ff_cold
      - 0.52
 
-On the whole driver (wake bench, extracted blocks) wake_settle is 0.92 us
-at ss_hot and 1.06 us at ss_cold, and V_P is within 5 mV of final after
+On the whole driver (wake bench, extracted blocks) wake_settle is 0.90 us
+at tt, 0.92 us at ss_hot and 1.06 us at ss_cold, and V_P is within 5 mV of final after
 0.75 to 0.80 us at ss_hot and 0.80 to 0.84 us at ss_cold over the four
 settings. V_P still rises to about 1.5 V for a short time after release. The refup bench still reads 0% at every corner (sign-off
 run of the drawn reference).
