@@ -105,7 +105,7 @@ The top cell ``schivo`` (ip/schivo.spice) has the pins below.
 The corners are tt (1.80 V, 27 C), ss_hot and ss_cold (1.62 V, 85 and
 -40 C, resistors and capacitors high) and ff_hot and ff_cold (1.98 V, 85
 and -40 C, resistors and capacitors low). Each row below is a figure of
-the release sign-off run (`signoff run signoff/schivo.toml --release`),
+the sign-off run of this release (`signoff run signoff/schivo.toml`),
 taken at every corner the row covers. Every figure and plot in this
 datasheet that names the sign-off run comes from that run, and `make
 datasheet` draws the plots and the table from it again. Transistor
@@ -129,10 +129,10 @@ figures tighter than, or beside, the specification's.
 The gain rises in a straight line with VCTRL in both ranges. The figure
 shows the transducer gain at 2.44 GHz at the five corners, from the gain
 bench of the sign-off run (transistors, every block extracted), with the
-model at tt dashed. The least peak gain is 15.25 dB and the least span
-27.90 dB, both at ff_hot. The law's constant K, fitted to the model's
+model at tt dashed. The least peak gain is 13.54 dB and the least span
+29.00 dB, both at ff_hot. The law's constant K, fitted to the model's
 bias law over the window, is 1.66 /V at tt, 1.39 /V at ss_hot and
-2.08 /V at ff_cold (model bench, sign-off run).
+2.07 /V at ff_cold (model bench, sign-off run).
 
 .. figure:: gain.png
 
@@ -161,7 +161,7 @@ IBIAS, with its cascode gate held by an ideal source.
 
 The dB-linearity error is the distance of the gain from its
 least-squares line over VCTRL 0.12 to 1.08 V, the central 80% of the
-control range. The worst is 0.56 dB at ss_cold, in the high range (gain
+control range. The worst is 0.59 dB at ss_cold, in the high range (gain
 bench, sign-off run, transistors with every block extracted), and the
 specification allows 1.0 dB.
 
@@ -180,11 +180,12 @@ lossless input real loss, at a cost of about 1.3 dB of peak gain. The
 stability bench takes the S-parameters from two .ac runs with each port
 driven in turn through 50 ohm and prints the least Edwards-Sinsky factor
 mu from 100 MHz to 30 GHz at VCTRL 0, 0.6 and 1.2 V in both ranges. The
-least mu is «MU» at every corner, at 100 MHz where the DC-blocked input
-is nearly lossless (stability bench, sign-off run, transistors with
+least mu is 1.0001 at every corner, at the ends of the sweep where the
+input is nearly lossless. Between 1 and 3 GHz, where the first release
+fell to -0.86, mu is at least 1.008 (stability bench, sign-off run, transistors with
 every block extracted). Every feedback loop inside the driver keeps at
-least «PM» of phase margin and «GM» of gain margin (loops bench,
-sign-off run).
+least 55.0 deg of phase margin and 12.1 dB of gain margin, both on the
+reference's loop at ss_cold (loops bench, sign-off run).
 
 5 Wake-up and power-down
 ========================
@@ -194,11 +195,14 @@ sign-off run).
 
 After PD is released, the reference, the bias core and the RF mirror
 start together. The RF bias stays within 5% of its final value from
-1.17 us after release at the slowest corner (ss_hot), at every one of
+1.06 us after release at the slowest corner (ss_cold), at every one of
 the four wake settings, and the carrier gain 2 us after release is
-within 0.001 dB of its final value (wake bench, sign-off run,
-transistors with every block extracted). The figure shows the RF bias
-current at ss_hot, normalised to its final value.
+within 0.004 dB of its final value (wake bench, sign-off run,
+transistors with every block extracted). The reference's start-up
+pull-down is held ready in power-down and pulls through a long channel,
+so V_P is within 5 mV of final about 0.85 us after release at every
+corner. The figure shows the RF bias current at the slowest corner,
+normalised to its final value.
 
 .. figure:: wake.png
 
@@ -213,7 +217,7 @@ VSS. The supply current is 0.36 uA at ff_hot, the corner of most
 leakage (pd bench, sign-off run, transistors with the bias core
 extracted). The bench current into IREF still flows to VSS through its
 diode and is not counted. RANGE and PD may be switched while powered.
-The RF bias then settles to 5% within 1.04 us and returns to its first
+The RF bias then settles to 5% within 0.87 us and returns to its first
 value within 0.072% (toggle bench, sign-off run).
 
 6 Linearity
@@ -222,10 +226,10 @@ value within 0.072% (toggle bench, sign-off run).
 6.1 Compression
 ---------------
 
-The output 1 dB compression point at peak gain is 3.40 dBm at ss_hot
+The output 1 dB compression point at peak gain is 3.65 dBm at ss_hot
 (compression bench, sign-off run, transistors with the bias core
-extracted), against the specification's 0 dBm. The model gives 3.71 dBm
-at the same corner and 6.36 dBm at tt (model bench, sign-off run). The
+extracted), against the specification's 0 dBm. The model gives 3.99 dBm
+at the same corner and 6.63 dBm at tt (model bench, sign-off run). The
 figure shows the RF stage's gain and phase change against input power
 at the bias currents of the model's tables. At the least currents the
 stage expands, because a large input raises the mean drain current of a
@@ -282,15 +286,18 @@ and LVS matches the schematic. The sizes below are those of the GDS of
      - Size
      - Own sign-off
    * - ref
-     - «REFSIZE»
+     - 192.0 x 195.0 um (0.037 mm2)
      - signoff/ref.toml, row ref_startup: V_P after supply ramps of 1 and
-       100 us within «REFSTART» of a forced run at every corner
+       100 us equal to a forced run's within the printed 0.001% at every
+       corner
    * - bias_core
      - 275.3 x 403.7 um (0.111 mm2)
-     - signoff/bias_core.toml, row core_imax: «COREIMAX»
+     - signoff/bias_core.toml, row core_imax: 9.98 mA at tt, 9.55 to
+       10.49 mA over the corners
    * - rf_stage
      - 206.0 x 172.2 um (0.035 mm2)
-     - signoff/rf_stage.toml, row rf_peak_gain: «RFPEAK»
+     - signoff/rf_stage.toml, row rf_peak_gain: 15.01 dB at tt, 13.52 dB
+       at ff_hot
 
 7.1 Reference
 -------------
@@ -380,7 +387,7 @@ fits every table at the corner it is given:
 
 The bench then runs the whole chain's gain sweep with the gain bench's
 own deck and prints the largest difference. The model agrees with the
-transistors within 0.13 dB at every corner, 0.12 dB at tt (model bench,
+transistors within 0.16 dB at every corner, 0.15 dB at tt (model bench,
 sign-off run), against 0.5 dB. Because the gain law is taken with an ideal cascode gate
 bias, a bypass too small to ground VCAS at the carrier shows as
 disagreement (section 9.2).
@@ -420,7 +427,7 @@ the schematic and in the layout script alike, and LVS still passes.
      - pivot_clamp (V_P near 0 V)
    * - cascode_bypass_short_side
      - one side of the cascode bypass capacitor typed as 3.2 um for 32 um
-     - model_agreement («FAULTDB» at tt), while the binding gain rows
+     - model_agreement (1.16 dB at tt), while the binding gain rows
        still pass
    * - pair_gates_swapped (bias_core.toml)
      - the gates of two units of the exponential pair swapped in the
@@ -444,4 +451,41 @@ section 5, give every crossing's figures.
 9.4 Release and open items
 --------------------------
 
-«RELEASE»
+`signoff run` ends in SIGNOFF PASS on signoff/ref.toml,
+signoff/bias_core.toml and signoff/rf_stage.toml. On signoff/schivo.toml
+it ends in SIGNOFF OPEN: every row of the specification is met at every
+corner with every block extracted, and the planted faults are caught,
+but one row of the project's own is not met and stands in
+signoff/pending. The clamped current's relative sigma over the 30
+mismatch samples is 3.05% against 2.7%, and `make montecarlo` gives
+«MCSIGMA» over 300 samples. The design notes, section 11, break it
+down by device group. The digital gain mode is not built yet and also
+stands in signoff/pending. No release is cut while a row stands there.
+
+The figures below pass with the least margin in the sign-off run, all
+from transistors with every block extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 20 20 25
+
+   * - Figure
+     - Worst
+     - Limit
+     - Row
+   * - wake-up, 5% settling time
+     - 1.06 us at ss_cold
+     - 1.2 us
+     - wake_settle (own)
+   * - phase margin of the reference's loop
+     - 55.0 deg at ss_cold
+     - 45 deg
+     - stability
+   * - two-port stability factor mu
+     - 1.0001 at every corner
+     - 1
+     - stability_mu (own)
+   * - ACP of the test signal
+     - -40.59 dBc
+     - -40 dBc
+     - acp (stretch)

@@ -359,10 +359,11 @@ below are built in this release except L4, which stays open.
      - serious
      - 20 ohm of res_generic_po in series with the gate (XRG) gives the
        input real loss, for about 1.3 dB of peak gain. The least mu is
-       1.0001 at every corner, at 100 MHz where the DC-blocked input is
-       nearly lossless, and about 1.06 near 1.8 GHz at ff_cold, where it
-       was -0.86 (stability bench, schematic RF stage). Peak gain stays
-       above 10 dB at every corner.
+       1.0001 at every corner, at the ends of the sweep where the
+       DC-blocked input is nearly lossless, and at least 1.008 between 1
+       and 3 GHz, where it was -0.86. Peak gain is at least 13.54 dB
+       (stability and gain benches, sign-off run, every block
+       extracted).
      - stability bench (bench/stability.sp), row stability_mu (mu at
        least 1 from 100 MHz to 30 GHz, VCTRL 0, 0.6 and 1.2 V in both
        ranges, every corner); tests/test_twoport.py for the S-parameter
@@ -377,7 +378,8 @@ below are built in this release except L4, which stays open.
        loop's driven gates moved to a Tian probe. With every block drawn
        each loop carries its extracted capacitance, and the bench prints
        which netlist each loop was opened in. It fails if a loop's break
-       point is not found.
+       point is not found. The least phase margin is 55.0 degrees, on the
+       reference's loop at ss_cold (loops bench, sign-off run).
      - loops bench, rows stability and stability_clamp.
    * - L3
      - The V-I loops had the least margin (52.3 deg at ff_hot), and no
@@ -385,8 +387,11 @@ below are built in this release except L4, which stays open.
      - minor
      - With the extracted wiring the V-I loops fell to 35 degrees at
        ff_hot. Their Miller cap grew from 12 to 17 um square and the
-       nulling resistor from 8 to 20 kohm. Each loop's gain margin is
-       printed beside its phase margin (doc/notes.rst, section 8.2).
+       nulling resistor from 8 to 20 kohm (doc/notes.rst, section 8.2).
+       Each loop's gain margin is printed beside its phase margin. The
+       V-I loops keep at least 68.8 degrees (ff_hot), and every loop at
+       least 55.0 degrees and 12.1 dB (the reference's loop at ss_cold),
+       with every block extracted (loops bench, sign-off run).
      - loops bench, rows stability_vi (55 deg) and
        stability_gain_margin (10 dB); gain margin code tested in
        tests/test_measure.py.
@@ -395,6 +400,6 @@ below are built in this release except L4, which stays open.
        voltage peaks at 2.05 to 2.17 V against 1.98 V.
      - minor
      - Open. The specification's load is 50 ohm, where rf_stress holds
-       (1.92 V at ff_cold). Ruggedness against mismatch is left for a
+       (1.89 V at ff_cold, stress bench, sign-off run). Ruggedness against mismatch is left for a
        later release.
      - Nothing yet.

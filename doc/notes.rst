@@ -982,3 +982,17 @@ four times its area halves its share, but its node N sets the clamp's
 engagement and the low-range wake-up, which have little margin left.
 The RF mirror's share falls only with more reference current at the
 same channel length.
+
+12 Trapezoidal ringing in the carrier-free wake runs
+====================================================
+
+In the low range at ss_cold the RF bias of the carrier-free wake run
+alternates by about +0.7% and -2% of final on successive 50 ns time
+steps between 1.1 and 1.98 us after release, and the wiggle stops at the
+breakpoint of 1.98 us, where the step falls and the trace settles within
+0.03% (wake bench, sign-off run, every block extracted). A swing that
+changes sign on every step and stops with a shorter step is the
+trapezoidal rule's numerical ringing on a stiff node, not the circuit.
+It sets the worst wake_bias figure (0.45% against 5%) and is left in,
+because it only makes that figure larger. A smaller largest step in
+those runs would remove it at the cost of run time.

@@ -23,29 +23,31 @@ VCTRL becomes a current in the V-I stage, and a subthreshold pair makes it expon
 
 ## 2 Results
 
-Every figure below comes from one `signoff run signoff/schivo.toml` of the circuits of this release, whose last line reads SIGNOFF PASS. Transistor figures are from the whole chain with the reference, the bias core and the RF stage extracted from their layouts (capacitance only); model figures are from the behavioural model fitted at the same corner. The corners are tt (1.80 V, 27 C), ss_hot and ss_cold (1.62 V, 85 and -40 C, passives high) and ff_hot and ff_cold (1.98 V, 85 and -40 C, passives low).
+Every figure below comes from one `signoff run signoff/schivo.toml` of the circuits of this release. Its last line reads SIGNOFF OPEN, because one row of the project's own, the sigma of the clamped current over the mismatch samples, is not met and stands in signoff/pending. Every row of the specification is met. Transistor figures are from the whole chain with the reference, the bias core and the RF stage extracted from their layouts (capacitance only); model figures are from the behavioural model fitted at the same corner. The corners are tt (1.80 V, 27 C), ss_hot and ss_cold (1.62 V, 85 and -40 C, passives high) and ff_hot and ff_cold (1.98 V, 85 and -40 C, passives low).
 
 | Row of the specification        | Limit            | tt        | Worst               | View        | Bench |
 |---------------------------------|------------------|-----------|---------------------|-------------|-------|
-| Peak gain, high range           | at least 8 dB    | 16.91 dB  | 15.25 dB at ff_hot  | transistors | gain |
-| Gain-control span               | at least 22 dB   | 29.97 dB  | 27.90 dB at ff_hot  | transistors | gain |
-| dB-linearity, VCTRL 0.12 to 1.08 V | at most 1.0 dB | 0.42 dB  | 0.56 dB at ss_cold  | transistors | gain |
-| Clamped IMAX, high range        | 8.8 to 11.2 mA   | 9.98 mA   | 9.67 to 10.39 mA    | transistors | clamp |
-| Clamped IMAX, 30 mismatch samples | 8.8 to 11.2 mA | 9.48 to 10.40 mA | (tt only)    | transistors | clamp |
-| Wake-up, bias error from 2 us   | at most 5%       | 0.031%    | 0.031% at tt        | transistors | wake |
-| Wake-up, gain error at 2 us     | at most 0.5 dB   | 0.000 dB  | 0.001 dB at ss_hot  | transistors | wake |
+| Peak gain, high range           | at least 8 dB    | 15.01 dB  | 13.54 dB at ff_hot  | transistors | gain |
+| Gain-control span               | at least 22 dB   | 31.47 dB  | 29.00 dB at ff_hot  | transistors | gain |
+| dB-linearity, VCTRL 0.12 to 1.08 V | at most 1.0 dB | 0.45 dB  | 0.59 dB at ss_cold  | transistors | gain |
+| Clamped IMAX, high range        | 8.8 to 11.2 mA   | 9.98 mA   | 9.52 to 10.52 mA    | transistors | clamp |
+| Clamped IMAX, 30 mismatch samples | 8.8 to 11.2 mA | 9.46 to 10.54 mA | (tt only)    | transistors | clamp |
+| Wake-up, bias error from 2 us   | at most 5%       | 0.015%    | 0.446% at ss_cold   | transistors | wake |
+| Wake-up, gain error at 2 us     | at most 0.5 dB   | 0.002 dB  | 0.004 dB at ff_hot  | transistors | wake |
 | Supply current, peak gain       | at most 13 mA    | 11.00 mA  | (tt only)           | transistors | supply |
 | Power-down current              | at most 2 uA     | (ff_hot only) | 0.36 uA at ff_hot | transistors | pd |
-| Carrier gain, whole chain       | at least 8 dB    | 16.86 dB  | 15.26 dB at ff_hot  | transistors | carrier |
-| Phase margin, every loop        | at least 45 deg  | 68.9 deg  | 52.3 deg at ff_hot  | transistors, schematic loops | loops |
-| Start-up after a supply ramp    | at most 5%       | 0.012%    | 0.015% at ss_cold   | transistors | startup |
-| Model against transistors       | at most 0.5 dB   | 0.12 dB   | 0.12 dB at ss_cold  | model       | model |
-| Output P1dB, stretch            | at least 0 dBm   | (ss_hot only) | 3.40 dBm at ss_hot | transistors | compression |
+| Carrier gain, whole chain       | at least 8 dB    | 14.99 dB  | 13.49 dB at ss_hot  | transistors | carrier |
+| Phase margin, every loop        | at least 45 deg  | 65.4 deg  | 55.0 deg at ss_cold | transistors | loops |
+| Start-up after a supply ramp    | at most 5%       | 0.014%    | 0.019% at ff_cold   | transistors | startup |
+| Model against transistors       | at most 0.5 dB   | 0.15 dB   | 0.16 dB at ff_cold  | model       | model |
+| Output P1dB, stretch            | at least 0 dBm   | (ss_hot only) | 3.65 dBm at ss_hot | transistors | compression |
 | ACP at 5 MHz, stretch           | at most -40 dBc  | -40.59 dBc | -40.59 dBc         | model       | model |
 
-The model's own compression point at peak gain is 3.71 dBm at ss_hot and 6.36 dBm at tt, beside the 3.40 dBm of the transistors. The ACP of the ideal test signal alone is also -40.59 dBc, because half-sine O-QPSK has a constant envelope and the driver adds no regrowth to it. The loops bench opens each loop between the schematic subcircuits, and the steps bench checks the loops of the extracted core by their step response. The project's own rows, every figure at every corner and the curves are in the datasheet, sections 3 to 6.
+The model's own compression point at peak gain is 3.99 dBm at ss_hot and 6.63 dBm at tt, beside the 3.65 dBm of the transistors. The ACP of the ideal test signal alone is also -40.59 dBc, because half-sine O-QPSK has a constant envelope and the driver adds no regrowth to it. The loops bench opens each loop in a flat copy of the extracted netlist and prints each loop's gain margin too (at least 12.1 dB). The driver is unconditionally stable as a two-port: the least Edwards-Sinsky mu from 100 MHz to 30 GHz is 1.0001 at every corner (stability bench). The project's own rows, every figure at every corner and the curves are in the datasheet, sections 3 to 6.
 
-The drawn core is signed off on its own by signoff/bias_core.toml: zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match, and 9.98 mA of clamped current at tt (9.67 to 10.39 mA over the corners) from the extracted core. It measures 282.3 by 455.7 um.
+The clamped current's sigma over the 30 samples reads 3.05% against the 2.7% of its own row, and `make montecarlo` gives 2.99% over 300 samples (mean 9.985 mA). The design notes, section 11, break it down by device group.
+
+Each drawn block is signed off on its own, with zero DRC errors in the kit's KLayout deck and in Magic's rules and an LVS match: the reference by signoff/ref.toml (192.0 by 195.0 um), the bias core by signoff/bias_core.toml (275.3 by 403.7 um, 9.98 mA of clamped current at tt from the extracted core) and the RF stage by signoff/rf_stage.toml (206.0 by 172.2 um, 15.01 dB of peak gain at tt from the extracted block).
 
 ## 3 Using the IP
 
