@@ -321,16 +321,11 @@ def loop_gain_tian(v_x1, v_y1, i_1, v_x2, v_y2, i_2, i_inject=1.0):
     return d / (1.0 - d)
 
 
-def phase_margin_deg(freq, loop_gain):
-    """Phase margin 180 + angle(T) in degrees at the unity-gain crossing.
+def _loop_response(freq, loop_gain):
+    """Checked frequencies, |T| and T's phase unwrapped from the lowest frequency.
 
-    T is the return ratio, positive real at DC for negative feedback, so the
-    margin is 180 degrees less the phase lag. The phase is unwrapped from
-    the lowest frequency, which must lie within 135 degrees of zero to catch
-    a loop gain passed with the opposite sign. The crossing where |T| falls
-    through 1 is interpolated in log frequency (log |T| and phase both
-    linear). Where |T| falls through 1 more than once, the smallest margin
-    is returned.
+    The lowest frequency's phase must lie within 135 degrees of zero, to
+    catch a loop gain passed with the opposite sign.
     """
     freq = np.atleast_1d(_values("freq", freq, minimum=2))
     loop_gain = np.atleast_1d(_values("loop_gain", loop_gain, minimum=2, allow_complex=True))
@@ -343,12 +338,27 @@ def phase_margin_deg(freq, loop_gain):
     magnitude = np.abs(loop_gain)
     if np.any(magnitude == 0.0):
         raise ValueError("loop_gain is zero at some frequency")
-    if magnitude[0] < 1.0:
-        raise ValueError(f"|T| starts below 1 ({magnitude[0]:.4g}) at {freq[0]:.4g} Hz")
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
     if abs(phase[0]) > 135.0:
         raise ValueError(f"T has phase {phase[0]:.1f} deg at {freq[0]:.4g} Hz, "
                          "expected the return ratio (positive at DC)")
+    return freq, magnitude, phase
+
+
+def phase_margin_deg(freq, loop_gain):
+    """Phase margin 180 + angle(T) in degrees at the unity-gain crossing.
+
+    T is the return ratio, positive real at DC for negative feedback, so the
+    margin is 180 degrees less the phase lag. The phase is unwrapped from
+    the lowest frequency, which must lie within 135 degrees of zero to catch
+    a loop gain passed with the opposite sign. The crossing where |T| falls
+    through 1 is interpolated in log frequency (log |T| and phase both
+    linear). Where |T| falls through 1 more than once, the smallest margin
+    is returned.
+    """
+    freq, magnitude, phase = _loop_response(freq, loop_gain)
+    if magnitude[0] < 1.0:
+        raise ValueError(f"|T| starts below 1 ({magnitude[0]:.4g}) at {freq[0]:.4g} Hz")
 
     # downward crossings of |T| = 1
     log_freq = np.log10(freq)
@@ -377,21 +387,7 @@ def gain_margin_db(freq, loop_gain):
     negative figure. A phase that never reaches -180 degrees over the
     sweep has no crossing, and math.inf is returned.
     """
-    freq = np.atleast_1d(_values("freq", freq, minimum=2))
-    loop_gain = np.atleast_1d(_values("loop_gain", loop_gain, minimum=2, allow_complex=True))
-    _same_length(freq=freq, loop_gain=loop_gain)
-    if np.any(freq <= 0.0):
-        raise ValueError("freq must be positive")
-    if np.any(np.diff(freq) <= 0.0):
-        raise ValueError("freq must be strictly increasing")
-
-    magnitude = np.abs(loop_gain)
-    if np.any(magnitude == 0.0):
-        raise ValueError("loop_gain is zero at some frequency")
-    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
-    if abs(phase[0]) > 135.0:
-        raise ValueError(f"T has phase {phase[0]:.1f} deg at {freq[0]:.4g} Hz, "
-                         "expected the return ratio (positive at DC)")
+    freq, magnitude, phase = _loop_response(freq, loop_gain)
 
     # crossings of -180, +180, -540, ... between neighbouring points
     log_magnitude = np.log10(magnitude)
