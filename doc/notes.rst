@@ -943,9 +943,14 @@ its own row (clamp bench, every block extracted). Each redrawing
 numbers the devices afresh and so draws new samples. The same row read
 2.26% to 3.02% in single-bench runs between the drawing steps (clamp
 bench at tt), so 30 samples cannot tell a sigma of 2.7% from one of 3%.
-`make montecarlo` on the drawn driver gives 2.99% over 300 samples
-(mean 9.985 mA, least 9.18 mA, most 10.84 mA), which is above the 2.7%
-that the plan budgets at one sigma.
+`make montecarlo` on the drawn driver gave 2.99% over 300 samples
+(mean 9.985 mA, least 9.18 mA, most 10.84 mA) before the reference's
+start-up change, and 2.65% on the final circuits, whose added devices
+draw every sample afresh (mean 9.989 mA, least 9.302 mA in sample 132,
+most 11.073 mA in sample 119; V_P mean 1.1378 V, sigma 11.3 mV, least
+1.1078 V in sample 247, most 1.1677 V in sample 81). The design
+therefore sits at the 2.7% that the plan budgets at one sigma, and 30
+samples can read well above it.
 
 The contributions were measured by growing one group of devices
 sixteenfold in area (four times in width and length) in a copy of the

@@ -45,7 +45,7 @@ Every figure below comes from one `signoff run signoff/schivo.toml` of the circu
 
 The model's own compression point at peak gain is 3.99 dBm at ss_hot and 6.63 dBm at tt, beside the 3.65 dBm of the transistors. The ACP of the ideal test signal alone is also -40.59 dBc, because half-sine O-QPSK has a constant envelope and the driver adds no regrowth to it. The loops bench opens each loop in a flat copy of the extracted netlist and prints each loop's gain margin too (at least 12.1 dB). The driver is unconditionally stable as a two-port: the least Edwards-Sinsky mu from 100 MHz to 30 GHz is 1.0001 at every corner (stability bench). The project's own rows, every figure at every corner and the curves are in the datasheet, sections 3 to 6.
 
-The clamped current's sigma over the 30 samples reads 3.05% against the 2.7% of its own row, and `make montecarlo` gives 2.99% over 300 samples (mean 9.985 mA). The design notes, section 11, break it down by device group.
+The clamped current's sigma over the 30 samples reads 3.05% against the 2.7% of its own row, and `make montecarlo` gives 2.65% over 300 samples (mean 9.989 mA, 9.30 to 11.07 mA; V_P 1.1378 V mean, 11.3 mV sigma, 1.108 to 1.168 V). The design notes, section 11, break it down by device group.
 
 Each drawn block is signed off on its own, with zero DRC errors in the kit's KLayout deck and in Magic's rules and an LVS match: the reference by signoff/ref.toml (192.0 by 195.0 um), the bias core by signoff/bias_core.toml (275.3 by 403.7 um, 9.98 mA of clamped current at tt from the extracted core) and the RF stage by signoff/rf_stage.toml (206.0 by 172.2 um, 15.01 dB of peak gain at tt from the extracted block).
 
