@@ -354,7 +354,7 @@ below are built in this release except L4, which stays open.
    * - L1
      - At peak gain the driver was only conditionally stable. The
        Edwards-Sinsky factor mu fell to -0.41 at tt and -0.86 at ff_cold
-       between 1.4 and 2.1 GHz, and |S11| exceeded 1 at 2.44 GHz at the
+       between 1.4 and 2.1 GHz, and the magnitude of S11 exceeded 1 at 2.44 GHz at the
        fast corners.
      - serious
      - 20 ohm of res_generic_po in series with the gate (XRG) gives the
