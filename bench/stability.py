@@ -14,10 +14,14 @@ SETTINGS = [(rng, vctrl) for rng in ("1", "0") for vctrl in ("0.0", "0.6", "1.2"
 COLUMNS = ["frequency", "v(rfin)", "v(rfout)"]
 CARRIER = 2.44e9
 
+# band around the carrier where the driver without gate loss fell below 1
+BAND = (1e9, 3e9)
+
 
 def main():
     folder = run_folder()
     least = []
+    least_band = []
     for rng, vctrl in SETTINGS:
         runs = [read_wrdata(os.path.join(folder, f"s_{rng}_{vctrl}_{port}.txt"), COLUMNS)
                 for port in (1, 2)]
@@ -33,7 +37,13 @@ def main():
         print(f"mu_{tag} = {mu[k]:.4f}")
         print(f"mu_{tag}_freq_ghz = {freq[k] / 1e9:.3f}")
         print(f"s11_{tag}_db = {20 * np.log10(abs(s11[carrier])):.3f}")
+        band = (freq >= BAND[0]) & (freq <= BAND[1])
+        if not np.any(band):
+            raise ValueError(f"no frequency of the sweep lies in {BAND[0]:g} to {BAND[1]:g} Hz")
+        print(f"mu_{tag}_band = {mu[band].min():.4f}")
         least.append(mu[k])
+        least_band.append(mu[band].min())
+    print(f"mu_band_min = {worst(least_band, 'min'):.4f}")
     print(f"mu_min = {worst(least, 'min'):.4f}")
 
 

@@ -182,7 +182,7 @@ driven in turn through 50 ohm and prints the least Edwards-Sinsky factor
 mu from 100 MHz to 30 GHz at VCTRL 0, 0.6 and 1.2 V in both ranges. The
 least mu is 1.0001 at every corner, at the ends of the sweep where the
 input is nearly lossless. Between 1 and 3 GHz, where the first release
-fell to -0.86, mu is at least 1.008 (stability bench, sign-off run, transistors with
+fell to -0.86, mu is at least 1.008 (the bench's mu_band_min) (stability bench, sign-off run, transistors with
 every block extracted). Every feedback loop inside the driver keeps at
 least 55.0 deg of phase margin and 12.1 dB of gain margin, both on the
 reference's loop at ss_cold (loops bench, sign-off run).
