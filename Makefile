@@ -13,17 +13,29 @@ export PYTHONPATH := $(CURDIR)
 
 all: results
 
-# main benches at tt, one table
+# main benches at tt, one table. Every bench runs whatever its rows read,
+# a missed row is marked under its table, and make fails after the table
+# is written.
 results: layout
 	mkdir -p build
 	echo "# Schivo results at typical (every block extracted)" > build/results.md
+	status=0; \
 	for bench in $(BENCHES); do \
 	  corner=tt; [ $$bench = pd ] && corner=ff_hot; [ $$bench = compression ] && corner=ss_hot; \
-	  signoff sim signoff/schivo.toml $$bench --corner $$corner || exit 1; \
+	  table=build/signoff/schivo.sim.$$bench/spec/table.md; \
+	  rm -f $$table; \
+	  signoff sim signoff/schivo.toml $$bench --corner $$corner || status=1; \
 	  printf '\n## %s at %s\n\n' $$bench $$corner >> build/results.md; \
-	  cat build/signoff/schivo.sim.$$bench/spec/table.md >> build/results.md || exit 1; \
-	done
-	@echo "wrote build/results.md"
+	  if [ -f $$table ]; then \
+	    cat $$table >> build/results.md; \
+	    missed=$$(grep -c '| missed |' $$table); \
+	    [ $$missed -gt 0 ] && printf '\n**%s row(s) missed.**\n' $$missed >> build/results.md; \
+	  else \
+	    printf 'No table: signoff sim failed, see build/signoff/schivo.sim.%s.\n' $$bench >> build/results.md; \
+	  fi; \
+	done; \
+	echo "wrote build/results.md"; \
+	exit $$status
 
 test: pytest signoff
 

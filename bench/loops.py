@@ -88,10 +88,13 @@ def open_cells(netlist, schematic):
 
 
 def control(breaks):
-    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    # keepopinfo keeps each ac analysis's own operating point as a plot,
+    # where the first sweep of a setting reads V_P
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             "option keepopinfo"]
     for setting, vctrl in SETTINGS.items():
-        lines += [f"alter vctrl dc = {vctrl}", "op", f"let vp = v({DUT}.vp)",
-                  f'echo "vp {vctrl} $&vp" >> vp.txt', "destroy all"]
+        lines.append(f"alter vctrl dc = {vctrl}")
+        first = True
         for probe, _, _, _, settings in LOOPS:
             if setting not in settings:
                 continue
@@ -100,8 +103,12 @@ def control(breaks):
             for kind, source in (("v", f"@v.{path}.vpr_{probe}[acmag]"),
                                  ("i", f"@i.{path}.ipr_{probe}[acmag]")):
                 lines += [f"alter {source} = 1", SWEEP,
-                          f"wrdata {probe}_{setting}_{kind}.txt {vectors}",
-                          f"alter {source} = 0", "destroy all"]
+                          f"wrdata {probe}_{setting}_{kind}.txt {vectors}"]
+                if first:
+                    lines += ["setplot previous", f"let vp = v({DUT}.vp)",
+                              f'echo "vp {vctrl} $&vp" >> vp.txt']
+                    first = False
+                lines += [f"alter {source} = 0", "destroy all"]
     lines.append(".endc")
     return "\n".join(lines) + "\n"
 

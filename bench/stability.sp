@@ -33,16 +33,18 @@ x1 vdd 0 rfin rfout vctrl iref range pd schivo
 .control
 set wr_singlescale
 set wr_vecnames
+* V_P from the first ac analysis's own operating point, kept as a plot
+option keepopinfo
 foreach rng 1 0
   alter @erng[gain] = $rng
   foreach vc 0.0 0.6 1.2
     alter vctrl dc = $vc
-    op
-    let vp = v(x1.vp)
-    echo "vp_v = $&vp"
     alter vp1 acmag = 1
     ac dec 40 100meg 30g
     wrdata s_{$rng}_{$vc}_1.txt v(rfin) v(rfout)
+    setplot previous
+    let vp = v(x1.vp)
+    echo "vp_v = $&vp"
     destroy all
     alter vp1 acmag = 0
     alter vp2 acmag = 1
