@@ -27,7 +27,10 @@ rl  rfout 0 50
 x1 vdd 0 rfin rfout vctrl iref range pd schivo
 
 .save v(x1.vp) i(l.x1.xl.l1)
-.tran 10n 12u
+* The current is read once settled, so the step may grow to 100 ns
+* there. Gear integration keeps such steps from ringing.
+.option method=gear
+.tran 10n 12u 0 100n
 
 .control
 run

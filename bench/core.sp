@@ -40,7 +40,10 @@ cw_voff  voff  0 30f
 cw_ibias ibias 0 50f
 
 .save v(vp) i(l.xl.l1)
-.tran 10n 12u
+* The current is read once settled, so the step may grow to 100 ns
+* there. Gear integration keeps such steps from ringing.
+.option method=gear
+.tran 10n 12u 0 100n
 
 .control
 run

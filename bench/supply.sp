@@ -28,7 +28,10 @@ rl  rfout 0 50
 x1 vdd 0 rfin rfout vctrl iref range pd schivo
 
 .save i(vdd) v(x1.vp)
-.tran 10n 12u
+* The current is read once settled, so the step may grow to 100 ns
+* there. Gear integration keeps such steps from ringing.
+.option method=gear
+.tran 10n 12u 0 100n
 
 .control
 run
