@@ -27,6 +27,17 @@ vrf rfsrc 0 0
 rs  rfsrc rfin 50
 rl  rfout 0 50
 
+* Time grid. Each pulse train puts a breakpoint every 20 ns in the
+* first microsecond after a step, and ngspice cuts its step to a tenth of
+* the grid after each one, so the response is sampled every 5 ns on
+* average. Elsewhere the step may grow to 50 ns, and gear integration
+* keeps it from ringing.
+vgrid1 grid1 0 pulse(0 1 6u 20n 20n 20n 80n 13)
+vgrid2 grid2 0 pulse(0 1 10u 20n 20n 20n 80n 13)
+rgrid1 grid1 0 1k
+rgrid2 grid2 0 1k
+.option method=gear
+
 x1 vdd 0 rfin rfout vctrl iref range pd schivo
 
 .save v(x1.vp) i(l.x1.xl.l1)
@@ -40,7 +51,7 @@ foreach setting 1 2
   if $setting = 2
     alter vctrl dc = 1.2
   end
-  tran 5p 14u 0 5n
+  tran 5n 14u 0 50n
   let irf = i(l.x1.xl.l1)
   wrdata steps_{$setting}.txt irf v(x1.vp)
   destroy all
