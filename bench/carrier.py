@@ -11,8 +11,8 @@ from schivo.wrdata import read_wrdata
 FREQ = 2.44e9
 PERIOD = 1.0 / FREQ
 
-# last 40 whole periods of the run, after the first 23 ns of carrier
-STOP = 40e-9
+# last 40 whole periods of the run, after the first 8.6 ns of carrier
+STOP = 25e-9
 START = STOP - 40 * PERIOD
 
 
