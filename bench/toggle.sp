@@ -30,6 +30,10 @@ x1 vdd 0 rfin rfout vctrl iref range pd schivo
 
 .save v(x1.vp) i(l.x1.xl.l1)
 
+* Gear integration, so that 50 ns steps in the settled stretches do not
+* ring.
+.option method=gear
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -39,7 +43,7 @@ foreach setting 1 2
   if $setting = 2
     alter vctrl dc = 0
   end
-  tran 5p 40u 0 20n
+  tran 10n 40u 0 50n
   let irf = i(l.x1.xl.l1)
   wrdata toggle_{$setting}.txt irf v(x1.vp)
   destroy all
