@@ -27,19 +27,22 @@ bpd   pdsw  0 v = v(pds) * v(rel)
 rpd   pdsw  pd 100
 
 * =========================== RF ports ================================
-* Bursts end 2 us and 10 us after release. vburst switches them on.
+* Bursts of 12 ns end 2 us and 10 us after release. vburst switches
+* them on. The gain is taken over the last 16 periods, which read within
+* 0.002 dB of those of a 20 ns burst.
 vburst burst 0 0
-venv   env   0 pwl(0 0 2.48u 0 2.481u 1 2.5u 1 2.501u 0 10.48u 0 10.481u 1 10.5u 1 10.501u 0)
+venv   env   0 pwl(0 0 2.488u 0 2.489u 1 2.5u 1 2.501u 0 10.488u 0 10.489u 1 10.5u 1 10.501u 0)
 brf    rfsrc 0 v = {vemf} * v(burst) * v(env) * sin(2 * pi * fc * time)
 rs     rfsrc rfin 50
 rl     rfout 0 50
 
 * Time grid. The edges of these pulse trains put a breakpoint every
-* 20 ps (20 a carrier period) inside each 20 ns burst and leave long
-* steps between them. A 10 ps grid gave the same gains within 0.02 dB
-* at 2.4 times the run time with every block drawn.
-vgrid1 grid1 0 pulse(0 1 2.48u 20p 20p 20p 80p 250)
-vgrid2 grid2 0 pulse(0 1 10.48u 20p 20p 20p 80p 250)
+* 20 ps inside each burst, and ngspice cuts its step to a tenth of the
+* grid after each one, so about 90 points fall in a carrier period. A
+* 10 ps grid gave the same gains within 0.02 dB at 2.4 times the run
+* time with every block drawn.
+vgrid1 grid1 0 pulse(0 1 2.488u 20p 20p 20p 80p 150)
+vgrid2 grid2 0 pulse(0 1 10.488u 20p 20p 20p 80p 150)
 rgrid1 grid1 0 1k
 rgrid2 grid2 0 1k
 
@@ -52,9 +55,13 @@ set wr_singlescale
 set wr_vecnames
 
 * carrier-free runs: 1 high 1.2 V, 2 low 0 V, 3 high 0.6 V, 4 high 1.08 V
-* The time grid is moved past the end of these runs, which need no carrier.
-alter @vgrid1[pulse] = [ 0 1 20u 20p 20p 20p 80p 250 ]
-alter @vgrid2[pulse] = [ 0 1 20u 20p 20p 20p 80p 250 ]
+* The time grid is moved past the end of these runs, which need no
+* carrier. They take gear integration, because the trapezoidal rule left
+* the bias alternating by 2% from one 50 ns step to the next in the low
+* range at ss_cold.
+alter @vgrid1[pulse] = [ 0 1 20u 20p 20p 20p 80p 150 ]
+alter @vgrid2[pulse] = [ 0 1 20u 20p 20p 20p 80p 150 ]
+option method=gear
 foreach setting 1 2 3 4
   if $setting = 1
     alter @erng[gain] = 1
@@ -79,9 +86,14 @@ foreach setting 1 2 3 4
 end
 
 * burst runs at the two settings of the specification
+* Gear damped the tank at the grid's step and read 0.1 dB less gain, so
+* these runs keep the trapezoidal rule. A largest step of 50 ns between
+* bursts then rang and left the low range 0.04 dB short at 2 us at
+* ss_cold, so it stays 20 ns.
+option method=trap
 alter vburst dc = 1
-alter @vgrid1[pulse] = [ 0 1 2.48u 20p 20p 20p 80p 250 ]
-alter @vgrid2[pulse] = [ 0 1 10.48u 20p 20p 20p 80p 250 ]
+alter @vgrid1[pulse] = [ 0 1 2.488u 20p 20p 20p 80p 150 ]
+alter @vgrid2[pulse] = [ 0 1 10.488u 20p 20p 20p 80p 150 ]
 foreach setting 1 2
   if $setting = 1
     alter @erng[gain] = 1
