@@ -42,6 +42,10 @@ xramp vddr 0 rfinr rfoutr vctrl irefr range pd schivo
 
 .save v(xramp.vp) v(xgood.vp) i(l.xramp.xl.l1) i(l.xgood.xl.l1)
 
+* The currents are compared once settled, so the step may grow to 100
+* and 500 ns. Gear integration keeps such steps from ringing.
+.option method=gear
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -62,14 +66,14 @@ foreach setting 1 2 3
   end
 
   alter @vramp[pwl] = [ 0 0 1u $&@vgood[dc] ]
-  tran 10n 20u 0 50n
+  tran 10n 20u 0 100n
   let iramp = i(l.xramp.xl.l1)
   let igood = i(l.xgood.xl.l1)
   wrdata fast_{$setting}.txt iramp igood v(xramp.vp) v(xgood.vp)
   destroy all
 
   alter @vramp[pwl] = [ 0 0 100u $&@vgood[dc] ]
-  tran 10n 120u 0 200n
+  tran 10n 120u 0 500n
   let iramp = i(l.xramp.xl.l1)
   let igood = i(l.xgood.xl.l1)
   wrdata slow_{$setting}.txt iramp igood v(xramp.vp) v(xgood.vp)
