@@ -4,7 +4,9 @@ Schivo stress bench: peak device voltages of the RF stack above 0 dBm output
 * ---------------------------------------------------------------------
 
 * The source is scaled in three short runs until the fundamental at
-* RFOUT is 0.316 V, which is 0 dBm in 50 ohm.
+* RFOUT is 0.316 V, which is 0 dBm in 50 ohm. The scaling runs stop at
+* 20 ns and the last run at 30 ns, each measured over its last 24
+* periods.
 
 .include ../ip/schivo.spice
 
@@ -38,16 +40,22 @@ x1 vdd 0 rfin rfout vctrl iref range pd schivo
 let drive = 0.05
 let target = 0.3162
 let pass = 0
+let stop = 20n
 while pass < 4
+  if pass = 3
+    let stop = 30n
+  end
+  let first = stop - 9.918n
+  let last = stop - 0.082n
   alterparam vemf = $&drive
   reset
-  tran 2p 30n 0 10p
+  tran 2p $&stop 0 10p
   let phase = 2 * pi * 2.44e9 * time
   let vsin = v(rfout) * sin(phase)
   let vcos = v(rfout) * cos(phase)
-  meas tran qs integ vsin from=20.082n to=29.918n
-  meas tran qc integ vcos from=20.082n to=29.918n
-  let amplitude = 2 * sqrt(qs^2 + qc^2) / (29.918n - 20.082n)
+  meas tran qs integ vsin from=$&first to=$&last
+  meas tran qc integ vcos from=$&first to=$&last
+  let amplitude = 2 * sqrt(qs^2 + qc^2) / (last - first)
   let drive = drive * target / amplitude
   let pass = pass + 1
 end
