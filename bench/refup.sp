@@ -57,15 +57,19 @@ cs  vps   0 20f
 .ic v(xgood.nbias) = 0.589 v(xgood.ng) = 0.675
 .ic v(vpg) = 1.142 v(voffg) = 0.128
 
+* V_P is read once settled, so the step may grow to 200 and 500 ns
+* there. Gear integration keeps such steps from ringing.
+.option method=gear
+
 .control
 save v(vpg) v(vpf) v(vps)
 
 * forced run first; its plot stays as tran1
-tran 20n 30u
+tran 20n 30u 0 200n
 meas tran vp_good avg v(vpg) from=20u to=30u
 
 * supply ramps with no initial conditions
-tran 20n 140u uic
+tran 20n 140u 0 500n uic
 meas tran vp_fast avg v(vpf) from=130u to=140u
 meas tran vp_slow avg v(vps) from=130u to=140u
 let good = tran1.vp_good
