@@ -27,7 +27,7 @@ rl  rfout 0 50
 
 x1 vdd 0 rfin rfout vctrl iref range pd schivo
 
-.save i(vdd) v(x1.vp)
+.save i(vdd) i(vctrl) v(x1.vp)
 * The current is read once settled, so the step may grow to 100 ns
 * there. Gear integration keeps such steps from ringing.
 .option method=gear
@@ -40,6 +40,12 @@ meas tran vp avg v(x1.vp) from=11u to=12u
 let ipd = -1e6*isup
 echo "ipd_ua = $&ipd"
 echo "vp_pd_v = $&vp"
+
+* The VCTRL pin's share, printed beside the VDD figure that pd_current
+* still reads
+meas tran ictrl avg i(vctrl) from=11u to=12u
+let ipd_vctrl = -1e6*ictrl
+echo "ipd_vctrl_ua = $&ipd_vctrl"
 .endc
 
 .end

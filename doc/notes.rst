@@ -1001,3 +1001,51 @@ trapezoidal rule's numerical ringing on a stiff node, not the circuit.
 It sets the worst wake_bias figure (0.45% against 5%) and is left in,
 because it only makes that figure larger. A smaller largest step in
 those runs would remove it at the cost of run time.
+
+13 Sign-off time with every block drawn
+=======================================
+
+13.1 Operating points that never converge directly
+--------------------------------------------------
+
+Every operating point of the driver missed the direct Newton solve and
+fell back to dynamic gmin stepping, about 440 iterations and 1.3 s at
+tt with every block extracted (whole chain, VCTRL 0.6 V, high range,
+five operating points in one deck, ngspice rusage). Block by block on
+the schematics at tt, the RF stage alone converges directly in 49
+iterations, the bias mirrors in 8 and the exponential generator with
+ideal input currents in 68, while the reference alone and the V-I stage
+alone both need gmin stepping.
+
+The V-I cell with its amplifier shows the cause. With an ideal
+amplifier in its place (a controlled source of gain 10^4) the cell
+converges directly in 9 iterations, and with the real amplifier it does
+not converge in 1000. A .nodeset on the amplifier output GATE lets it
+converge only when GATE starts between about 0.975 and 1.1 V, against a
+solution of 0.9704 V. From 0.965 V or 1.2 V Newton falls into a limit
+cycle. The loop's gain is high enough that a step from anywhere else
+throws the amplifier's output stage into saturation. Device sizes
+moved off their bins by 0.01 um change nothing, so no model
+discontinuity is involved. A regular-threshold follower MF is part of
+it, because the cell converges in 16 iterations with MF as a
+low-threshold device, but the whole chain still needs gmin stepping then
+because of the reference's own loop. A dc sweep of VCTRL, which starts
+each point from the last one 40 mV away, misses the direct solve at
+every point as well, so continuation does not help.
+
+No .nodeset was added. Every configuration now solves with KLU, which
+halves the cost of each iteration on the extracted netlists, and skips
+the direct attempt (noopiter), since it never succeeds. An operating
+point of the whole chain then takes 0.50 s at tt against 1.34 s, with
+V_P, IBIAS and every gain point equal to the last printed digit (gain
+bench at tt, points.txt compared line by line).
+
+13.2 One operating point a point
+--------------------------------
+
+An ac analysis solves its own operating point, so the gain bench's op
+before each ac point solved every point twice. With the option
+keepopinfo each ac analysis leaves its operating point as a plot of its
+own, from which the gain, stability and loops benches now read V_P and
+the RF current. The gain bench's points are unchanged to the last
+printed digit at tt.
