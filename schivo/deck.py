@@ -7,7 +7,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from schivo.netlist import expose_nets, read_subckts
+from schivo.netlist import Subckt, expose_nets, flatten, read_subckts, write_subckt
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -29,6 +29,49 @@ def top_level(netlist):
         if not cells.intersection(read_subckts(target, follow=False)):
             lines.append(f".include {target}")
     return "\n".join(lines) + "\n"
+
+
+def cut_cell(path, cell, ports, away, name):
+    """A flat copy of a cell with every part joined to the nets away removed.
+
+    A net belongs with away when it reaches one of them through anything
+    but a capacitor without passing through ports. Every element with a
+    node on such a net is dropped. The copy, named name, has the cell's
+    ports that are in ports, then the rest of ports as inner nets
+    brought out. A port that is not in what is left, or a cut that
+    leaves no transistor or drops nothing, raises.
+    """
+    flat = flatten(read_subckts(path), cell)
+    ports = [port.lower() for port in ports]
+    stop = set(ports) | {"0"}
+
+    def capacitor(element):
+        return element.letter == "c" or "cap" in element.model.lower()
+
+    reached = {net.lower() for net in away}
+    grown = True
+    while grown:
+        grown = False
+        for element in flat.elements:
+            if capacitor(element) or not reached.intersection(element.nodes):
+                continue
+            for node in set(element.nodes) - reached - stop:
+                reached.add(node)
+                grown = True
+
+    kept = [element for element in flat.elements if not reached.intersection(element.nodes)]
+    if len(kept) == len(flat.elements):
+        raise ValueError(f"{path}: nothing of {cell} is joined to {', '.join(away)}")
+    if not any(element.letter == "x" and "fet" in element.model.lower() for element in kept):
+        raise ValueError(f"{path}: no transistor of {cell} is left apart from {', '.join(away)}")
+    present = {node for element in kept for node in element.nodes}
+    for port in ports:
+        if port not in present:
+            raise ValueError(f"{path}: net {port} is not in what is left of {cell}")
+    order = [port for port in flat.ports if port in ports]
+    order += [port for port in ports if port not in order]
+    return write_subckt(Subckt(name.lower(), order, kept),
+                        f"{cell} without the parts on {', '.join(away)}")
 
 
 def write_deck(source, folder, params=None, netlist=None, control=None, expose=None):
