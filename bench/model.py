@@ -3,27 +3,39 @@
 # ---------------------------------------------------------------------
 
 import math
+import os
 from pathlib import Path
 
 import numpy as np
 
 from schivo import acp
-from schivo.deck import ROOT, ngspice, write_deck
+from schivo.deck import ROOT, cut_cell, ngspice, write_deck
 from schivo.measure import carrier_ratio, transducer_gain_db, worst
 from schivo.model import HIGH, LOW, RANGES, BiasLaw, Compression, Driver, GainLaw
 from schivo.post import run, run_folder
-from schivo.sweep import read_points, read_ranges, read_rows
+from schivo.sweep import read_ranges, read_rows
 from schivo.wrdata import read_wrdata
 
 DECKS = ROOT / "bench" / "model"
 
 FREQ = 2.44e9
 PERIOD = 1.0 / FREQ
-STEP = 8e-9
-LEVELS_DBM = [-40.0 + 2.0 * k for k in range(22)]
 
-# tables at the peak current and 5 dB of current apart below it
-TABLE_STEP_DB = 5.0
+# power staircase of rf_power.sp
+LEVELS_DBM = [-40.0, -30.0, -24.0] + [-20.0 + 2.0 * k for k in range(12)]
+HOLD = 5e-9
+WINDOW_PERIODS = 4
+
+# Step length by table current (mA). The gate's bias network settles
+# more slowly at low current, so those tables need longer steps to read
+# within 0.05 dB of a staircase of 8 ns steps.
+STEPS = ((0.9, 4e-9), (0.25, 5e-9), (0.0, 6e-9))
+
+# chain points, 20 mV off the bias law's 40 mV grid
+CHAIN_POINTS = 30
+
+# tables at the peak current and 6 dB of current apart below it
+TABLE_STEP_DB = 6.0
 
 ACP_OUTPUT_DBM = -6.0
 ACP_SEED = 1
@@ -31,8 +43,19 @@ ACP_SEED = 1
 
 # =========================== block runs ==============================
 
+# the RF mirror's nets, and the RF block's nets that carry its RF current
+MIRROR_PORTS = ["VDD", "VSS", "PD", "RANGE", "IBIAS", "VCAS"]
+RF_NETS = ["RFIN", "RFOUT", "LX"]
+
 def bias_law(folder):
-    """Rows of VCTRL, RF current, IBIAS node voltage, VCAS and V_P for each range."""
+    """IBIAS (mA) that the bias core sinks into the RF mirror, over VCTRL.
+
+    Returns {range: rows of VCTRL, IBIAS, VBN, VCAS, V_P}.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    mirror = cut_cell(os.environ["SIGNOFF_NETLIST"], "rf_stage", MIRROR_PORTS, RF_NETS,
+                      "rf_stage_mirror")
+    (folder / "rf_stage_mirror.spice").write_text(mirror)
     ngspice(write_deck(DECKS / "bias_law.sp", folder))
     return read_ranges(folder / "law.txt", "law", 6)
 
@@ -41,27 +64,83 @@ def bias_law(folder):
 IDEAL_CASCODE = ("rf_stage", ["VCAS"], "rf_stage_vcas")
 
 
+class Mirror:
+    """RF current (mA) against IBIAS (A) in each range."""
+
+    def __init__(self, rows):
+        self._tables = {}
+        for rng in RANGES:
+            chosen = rows[rows[:, 0] == rng]
+            ibias, current = chosen[:, 1], chosen[:, 2]
+            if np.any(np.diff(ibias) <= 0.0):
+                raise ValueError(f"the mirror sweep of range {rng} is not in rising IBIAS")
+            if ibias.size < 20 or np.any(ibias <= 0.0) or np.any(current <= 0.0):
+                raise ValueError(f"the mirror sweep of range {rng} is short or not positive")
+            if np.any(np.diff(current) <= 0.0):
+                raise ValueError(f"the RF current of range {rng} does not rise with IBIAS")
+            self._tables[rng] = (np.log(ibias), np.log(current))
+
+    def __call__(self, ibias, rng):
+        log_ibias, log_current = self._tables[rng]
+        value = np.log(np.asarray(ibias, dtype=float))
+        if np.any(value < log_ibias[0]) or np.any(value > log_ibias[-1]):
+            raise ValueError(f"IBIAS {np.min(ibias):.4g}..{np.max(ibias):.4g} A is outside "
+                             f"the mirror sweep of range {rng}")
+        return np.exp(np.interp(value, log_ibias, log_current))
+
+    def ibias(self, current, rng):
+        """IBIAS (A) that gives an RF current (mA)."""
+        log_ibias, log_current = self._tables[rng]
+        value = np.log(np.asarray(current, dtype=float))
+        if np.any(value < log_current[0]) or np.any(value > log_current[-1]):
+            raise ValueError(f"RF current {np.min(current):.4g}..{np.max(current):.4g} mA is "
+                             f"outside the mirror sweep of range {rng}")
+        return np.exp(np.interp(value, log_current, log_ibias))
+
+
 def gain_sweep(folder, vcas):
-    """Small-signal gain of the RF stage over its bias current."""
+    """RF current of the RF stage in both ranges, and its gain over IBIAS.
+
+    Returns the Mirror, and IBIAS (A), RF current (mA) and complex gain
+    of the high-range gain sweep.
+    """
     ngspice(write_deck(DECKS / "rf_gain.sp", folder, {"vcas": vcas}, expose=IDEAL_CASCODE))
-    rows = read_rows(folder / "rf.txt", "rf", 4)
+    mirror = Mirror(read_rows(folder / "mirror.txt", "mirror", 3))
+    rows = read_rows(folder / "rf.txt", "rf", 3)
     # source EMF is 1 V
-    return rows[:, 0], rows[:, 1], 2.0 * (rows[:, 2] + 1j * rows[:, 3])
+    return mirror, rows[:, 0], mirror(rows[:, 0], HIGH), 2.0 * (rows[:, 1] + 1j * rows[:, 2])
 
 
-def power_sweep(folder, ibias, vcas):
+def staircase_step(current):
+    for least, step in STEPS:
+        if current >= least:
+            return step
+    raise ValueError(f"table current {current} mA is not positive")
+
+
+def power_sweep(folder, ibias, vcas, step):
     """Complex gain at each input level, one bias; rows as LEVELS_DBM."""
-    ngspice(write_deck(DECKS / "rf_power.sp", folder, {"ibias": ibias, "vcas": vcas},
-                           expose=IDEAL_CASCODE))
+    ngspice(write_deck(DECKS / "rf_power.sp", folder,
+                       {"ibias": ibias, "vcas": vcas, "hold": HOLD, "step": step},
+                       expose=IDEAL_CASCODE))
     data = read_wrdata(folder / "power.txt", ["time", "v(rfsrc)", "v(rfout)"])
     gains = []
     for k in range(len(LEVELS_DBM)):
-        stop = (k + 1) * STEP - 0.2e-9
-        # the last 12 whole periods of each step, EMF to load voltage
+        stop = HOLD + k * step - 0.2e-9
+        # the last whole periods of each step, EMF to load voltage
         ratio = carrier_ratio(data["time"], data["v(rfout)"], data["v(rfsrc)"],
-                              stop - 12 * PERIOD, stop, FREQ)
+                              stop - WINDOW_PERIODS * PERIOD, stop, FREQ)
         gains.append(2.0 * ratio)
     return np.array(gains)
+
+
+def chain_gains(folder):
+    """Whole-chain carrier gain in dB, {range: (VCTRL, gain)}."""
+    ngspice(write_deck(DECKS / "chain.sp", folder))
+    ranges = read_ranges(folder / "chain.txt", "chain", 4, CHAIN_POINTS)
+    # source EMF is 1 V
+    return {rng: (rows[:, 0], transducer_gain_db(rows[:, 1] + 1j * rows[:, 2], 1.0))
+            for rng, rows in ranges.items()}
 
 
 # =========================== figures =================================
@@ -102,34 +181,33 @@ def acp_figures(driver, folder):
 def main():
     folder = Path(run_folder())
 
-    # bias law: reference, bias core and the RF common source at DC
+    # IBIAS from the reference and bias core into the RF mirror
     law = bias_law(folder / "bias_law")
     vcas = float(np.median(np.concatenate([law[rng][:, 3] for rng in RANGES])))
-    bias = BiasLaw({rng: (law[rng][:, 0], law[rng][:, 1]) for rng in RANGES})
-    currents = np.concatenate([law[rng][:, 1] for rng in RANGES])
     print(f"vcas_v = {vcas:.4f}")
 
-    # small-signal gain law of the RF stage alone
-    ibias, current, gain = gain_sweep(folder / "rf_gain", vcas)
+    # the RF stage alone: its mirror and its small-signal gain law
+    mirror, ibias, current, gain = gain_sweep(folder / "rf_gain", vcas)
+    bias = BiasLaw({rng: (law[rng][:, 0], mirror(1e-3 * law[rng][:, 1], rng)) for rng in RANGES})
+    currents = np.concatenate([bias.current(law[rng][:, 0], rng) for rng in RANGES])
     keep = (current > 0.5 * currents.min()) & (current < 1.5 * currents.max())
     if np.count_nonzero(keep) < 20:
         raise ValueError("the RF stage sweep holds too few points in the bias law's range")
     gain_law = GainLaw(current[keep], gain[keep])
+    peak_current = float(bias.current(1.2, HIGH))
     with open(folder / "alpha.txt", "w") as handle:
         for i in np.geomspace(currents.min(), currents.max(), 60):
             handle.write(f"alpha {i:.5f} {float(gain_law.alpha(i)):.4f}\n")
 
-    # power sweeps at the peak current and below it
-    peak_current = law[HIGH][-1, 1]
+    # power staircases at the peak current and below it
     targets = [peak_current]
     while targets[-1] > currents.min():
         targets.append(targets[-1] / 10.0 ** (TABLE_STEP_DB / 20.0))
-    log_current = np.log(current[keep])
-    log_ibias = np.log(ibias[keep])
-    table_ibias = [float(np.exp(np.interp(math.log(i), log_current, log_ibias))) for i in targets]
-    table_current = [float(np.exp(np.interp(math.log(i), log_ibias, log_current)))
-                     for i in table_ibias]
-    rows = [power_sweep(folder / f"power_{k}", i, vcas) for k, i in enumerate(table_ibias)]
+    table_ibias = [1e-3 * float(law[HIGH][-1, 1])]
+    table_ibias += [float(mirror.ibias(i, HIGH)) for i in targets[1:]]
+    table_current = [float(mirror(i, HIGH)) for i in table_ibias]
+    rows = [power_sweep(folder / f"power_{k}", i, vcas, staircase_step(c))
+            for k, (i, c) in enumerate(zip(table_ibias, table_current))]
     order = np.argsort(table_current)
     amplitude = np.array([amplitude_of(level) for level in LEVELS_DBM])
     compression = Compression(np.array(table_current)[order], amplitude,
@@ -145,19 +223,14 @@ def main():
 
     driver = Driver(bias, gain_law, compression)
 
-    # the whole chain's gain sweep, the gain bench's own deck
-    chain_folder = folder / "chain"
-    ngspice(write_deck(ROOT / "bench" / "gain.sp", chain_folder))
-    points = read_points(chain_folder / "points.txt")
+    # the whole chain between the bias law's points
     errors = []
     with open(folder / "curves.txt", "w") as handle:
-        for rng in RANGES:
-            for vctrl, v_out, _, _ in points[rng]:
-                # source EMF is 1 V
-                chain_db = transducer_gain_db(v_out, 1.0)
-                model_db = float(driver.gain_db(vctrl, rng))
-                errors.append(abs(model_db - chain_db))
-                handle.write(f"curve {rng} {vctrl:.2f} {model_db:.4f} {chain_db:.4f}\n")
+        for rng, (vctrl, chain_db) in chain_gains(folder / "chain").items():
+            for v, measured in zip(vctrl, chain_db):
+                model_db = float(driver.gain_db(v, rng))
+                errors.append(abs(model_db - measured))
+                handle.write(f"curve {rng} {v:.2f} {model_db:.4f} {measured:.4f}\n")
     print(f"gain_err_db = {worst(errors, 'max'):.4f}")
 
     # law constants and large-signal figures

@@ -1,6 +1,6 @@
-Schivo model, RF stage: small-signal gain against bias current
+Schivo model, RF stage: mirror ratio and small-signal gain over bias current
 * ---------------------------------------------------------------------
-* rf_gain.sp  RF stage gain over its bias current, ideal cascode gate
+* rf_gain.sp  RF stage current and gain over IBIAS, ideal cascode gate
 * ---------------------------------------------------------------------
 
 * rf_stage_vcas is the RF block with its cascode gate net brought out,
@@ -29,18 +29,33 @@ xl vdd lx coil l=2n
 
 .control
 set num_threads=1
-* IBIAS 1 uA to 1.26 mA, 50 points a decade, high range
+
+* RF current against IBIAS in both ranges, 20 points a decade from 2 uA
+foreach rng 1 0
+  alter @erng[gain] = $rng
+  let k = 0
+  while k <= 56
+    let ib = 2e-6 * 10^(k/20)
+    alter ibias dc = $&ib
+    op
+    let irf = 1e3*i(l.xl.l1)
+    echo "mirror $rng $&ib $&irf" >> mirror.txt
+    destroy all
+    let k = k + 1
+  end
+end
+
+* carrier gain, high range, 25 points a decade from 2 uA. Each ac
+* solves its own operating point.
+alter @erng[gain] = 1
 let k = 0
-while k <= 155
-  let ib = 1e-6 * 10^(k/50)
+while k <= 69
+  let ib = 2e-6 * 10^(k/25)
   alter ibias dc = $&ib
-  op
-  let irf = 1e3*i(l.xl.l1)
-  set irfkeep = "$&irf"
   ac lin 1 2.44g 2.44g
   let gre = real(v(rfout))
   let gim = imag(v(rfout))
-  echo "rf $&ib $irfkeep $&gre $&gim" >> rf.txt
+  echo "rf $&ib $&gre $&gim" >> rf.txt
   destroy all
   let k = k + 1
 end
