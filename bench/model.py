@@ -47,6 +47,7 @@ ACP_SEED = 1
 MIRROR_PORTS = ["VDD", "VSS", "PD", "RANGE", "IBIAS", "VCAS"]
 RF_NETS = ["RFIN", "RFOUT", "LX"]
 
+
 def bias_law(folder):
     """IBIAS (mA) that the bias core sinks into the RF mirror, over VCTRL.
 
@@ -190,7 +191,8 @@ def main():
     mirror, ibias, current, gain = gain_sweep(folder / "rf_gain", vcas)
     bias = BiasLaw({rng: (law[rng][:, 0], mirror(1e-3 * law[rng][:, 1], rng)) for rng in RANGES})
     currents = np.concatenate([bias.current(law[rng][:, 0], rng) for rng in RANGES])
-    keep = (current > 0.5 * currents.min()) & (current < 1.5 * currents.max())
+    # the last table may lie up to TABLE_STEP_DB below the least current
+    keep = (current > 0.25 * currents.min()) & (current < 1.5 * currents.max())
     if np.count_nonzero(keep) < 20:
         raise ValueError("the RF stage sweep holds too few points in the bias law's range")
     gain_law = GainLaw(current[keep], gain[keep])
