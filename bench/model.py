@@ -119,20 +119,34 @@ def staircase_step(current):
     raise ValueError(f"table current {current} mA is not positive")
 
 
-def power_sweep(folder, ibias, vcas, step):
-    """Complex gain at each input level, one bias; rows as LEVELS_DBM."""
-    ngspice(write_deck(DECKS / "rf_power.sp", folder,
-                       {"ibias": ibias, "vcas": vcas, "hold": HOLD, "step": step},
-                       expose=IDEAL_CASCODE))
-    data = read_wrdata(folder / "power.txt", ["time", "v(rfsrc)", "v(rfout)"])
-    gains = []
-    for k in range(len(LEVELS_DBM)):
-        stop = HOLD + k * step - 0.2e-9
-        # the last whole periods of each step, EMF to load voltage
-        ratio = carrier_ratio(data["time"], data["v(rfout)"], data["v(rfsrc)"],
-                              stop - WINDOW_PERIODS * PERIOD, stop, FREQ)
-        gains.append(2.0 * ratio)
-    return np.array(gains)
+def power_sweeps(folder, tables, vcas):
+    """Complex gain at each input level for each (IBIAS, step) of tables.
+
+    Every staircase runs in one ngspice process. Returns one row a table,
+    in the order of LEVELS_DBM.
+    """
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for k, (ibias, step) in enumerate(tables):
+        stop = HOLD + (len(LEVELS_DBM) - 1) * step
+        lines += [f"alterparam ibias = {ibias:.6g}", f"alterparam step = {step:.6g}", "reset",
+                  f"tran 2p {stop:.6g} 0 10p", "linearize v(rfsrc) v(rfout)",
+                  f"wrdata power_{k}.txt v(rfsrc) v(rfout)", "destroy all"]
+    lines.append(".endc")
+    ngspice(write_deck(DECKS / "rf_power.sp", folder, {"vcas": vcas, "hold": HOLD},
+                       control="\n".join(lines), expose=IDEAL_CASCODE))
+
+    rows = []
+    for k, (_, step) in enumerate(tables):
+        data = read_wrdata(folder / f"power_{k}.txt", ["time", "v(rfsrc)", "v(rfout)"])
+        gains = []
+        for level in range(len(LEVELS_DBM)):
+            stop = HOLD + level * step - 0.2e-9
+            # the last whole periods of each step, EMF to load voltage
+            ratio = carrier_ratio(data["time"], data["v(rfout)"], data["v(rfsrc)"],
+                                  stop - WINDOW_PERIODS * PERIOD, stop, FREQ)
+            gains.append(2.0 * ratio)
+        rows.append(np.array(gains))
+    return rows
 
 
 def chain_gains(folder):
@@ -208,8 +222,8 @@ def main():
     table_ibias = [1e-3 * float(law[HIGH][-1, 1])]
     table_ibias += [float(mirror.ibias(i, HIGH)) for i in targets[1:]]
     table_current = [float(mirror(i, HIGH)) for i in table_ibias]
-    rows = [power_sweep(folder / f"power_{k}", i, vcas, staircase_step(c))
-            for k, (i, c) in enumerate(zip(table_ibias, table_current))]
+    rows = power_sweeps(folder / "power",
+                        [(i, staircase_step(c)) for i, c in zip(table_ibias, table_current)], vcas)
     order = np.argsort(table_current)
     amplitude = np.array([amplitude_of(level) for level in LEVELS_DBM])
     compression = Compression(np.array(table_current)[order], amplitude,

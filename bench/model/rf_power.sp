@@ -48,15 +48,9 @@ x1 vdd 0 pd range ibias rfin rfout lx vcas rf_stage_vcas
 xl vdd lx coil l=2n
 
 .save v(rfsrc) v(rfout)
-.tran 2p {hold+14*step} 0 10p
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-run
-linearize v(rfsrc) v(rfout)
-wrdata power.txt v(rfsrc) v(rfout)
-.endc
+* model.py adds the control section: one staircase a table current, each
+* set by alterparam and reset in the same run, so the kit's models load
+* once.
 
 .end
