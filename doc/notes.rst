@@ -998,9 +998,15 @@ breakpoint of 1.98 us, where the step falls and the trace settles within
 0.03% (wake bench, sign-off run, every block extracted). A swing that
 changes sign on every step and stops with a shorter step is the
 trapezoidal rule's numerical ringing on a stiff node, not the circuit.
-It sets the worst wake_bias figure (0.45% against 5%) and is left in,
-because it only makes that figure larger. A smaller largest step in
-those runs would remove it at the cost of run time.
+It set the worst wake_bias figure (0.45% against 5%).
+
+The carrier-free runs now integrate with gear, and the same trace turns
+over three times between 1.1 and 1.98 us instead of on every step. The
+wake_bias figure at ss_cold fell from 0.446% to 0.002% and wake_settle
+from 1.057 to 0.976 us, because the ringing had reached -4.0% of final
+at 1.13 us (wake bench at ss_cold, every block extracted). The burst
+runs keep the trapezoidal rule, because gear damped the tank at the
+20 ps grid and read 0.1 dB less gain (a copy of the wake deck at tt).
 
 13 Sign-off time with every block drawn
 =======================================
@@ -1033,6 +1039,11 @@ because of the reference's own loop. A dc sweep of VCTRL, which starts
 each point from the last one 40 mV away, misses the direct solve at
 every point as well, so continuation does not help.
 
+Under the kit's compatibility mode (ngbehavior=hsa, which the sign-off
+sets), a .dc sweep even restarts gmin stepping at every point: a dc
+sweep of the bias law took 57 s against 7 s without the mode, and
+.option itl2=400 made it slower (96 s).
+
 No .nodeset was added. Every configuration now solves with KLU, which
 halves the cost of each iteration on the extracted netlists, and skips
 the direct attempt (noopiter), since it never succeeds. An operating
@@ -1049,3 +1060,76 @@ keepopinfo each ac analysis leaves its operating point as a plot of its
 own, from which the gain, stability and loops benches now read V_P and
 the RF current. The gain bench's points are unchanged to the last
 printed digit at tt.
+
+13.3 Time steps of the transient benches
+----------------------------------------
+
+Most transient benches read a figure from a settled stretch, yet kept
+the small largest step that their fast events need over the whole run.
+The clamp, supply, power-down, drawn-core, start-up and reference
+start-up benches now let the step grow to between 100 and 500 ns there,
+with gear integration so that the long steps do not ring. The step bench
+keeps about 5 ns steps only in the first microsecond after each step,
+from a grid of breakpoints, because ngspice cuts its step to a tenth of
+the grid spacing after every breakpoint. Each figure at tt stayed within
+its noise, and the clamp bench reads the same to the last digit over
+its 30 samples at 14.4 s a sample instead of 21.1 s (clamp bench, tt,
+every block extracted). The start-up figure at ff_cold moved from
+0.019% to 0.014%, because the ramped and forced copies are still
+converging at the end of the span and the move is the size that the
+solver change alone gave on the wake figures.
+
+The wake bursts are 12 ns instead of 20 ns and the carrier run ends at
+25 ns instead of 40 ns. Their gains agree with the longer runs within
+0.002 dB, because the tank settles within a few nanoseconds (wake and
+carrier benches, tt). A 40 ps grid in the bursts halved their cost but
+moved the gain by 0.03 dB, and a 50 ns largest step between bursts left
+the low range 0.044 dB short at 2 us at ss_cold, so both were dropped.
+Start-up spans cut to 10 and 110 us raised the start-up figure at tt
+from 0.014% to 0.025%, which the original run's own trace also reads
+at 10 us, so the spans stay at 20 and 120 us.
+
+13.4 Model bench
+----------------
+
+The model bench took 506 s of CPU at tt even after the move to KLU,
+against 240 s in the plan. Eight power transients of 176 ns took most
+of it, and the gain sweep of the whole chain paid twice for each
+operating point. The chain is now compared with one ac analysis a
+point, and the power tables come from a staircase of 15 levels with
+steps of 4 to 6 ns, 6 dB of current apart, all run in one ngspice
+process with alterparam and reset, so the kit's models load once.
+
+A drive ramped at 0.25 dB/ns read the gain 0.12 dB high at +2 dBm
+against steps of 8 ns, and 0.23 dB high at 0.5 dB/ns. The output lags a
+growing envelope by about 0.5 ns, and the lag changes as the stage
+compresses, so normalising to a small-signal point does not remove it.
+The staircase agrees with separate runs of 8 ns steps within 0.046 dB
+and 0.12 degree at every table (RF block extracted, tt, peak table at
+0.803 mA of IBIAS). The gate's bias network settles more slowly at low
+current, so steps are 4 ns at 0.9 mA and above, 5 ns down to 0.25 mA
+and 6 ns below, and 4 ns steps read 0.086 dB off at 0.18 mA.
+
+Two bias cores on one reference, meant to give both ranges from one
+operating point, were slower still, settled V_P at 0.935 V instead of
+1.133 V at ss_cold, and were dropped.
+
+13.5 Independent bias law
+-------------------------
+
+The bias law used to come from the whole chain at the same 31 VCTRL
+points where the model was then compared with it, so the comparison
+tested only the RF block's gain law. IBIAS now comes from the reference
+and the bias core driving the RF block's mirror alone. The mirror is
+cut from the extracted netlist by dropping every part joined to RFIN,
+RFOUT or LX through anything other than a capacitor. The RF current
+follows from the RF block's own IBIAS sweep in each range, and the
+chain is compared at 0.02 to 1.18 V, 20 mV off the law's grid. With R2
+of the exponential generator 10% long in the schematic and the layout
+script, the chain and the model both move by 1.67 dB and still agree
+within 0.19 dB, while the unfaulted model disagrees with the faulted
+chain by 1.79 dB (model bench at tt, every block extracted). The model
+therefore follows a real change of the bias core, because it is fitted
+to the same extracted core, and a fault that moves only one side shows.
+The model's agreement at tt moved from 0.154 to 0.189 dB with the new
+grid, which now holds points that the fit never saw.
