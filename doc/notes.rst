@@ -1130,6 +1130,8 @@ script, the chain and the model both move by 1.67 dB and still agree
 within 0.19 dB, while the unfaulted model disagrees with the faulted
 chain by 1.79 dB (model bench at tt, every block extracted). The model
 therefore follows a real change of the bias core, because it is fitted
-to the same extracted core, and a fault that moves only one side shows.
+to the same extracted core. model_agreement now tests the split into
+block runs and the interpolation between the law's points, and the bias
+core's own figures stay with the gain and clamp rows.
 The model's agreement at tt moved from 0.154 to 0.189 dB with the new
 grid, which now holds points that the fit never saw.
