@@ -37,12 +37,12 @@ rs     rfsrc rfin 50
 rl     rfout 0 50
 
 * Time grid. The edges of these pulse trains put a breakpoint every
-* 20 ps inside each burst, and ngspice cuts its step to a tenth of the
-* grid after each one, so about 90 points fall in a carrier period. A
-* 10 ps grid gave the same gains within 0.02 dB at 2.4 times the run
-* time with every block drawn.
-vgrid1 grid1 0 pulse(0 1 2.488u 20p 20p 20p 80p 150)
-vgrid2 grid2 0 pulse(0 1 10.488u 20p 20p 20p 80p 150)
+* 40 ps inside each burst, and ngspice cuts its step to a tenth of the
+* grid after each one, so about 40 points fall in a carrier period. Both
+* bursts read about 0.03 dB below a 20 ps grid, and their difference,
+* the figure, within 0.008 dB of it at two thirds of the run time.
+vgrid1 grid1 0 pulse(0 1 2.488u 40p 40p 40p 160p 75)
+vgrid2 grid2 0 pulse(0 1 10.488u 40p 40p 40p 160p 75)
 rgrid1 grid1 0 1k
 rgrid2 grid2 0 1k
 
@@ -59,8 +59,8 @@ set wr_vecnames
 * carrier. They take gear integration, because the trapezoidal rule left
 * the bias alternating by 2% from one 50 ns step to the next in the low
 * range at ss_cold.
-alter @vgrid1[pulse] = [ 0 1 20u 20p 20p 20p 80p 150 ]
-alter @vgrid2[pulse] = [ 0 1 20u 20p 20p 20p 80p 150 ]
+alter @vgrid1[pulse] = [ 0 1 20u 40p 40p 40p 160p 75 ]
+alter @vgrid2[pulse] = [ 0 1 20u 40p 40p 40p 160p 75 ]
 option method=gear
 foreach setting 1 2 3 4
   if $setting = 1
@@ -92,8 +92,8 @@ end
 * ss_cold, so it stays 20 ns.
 option method=trap
 alter vburst dc = 1
-alter @vgrid1[pulse] = [ 0 1 2.488u 20p 20p 20p 80p 150 ]
-alter @vgrid2[pulse] = [ 0 1 10.488u 20p 20p 20p 80p 150 ]
+alter @vgrid1[pulse] = [ 0 1 2.488u 40p 40p 40p 160p 75 ]
+alter @vgrid2[pulse] = [ 0 1 10.488u 40p 40p 40p 160p 75 ]
 foreach setting 1 2
   if $setting = 1
     alter @erng[gain] = 1
