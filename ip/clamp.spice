@@ -51,37 +51,57 @@ XMB N VB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.
 
 * Cascode gate bias, one bank unit into a long diode. It holds the
 * drains of the output diode, sense copy and output copy equal and
-* clear of triode at every corner.
+* clear of triode at every corner. The diode is 0.75 um wide because the
+* 1/4 um units need 0.31 to 0.44 V of drain; at 1 um their drains sat
+* 0.07 V under saturation and IMAX read 1.7% high at ff_cold.
 XMLN VCN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCN VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCN VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 W=0.75 L=12 ad=0.22 as=0.22 pd=2.08 ps=2.08
 
-* output diode, downstream of the bypass, cascoded
-XMO1 XO N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMO2 XO N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Output diode, downstream of the bypass, cascoded. The N-node units are
+* 1/4 um: at the 2/2 um of the first cut's gate area they run deeper in
+* strong inversion (gm/I 3.4 /V against 9.2 /V at 5 uA), which takes the
+* copies' share of the clamped current's sigma from 1.2% to 0.5% without
+* more capacitance at N (clamp_op block bench, 100 samples).
+XMO1 XO N VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMO2 XO N VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMOC N VCN XO VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * sense copy 1:1
-XMS1 XS N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS2 XS N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS1 XS N VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS2 XS N VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSC IMAX VCN XS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* output copy 1:4
-XMG1 XG N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMG2 XG N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMG3 XG N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMG4 XG N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMG5 XG N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMG6 XG N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMG7 XG N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMG8 XG N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMGC P VCN XG VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Output copy 1:8. Twice the first cut's current into the pmos diode
+* halves the variance of the pmos mirror's error, which falls only with
+* more current or a longer channel at a given density.
+XMG1 XG N VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMG2 XG N VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMG3 XG N VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMG4 XG N VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMG5 XG N VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMG6 XG N VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMG7 XG N VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMG8 XG N VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMG9 XG N VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMG10 XG N VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMG11 XG N VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMG12 XG N VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMG13 XG N VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMG14 XG N VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMG15 XG N VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMG16 XG N VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGC P VCN XG VSS sky130_fd_pr__nfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
-* Output mirror into IBIAS, 4 um fingers on the diode side. The output
-* fingers are 4.05 um (1:19.76), which centres IMAX plus IMIN on 10.0 mA
-* in the RF stage at tt with the extracted core.
+* Output mirror into IBIAS, four 4 um fingers on the diode side at 20 uA
+* each. The output fingers are 6.21 um (1:15.14), which centres IMAX plus
+* IMIN on 10.0 mA in the RF stage at tt with the extracted core. A longer
+* channel would cut this mirror's error too, but its output gate sets the
+* capacitance at P, and the low-range wake-up is slowed by it.
 XMP1 P   P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4   L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP2 P   P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4   L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPO IBIAS P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=158.1 L=1 nf=39 ad=23.5 as=24.1 pd=172.5 ps=180.6
+XMP3 P   P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4   L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP4 P   P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4   L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPO IBIAS P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=242.19 L=1 nf=39 ad=36.0 as=36.9 pd=254.5 ps=266.8
 
 * Power-down: output mirror and clamp amplifier off. The cascode cuts
 * N from its diode, so a switch across it keeps N diode-connected. A

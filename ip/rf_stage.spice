@@ -9,7 +9,7 @@
 .subckt rf_stage VDD VSS PD RANGE IBIAS RFIN RFOUT LX
 
 * ---- mirror reference -----------------------------------------------
-* Beside the common source, so the 1:12.5 ratio shares its ground and
+* Beside the common source, so the 1:8.33 ratio shares its ground and
 * its gradients, and only a current crosses from the bias core.
 XRFM  VDD VSS PD RANGE IBIAS VCAS rf_mirror
 
@@ -30,7 +30,7 @@ XRB   IBIAS G   VSS sky130_fd_pr__res_high_po w=0.35 l=9
 * from 0.91 to 0.54 across the high window at ff_cold, where 250 um at
 * L = 0.15 um fell to 0.33 (rf_alpha block bench, schematic). A longer
 * channel costs peak gain through the gate load on the 50 ohm source.
-* The rf_mirror unit is 1/12.5 of this device, with its fingers 3% wider.
+* The rf_mirror unit is 1/8.33 of this device, with its fingers 3% wider.
 XM1   X    G    VSS VSS sky130_fd_pr__nfet_01v8 W=750 L=0.18 nf=75 ad=108.75 as=110.2 pd=793.5 ps=804.08
 * The cascode stays 250 um: a smaller one starves V(X) at 10 mA at the
 * slow corners, a larger one lowers the X-node pole at the least current.

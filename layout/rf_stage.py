@@ -21,7 +21,7 @@ VIA2_OHM = 3.41
 
 # currents at IMAX in the high range
 I_STAGE = 10e-3
-I_REFERENCE = 0.8e-3
+I_REFERENCE = 1.2e-3
 
 
 # =========================== switches and divider ====================
@@ -86,7 +86,9 @@ FINGER = 10.0          # common source and cascode
 RF_L, RF_NF = 0.18, 75
 CASCODE_L, CASCODE_NF = 0.15, 25
 UNIT_FINGER = 10.3     # mirror units, 3% wider by design
-PITCH = 6.4            # mirror unit pitch in both rows
+UNIT_NF = 9            # reference unit fingers
+UNIT_CASCODE_NF = 3    # unit cascode fingers
+PITCH = 8.4            # mirror unit pitch in both rows
 ROW_B = 0.0            # cascode row
 ROW_A = 14.5           # common-source row
 CORE_X = 2.0
@@ -148,9 +150,9 @@ def core(top):
     width, at["dummy_ref_left"] = device(top, ROW_A, x, UNIT_FINGER, 0.18, 2, "VSS", "VSS", "VSS",
                                          room=(0.5, 0.5))
     bank_x = x + width + 0.5
-    unit_room = (PITCH - (6 * 0.18 + 7 * SD)) / 2
+    unit_room = (PITCH - (UNIT_NF * 0.18 + (UNIT_NF + 1) * SD)) / 2
     for slot, unit in enumerate(BANK):
-        width, at[f"MR{unit}"] = device(top, ROW_A, bank_x + slot * PITCH, UNIT_FINGER, 0.18, 6,
+        width, at[f"MR{unit}"] = device(top, ROW_A, bank_x + slot * PITCH, UNIT_FINGER, 0.18, UNIT_NF,
                                         f"N{unit}", "VBN", "VSS", room=(unit_room, unit_room))
     x = bank_x + len(BANK) * PITCH + 0.5
     width, at["dummy_ref_right"] = device(top, ROW_A, x, UNIT_FINGER, 0.18, 2, "VSS", "VSS", "VSS",
@@ -166,14 +168,14 @@ def core(top):
     right = x + width + 1.0
 
     # cascode row, each unit under its reference and the cascode under M1
-    cascode_room = (PITCH - (2 * 0.15 + 3 * SD)) / 2
+    cascode_room = (PITCH - (UNIT_CASCODE_NF * 0.15 + (UNIT_CASCODE_NF + 1) * SD)) / 2
     width, at["dummy_cas_left"] = device(top, ROW_B, CORE_X + 1.0, UNIT_FINGER, 0.15, 2,
                                          "VSS", "VSS", "VSS", room=(0.5, 0.5))
     for slot, unit in enumerate(BANK):
         gate = "VCAS" if unit == 1 else "CGS"
         room = (cascode_room - 0.3, cascode_room) if unit == 1 else (cascode_room, cascode_room)
-        x0 = bank_x + (slot + 0.5) * PITCH - (2 * 0.15 + 3 * SD) / 2 - room[0]
-        width, at[f"MC{unit}"] = device(top, ROW_B, x0, UNIT_FINGER, 0.15, 2, "VBN", gate, f"N{unit}",
+        x0 = bank_x + (slot + 0.5) * PITCH - (UNIT_CASCODE_NF * 0.15 + (UNIT_CASCODE_NF + 1) * SD) / 2 - room[0]
+        width, at[f"MC{unit}"] = device(top, ROW_B, x0, UNIT_FINGER, 0.15, UNIT_CASCODE_NF, "VBN", gate, f"N{unit}",
                                         room=room)
     width, at["dummy_cas_right"] = device(top, ROW_B, at["dummy_ref_right"]["diff"][0] - 0.5, UNIT_FINGER,
                                           0.15, 2, "VSS", "VSS", "VSS", room=(0.5, 0.5))
