@@ -93,15 +93,24 @@ XMG16 XG N VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.
 XMGC P VCN XG VSS sky130_fd_pr__nfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * Output mirror into IBIAS, four 4 um fingers on the diode side at 20 uA
-* each. The output fingers are 6.21 um (1:15.14), which centres IMAX plus
-* IMIN on 10.0 mA in the RF stage at tt with the extracted core. A longer
-* channel would cut this mirror's error too, but its output gate sets the
-* capacitance at P, and the low-range wake-up is slowed by it.
+* each. The output fingers are 4.02 um (1:14.82), which centres IMAX plus
+* IMIN on 10.0 mA in the RF stage at tt with the extracted core. They
+* stay within 1% of the diode's width, because the kit's models are
+* binned by width; 6.21 um fingers read 7% low at the bottom of the gain
+* law and bent it by 0.85 dB at ss_cold. A longer channel would cut this
+* mirror's error too, but the output gate sets the capacitance at P and
+* slows the low-range wake-up.
 XMP1 P   P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4   L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP2 P   P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4   L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP3 P   P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4   L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP4 P   P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4   L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPO IBIAS P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=242.19 L=1 nf=39 ad=36.0 as=36.9 pd=254.5 ps=266.8
+XMPO IBIAS P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=237.18 L=1 nf=59 ad=34.9 as=35.5 pd=259.5 ps=268.0
+
+* Half a bank unit joins the bank's IMIN, which was sized for the first
+* cut's 0.8 mA of IBIAS. Together they stay IMAX/320 after the output
+* gain, so the bottom of the gain law and the low-range wake-up keep
+* their floor current.
+XMIM IBIAS VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Power-down: output mirror and clamp amplifier off. The cascode cuts
 * N from its diode, so a switch across it keeps N diode-connected. A

@@ -217,7 +217,8 @@ CLAMP_P = [
     ("MP2", "pfet_01v8_lvt", "P",    "P",    "VDD", 4,   1,   1),
     ("MP3", "pfet_01v8_lvt", "P",    "P",    "VDD", 4,   1,   1),
     ("MP4", "pfet_01v8_lvt", "P",    "P",    "VDD", 4,   1,   1),
-    ("MPO", "pfet_01v8_lvt", "IBIAS", "P",   "VDD", 242.19, 1, 39),
+    ("MPO", "pfet_01v8_lvt", "IBIAS", "P",   "VDD", 237.18, 1, 59),
+    ("MIM", "pfet_01v8_lvt", "IBIAS", "VBP", "VDD", 2,   4,   1),
 ]
 CLAMP_N = [
     ("MIN",  "nfet_01v8", "PDB",  "PD",  "VSS", 0.5, 0.5, 1),
