@@ -51,17 +51,17 @@ XMB N VB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.
 
 * Cascode gate bias, one bank unit into a long diode. It holds the
 * drains of the output diode, sense copy and output copy equal and
-* clear of triode at every corner. The diode is 0.75 um wide because the
-* 1/4 um units need 0.31 to 0.44 V of drain; at 1 um their drains sat
-* 0.07 V under saturation and IMAX read 1.7% high at ff_cold.
+* clear of triode at every corner. The diode is 0.75 um wide, which
+* lifts those drains to 0.31 to 0.48 V, above the 1/4 um units' saturation
+* voltage; at 1 um wide they sat 0.07 V below it at every corner.
 XMLN VCN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCN VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 W=0.75 L=12 ad=0.22 as=0.22 pd=2.08 ps=2.08
 
 * Output diode, downstream of the bypass, cascoded. The N-node units are
-* 1/4 um: at the 2/2 um of the first cut's gate area they run deeper in
-* strong inversion (gm/I 3.4 /V against 9.2 /V at 5 uA), which takes the
-* copies' share of the clamped current's sigma from 1.2% to 0.5% without
-* more capacitance at N (clamp_op block bench, 100 samples).
+* 1/4 um, the same gate area as the first cut's 2/2 um, so N carries no
+* more capacitance. They run deeper in strong inversion (gm/I 3.4 /V
+* against 9.2 /V at 5 uA), which takes the copies' share of the clamped
+* current's sigma from 1.2% to 0.5% (clamp_op block bench, 100 samples).
 XMO1 XO N VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMO2 XO N VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMOC N VCN XO VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
