@@ -64,8 +64,8 @@ meas tran vp     find v(x1.vp) at=7.9u
 let feed_ratio = feed / ref
 let imax_ratio = imax / bank
 let out_ratio  = out / diode
-let pmos_ratio = pout / (2 * pdiode) / 19.5
-let rf_ratio   = irf / pout / 12.5
+let pmos_ratio = pout / (4 * pdiode) / 14.82
+let rf_ratio   = irf / pout / 8.333
 let bypass_ua  = 1e6 * bypass
 let irf_ma     = 1e3 * irf
 echo "feed_ratio = $&feed_ratio"

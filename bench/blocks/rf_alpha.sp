@@ -23,7 +23,7 @@ rs   emf  rfin 50
 rl   rfout 0 50
 
 * Reference current 20 uA to 1 mA in 1 dB steps, in both ranges, so the
-* RF current runs 0.03 to 1.6 mA (low) and 0.25 to 12.5 mA (high). The
+* RF current runs 0.02 to 1.0 mA (low) and 0.17 to 8.3 mA (high). The
 * post script takes the slope from neighbouring points.
 .control
 set noaskquit
@@ -51,7 +51,7 @@ end
 
 * tank tuning at the top of the high range
 alter @erange[gain] = 1
-alter ibias = 0.8m
+alter ibias = 1.2m
 op
 ac lin 201 1.5g 3.5g
 let gain = db(2*v(rfout))

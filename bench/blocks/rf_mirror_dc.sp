@@ -12,7 +12,7 @@ vpd    pd    0     pulse(0 {vdd} 0 1n 1n 10n 1)
 vrange range 0     {vdd}
 
 * ideal current source in place of the bias core output
-ibias  vdd   vbn   0.8m
+ibias  vdd   vbn   1.2m
 
 XRF vdd   0  pd range vbn rfin rfout lx rf_stage
 XL  vddrf lx coil l=2n
@@ -22,9 +22,9 @@ rl   rfout 0 50
 .control
 set noaskquit
 let currents = vector(5)
-compose currents values 15u 50u 0.2m 0.5m 0.8m
+compose currents values 15u 50u 0.2m 0.5m 1.2m
 let ratios = vector(2)
-compose ratios values 1.5625 12.5
+compose ratios values 1.0417 8.333
 let r = 0
 while r < 2
   if r = 0

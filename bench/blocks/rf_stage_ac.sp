@@ -12,7 +12,7 @@ vpd    pd    0     0
 vrange range 0     {vdd}
 
 * ideal current source in place of the bias core output
-ibias  vdd   vbn   0.8m
+ibias  vdd   vbn   1.2m
 
 XRF vdd   0  pd range vbn rfin rfout lx rf_stage
 XL  vddrf lx coil l=2n
@@ -35,7 +35,7 @@ compose targets values 10m 7m 5m 3m 2m 1.25m 0.8m 0.5m 0.3m 0.2m 0.13m 0.08m 0.0
 let gains = targets*0
 let currents = targets*0
 let k = 0
-let ib = 0.8m
+let ib = 1.2m
 while k < 13
   let target = targets[k]
   if target < 1.3m
@@ -59,7 +59,7 @@ end
 
 * the gain at 10 mA and the output match
 alter vrange dc = {vdd}
-let ib = 0.8m
+let ib = 1.2m
 let n = 0
 while n < 6
   alter ibias = $&ib

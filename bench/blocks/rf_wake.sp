@@ -27,8 +27,8 @@ while r < 2
     set prefix = lo_20ua
   else
     alter vrange dc = {vdd}
-    alter ibias = 0.8m
-    set prefix = hi_800ua
+    alter ibias = 1.2m
+    set prefix = hi_1200ua
   end
   tran 1n 5u 0 1n
   meas tran vbn_fin avg v(vbn) from=4.5u to=5u
