@@ -34,7 +34,7 @@ set num_threads=1
 foreach rng 1 0
   alter @erng[gain] = $rng
   let k = 0
-  while k <= 56
+  while k <= 60
     let ib = 2e-6 * 10^(k/20)
     alter ibias dc = $&ib
     op
@@ -49,7 +49,7 @@ end
 * solves its own operating point.
 alter @erng[gain] = 1
 let k = 0
-while k <= 69
+while k <= 75
   let ib = 2e-6 * 10^(k/25)
   alter ibias dc = $&ib
   ac lin 1 2.44g 2.44g
