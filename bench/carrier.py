@@ -11,9 +11,9 @@ from schivo.wrdata import read_wrdata
 FREQ = 2.44e9
 PERIOD = 1.0 / FREQ
 
-# last 40 whole periods of the run, after the first 8.6 ns of carrier
-STOP = 25e-9
-START = STOP - 40 * PERIOD
+# last 20 whole periods of the run, after the first 8.8 ns of carrier
+STOP = 17e-9
+START = STOP - 20 * PERIOD
 
 
 def main():

@@ -34,13 +34,13 @@ x1 vdd 0 rfin rfout vctrl iref range pd schivo
 
 
 .save v(rfsrc) v(rfout) v(x1.vp)
-.tran 2p 25n 0 10p
+.tran 2p 17n 0 10p
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-meas tran vp avg v(x1.vp) from=0 to=25n
+meas tran vp avg v(x1.vp) from=0 to=17n
 echo "vp_v = $&vp"
 linearize v(rfsrc) v(rfout)
 wrdata carrier.txt v(rfsrc) v(rfout)

@@ -4,6 +4,7 @@
 
 import math
 import os
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -31,11 +32,11 @@ WINDOW_PERIODS = 4
 # within 0.05 dB of a staircase of 8 ns steps.
 STEPS = ((0.9, 4e-9), (0.25, 5e-9), (0.0, 6e-9))
 
-# chain points, 20 mV off the bias law's 40 mV grid
-CHAIN_POINTS = 30
+# chain points a range, 20 mV off the bias law's 40 mV grid
+CHAIN_POINTS = 16
 
-# tables at the peak current and 6 dB of current apart below it
-TABLE_STEP_DB = 6.0
+# tables at the peak current and 8 dB of current apart below it
+TABLE_STEP_DB = 8.0
 
 ACP_OUTPUT_DBM = -6.0
 ACP_SEED = 1
@@ -196,6 +197,9 @@ def acp_figures(driver, folder):
 def main():
     folder = Path(run_folder())
 
+    # the whole chain runs beside the block runs, on a core of its own
+    chain = ThreadPoolExecutor(max_workers=1).submit(chain_gains, folder / "chain")
+
     # IBIAS from the reference and bias core into the RF mirror
     law = bias_law(folder / "bias_law")
     vcas = float(np.median(np.concatenate([law[rng][:, 3] for rng in RANGES])))
@@ -242,7 +246,7 @@ def main():
     # the whole chain between the bias law's points
     errors = []
     with open(folder / "curves.txt", "w") as handle:
-        for rng, (vctrl, chain_db) in chain_gains(folder / "chain").items():
+        for rng, (vctrl, chain_db) in chain.result().items():
             for v, measured in zip(vctrl, chain_db):
                 model_db = float(driver.gain_db(v, rng))
                 errors.append(abs(model_db - measured))

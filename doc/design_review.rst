@@ -403,3 +403,101 @@ below are built in this release except L4, which stays open.
        (1.89 V at ff_cold, stress bench, sign-off run). Ruggedness against mismatch is left for a
        later release.
      - Nothing yet.
+
+6 Review of the whole driver drawn
+==================================
+
+The release with every block drawn was reviewed from its netlists,
+layout scripts, bench results at every corner, the pending list and a
+clean-clone CI run. L5 to L8 and L11 are built in this release. L9, L10
+and L12 to L14 are left for the next, and L10 stands in signoff/pending
+because it breaks the specification's power-down current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L5
+     - Sign-off took 47 minutes and 11,500 s of CPU with every block
+       drawn, most of it in operating points that fell back to gmin
+       stepping and in the model bench.
+     - serious
+     - The direct Newton solve fails in the V-I loop and the
+       reference's loop (design notes, section 13.1), so every
+       configuration skips it and solves with KLU. Each ac point solves
+       one operating point (keepopinfo), the transient benches step as
+       their figures need (section 13.3), and the model bench runs its
+       staircases in one process (section 13.4). @@CPU@@
+     - A clean clone's `bash .ci/run`, timed; each bench's CPU at tt
+       before and after in the design notes, section 13.6.
+   * - L6
+     - The clamped current's relative sigma read 3.05% over 30 samples
+       against its own 2.7% and went to the pending list with no
+       circuit change.
+     - serious
+     - The clamp's nmos units, its output copy and the RF mirror's
+       units were given area (design notes, section 11.1). `make
+       montecarlo` gives 2.19% over 300 samples, 9.466 to 10.632 mA,
+       and the row left the pending list.
+     - clamp bench, rows imax_clamp_mismatch_sigma and
+       imax_clamp_mismatch; `make montecarlo`.
+   * - L7
+     - The datasheet's wake-up plot showed the trapezoidal rule's
+       ringing as if the circuit rang.
+     - minor
+     - The carrier-free wake runs integrate with gear. wake_bias at
+       ss_cold fell from 0.446% to 0.002% on the same circuit, and the
+       plot is redrawn from the sign-off run (design notes, section 12).
+     - wake bench and doc/plot_wake.py.
+   * - L8
+     - `make` on a clean clone stopped at the first bench whose row was
+       missed, with two benches of six in its table.
+     - serious
+     - `make` runs every bench of its table whatever a row reads, marks
+       a missed row under its bench's table, and fails only after the
+       table is written.
+     - `make` on a clean clone.
+   * - L9
+     - The two ranges leave a hole in the gain when hot.
+     - serious
+     - Not built in this release.
+     - Nothing yet.
+   * - L10
+     - In power-down with VCTRL held at 1.2 V, the VCTRL pin draws
+       4.35 uA through the V-I divider, which the pd bench did not count.
+     - serious
+     - Not built in this release. The pd bench prints the VCTRL pin's
+       current (ipd_vctrl_ua), and pd_current_pins stands in
+       signoff/pending.
+     - pd bench, printed figure ipd_vctrl_ua; signoff/pending.
+   * - L11
+     - The model's bias law was the chain's own current at the points
+       where the model was compared with it.
+     - serious
+     - The bias law comes from the reference and the bias core into the
+       RF mirror alone, cut from the extracted RF block, and the chain
+       is compared at 0.02 to 1.18 V, 20 mV off the law's grid (design
+       notes, section 13.5).
+     - model bench, rows model_agreement and model_agreement_corners;
+       the planted fault cascode_bypass_short_side.
+   * - L12
+     - The datasheet gives no maximum output power.
+     - minor
+     - Not built in this release.
+     - Nothing yet.
+   * - L13
+     - The low range's gain at the radio's drive is above its .ac
+       value.
+     - minor
+     - Not built in this release.
+     - Nothing yet.
+   * - L14
+     - IMIN never acts as a floor.
+     - minor
+     - Not built in this release.
+     - Nothing yet.

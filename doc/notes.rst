@@ -981,12 +981,88 @@ is the difference of squares against the unchanged copy, whose sigma is
      -
      - 1.26%
 
-No circuit was changed for it in this release, and the row stands in
-signoff/pending. The clamp's nmos mirror is the cheapest lever, since
-four times its area halves its share, but its node N sets the clamp's
-engagement and the low-range wake-up, which have little margin left.
-The RF mirror's share falls only with more reference current at the
-same channel length.
+The clamp's nmos mirror is the cheapest lever, since four times its area
+halves its share, but its node N sets the clamp's engagement and the
+low-range wake-up, which have little margin left. The RF mirror's share
+falls only with more reference current at the same channel length.
+
+11.1 Clamped current in mismatch, resized
+-----------------------------------------
+
+The shares were measured again more finely, in copies of the schematics
+in which one group's threshold mismatch was divided by 10,000 through
+the models' mult parameter. The operating point is unchanged and the
+draws are the same, so each share is the sigma of the sample-by-sample
+difference against the unchanged copy (clamp_op block bench,
+bench/blocks/clamp.toml, 100 samples at tt, schematic). The kit's
+mismatch constant for pfet_01v8_lvt is 10.89 mV um, not the 5.9 mV um
+of pfet_01v8, which is why the pmos output diode ranks second. The table
+gives the shares before and after the resizing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Before
+     - After
+   * - RF mirror unit 1
+     - 1.60%
+     - 1.50%
+   * - pmos output diode (MP)
+     - 1.46%
+     - 0.94%
+   * - clamp nmos units (MO, MS, MG)
+     - 1.20%
+     - 0.47%
+   * - IREF bank nfets and pmos diode
+     - 1.00%
+     - 1.00%
+   * - IMAX units
+     - 0.49%
+     - 0.49%
+   * - common source
+     - 0.48%
+     - 0.48%
+
+The clamp's nmos units are 1/4 um at the same gate area, so gm/I falls
+from 9.2 to 3.4 /V and N carries no more capacitance. The output copy
+is 1:8 into four diode units, because the pmos mirror's error falls
+only with current or channel length, and a longer output device slows
+the low-range wake-up (1.045 us against 0.923 us at ss_cold with
+L = 2 um, schematic). The RF mirror units are 1.5 times larger at the
+common source's current density (1:8.33, 1.2 mA of IBIAS at IMAX),
+which costs 0.45 mA of supply current: 11.45 mA at tt against the
+plan's budget of 11.15 mA and the 13 mA limit. The wider output copy
+also raises the power-down leakage from 0.36 to 0.54 uA at ff_hot.
+Three attempts were recorded on the way: the nmos units and the 1:8
+copy alone gave 2.42% (schematic, 100 samples), a longer output diode
+on top of them cost too much wake-up, and the larger RF units on top
+of the first gave 2.26% but bent the gain law (section 11.2).
+
+`make montecarlo` on the final circuits gives 2.19% over 300 samples
+(mean 9.9965 mA, least 9.466 mA in sample 264, most 10.632 mA in sample
+120; V_P mean 1.1378 V, sigma 11.3 mV), and the clamp bench reads
+2.07% over its 30 samples (clamp bench at tt, every block extracted).
+
+11.2 Output fingers in another width bin
+----------------------------------------
+
+With the output mirror's fingers widened to 6.21 um, the gain law bent
+by 0.85 dB at VCTRL 0 V and the linearity at ss_cold rose from 0.59 to
+0.68 dB (gain bench, every block extracted). The output current read
+9.5% under its drawn ratio at the bottom of the law and 2.2% under it
+at the top, because the kit's models are binned by width and the 4 um
+diode fell in another bin. 59 fingers of 4.02 um restore the law, with
+0.591 dB at ss_cold. One extra IMIN unit (XMIM, half a bank unit) keeps
+IMIN at IMAX/320 after the larger output gain.
+
+11.3 Longer units near triode
+-----------------------------
+
+With the cascode bias diode at 1 um, the 1/4 um units' drains sat
+0.07 V below their saturation voltage at every corner. The diode is now
+0.75 um wide, which lifts the drains to 0.31 to 0.48 V and leaves the
+output cascode 0.26 V at ss_cold.
 
 12 Trapezoidal ringing in the carrier-free wake runs
 ====================================================

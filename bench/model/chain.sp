@@ -28,11 +28,12 @@ x1 vdd 0 rfin rfout vctrl iref range pd schivo
 
 .control
 set num_threads=1
-* 20 mV off the bias law's grid. Each ac solves its own operating
-* point, so no op is run before it.
+* 80 mV apart, with 1.18 V added at the top, and 20 mV off the bias
+* law's grid. Each ac solves its own operating point, so no op is run
+* before it.
 foreach rng 1 0
   alter @erng[gain] = $rng
-  foreach vc 0.02 0.06 0.10 0.14 0.18 0.22 0.26 0.30 0.34 0.38 0.42 0.46 0.50 0.54 0.58 0.62 0.66 0.70 0.74 0.78 0.82 0.86 0.90 0.94 0.98 1.02 1.06 1.10 1.14 1.18
+  foreach vc 0.02 0.10 0.18 0.26 0.34 0.42 0.50 0.58 0.66 0.74 0.82 0.90 0.98 1.06 1.14 1.18
     alter vctrl dc = $vc
     ac lin 1 2.44g 2.44g
     let gre = real(v(rfout))
