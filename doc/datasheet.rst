@@ -50,7 +50,7 @@ The signal and bias paths are shown below.
 The reference, the bias core (vi_stage, exp_gen, clamp and
 bias_mirrors) and the RF stage with its mirror are drawn and extracted.
 Only a current, IBIAS, crosses from the bias core to the RF stage, so
-the mirror's 1:12.5 ratio is set beside the common source, on its ground.
+the mirror's 1:8.33 ratio is set beside the common source, on its ground.
 The coil is a lumped model with a Q of 8 outside the drawn blocks.
 
 2 Pins
@@ -129,10 +129,10 @@ figures tighter than, or beside, the specification's.
 The gain rises in a straight line with VCTRL in both ranges. The figure
 shows the transducer gain at 2.44 GHz at the five corners, from the gain
 bench of the sign-off run (transistors, every block extracted), with the
-model at tt dashed. The least peak gain is 13.54 dB and the least span
-29.00 dB, both at ff_hot. The law's constant K, fitted to the model's
-bias law over the window, is 1.66 /V at tt, 1.39 /V at ss_hot and
-2.07 /V at ff_cold (model bench, sign-off run).
+model at tt dashed. The least peak gain is 13.53 dB and the least span
+29.03 dB, both at ff_hot. The law's constant K, fitted to the model's
+bias law over the window, is 1.67 /V at tt, 1.39 /V at ss_hot and
+2.08 /V at ff_cold (model bench, sign-off run).
 
 .. figure:: gain.png
 
@@ -195,10 +195,13 @@ reference's loop at ss_cold (loops bench, sign-off run).
 
 After PD is released, the reference, the bias core and the RF mirror
 start together. The RF bias stays within 5% of its final value from
-1.06 us after release at the slowest corner (ss_cold), at every one of
+1.011 us after release at the slowest corner (ss_cold), at every one of
 the four wake settings, and the carrier gain 2 us after release is
-within 0.004 dB of its final value (wake bench, sign-off run,
-transistors with every block extracted). The reference's start-up
+within 0.009 dB of its final value (wake bench, sign-off run,
+transistors with every block extracted). The carrier-free runs
+integrate with gear, because the trapezoidal rule rang on the stiff
+bias nodes, and the 40 ps time grid of the bursts sets the noise of the
+gain figure, about 0.008 dB. The reference's start-up
 pull-down is held ready in power-down and pulls through a long channel,
 so V_P is within 5 mV of final about 0.85 us after release at every
 corner. The figure shows the RF bias current at the slowest corner,
@@ -213,12 +216,18 @@ normalised to its final value.
 --------------
 
 With PD high every branch is off and the RF bias nodes are pulled to
-VSS. The supply current is 0.36 uA at ff_hot, the corner of most
-leakage (pd bench, sign-off run, transistors with the bias core
+VSS. The supply current is 0.54 uA at ff_hot, the corner of most
+leakage (pd bench, sign-off run, transistors with every block
 extracted). The bench current into IREF still flows to VSS through its
-diode and is not counted. RANGE and PD may be switched while powered.
-The RF bias then settles to 5% within 0.87 us and returns to its first
-value within 0.072% (toggle bench, sign-off run).
+diode and is not counted. A VCTRL pin held at 1.2 V in power-down draws
+another 4.35 uA at ff_hot, because the reference pulls V_OFF, the foot
+of the V-I stage's 300 kohm divider, to VSS (the same run). The IP
+therefore draws about 4.9 uA in power-down with VCTRL held high, which
+does not meet the specification's 2 uA; VCTRL must be taken to 0 V in
+power-down until the divider's foot opens there. RANGE and PD may be
+switched while powered. The RF bias then settles to 5% within 1.02 us
+and returns to its first value within 0.085% (toggle bench, sign-off
+run).
 
 6 Linearity
 ===========
@@ -226,15 +235,15 @@ value within 0.072% (toggle bench, sign-off run).
 6.1 Compression
 ---------------
 
-The output 1 dB compression point at peak gain is 3.65 dBm at ss_hot
-(compression bench, sign-off run, transistors with the bias core
-extracted), against the specification's 0 dBm. The model gives 3.99 dBm
-at the same corner and 6.63 dBm at tt (model bench, sign-off run). The
+The output 1 dB compression point at peak gain is 3.66 dBm at ss_hot
+(compression bench, sign-off run, transistors with every block
+extracted), against the specification's 0 dBm. The model gives 3.98 dBm
+at the same corner and 6.62 dBm at tt (model bench, sign-off run). The
 figure shows the RF stage's gain and phase change against input power
 at the bias currents of the model's tables. At the least currents the
 stage expands, because a large input raises the mean drain current of a
-device biased near threshold, so at 0.18 mA the gain has risen 1 dB by
-about -21 dBm of input (the model's table at tt, from a block run of the
+device biased near threshold, so at 0.25 mA the gain has risen 1 dB by
+about -19 dBm of input (the model's table at tt, from a block run of the
 extracted RF stage).
 
 .. figure:: amam.png
@@ -291,12 +300,12 @@ and LVS matches the schematic. The sizes below are those of the GDS of
        100 us equal to a forced run's within the printed 0.001% at every
        corner
    * - bias_core
-     - 275.3 x 403.7 um (0.111 mm2)
-     - signoff/bias_core.toml, row core_imax: 9.98 mA at tt, 9.55 to
-       10.49 mA over the corners
+     - 275.3 x 406.3 um (0.112 mm2)
+     - signoff/bias_core.toml, row core_imax: 10.00 mA at tt, 9.56 to
+       10.51 mA over the corners
    * - rf_stage
      - 206.0 x 172.2 um (0.035 mm2)
-     - signoff/rf_stage.toml, row rf_peak_gain: 15.01 dB at tt, 13.52 dB
+     - signoff/rf_stage.toml, row rf_peak_gain: 15.01 dB at tt, 13.50 dB
        at ff_hot
 
 7.1 Reference
@@ -337,8 +346,8 @@ common source at the same orientation and finger pitch, with dummies.
 Their sources join the common source's source bus by a Kelvin tap,
 placed so that the bus potential there, with the tap wire's own drop,
 equals the current-weighted mean of the source stripes. At 10 mA the bus
-drops 0.62 mV on average, and the tap leaves the mirror about 0 mV of
-offset at IMAX and 0.32 mV in the low range, computed from the drawn
+drops 0.61 mV on average, and the tap leaves the mirror about 0 mV of
+offset at IMAX and 0.46 mV in the low range, computed from the drawn
 geometry by `make layout` (doc/notes.rst, section 10.2), because
 capacitance-only extraction cannot show it. The 10 mA paths are sized to
 the kit's current-density rule at 90 C (2.8 mA/um on metal1 and metal2).
@@ -373,22 +382,25 @@ fits every table at the corner it is given:
      - Block run
      - Deck
    * - bias law
-     - reference, bias core and RF stage at DC, 31 VCTRL points a range
+     - reference and bias core into the RF mirror alone, cut from the
+       RF block, IBIAS at DC, 31 VCTRL points a range
      - bench/model/bias_law.sp
-   * - gain law
-     - RF stage alone, .ac at 2.44 GHz over an ideal IBIAS of 1 uA to
-       1.26 mA, with the cascode gate brought out in a copy of the block
-       and held by an ideal source
+   * - mirror and gain law
+     - RF stage alone, RF current over an ideal IBIAS of 2 uA to 2 mA in
+       both ranges, and .ac at 2.44 GHz over the same IBIAS, with the
+       cascode gate brought out in a copy of the block and held by an
+       ideal source
      - bench/model/rf_gain.sp
    * - AM-AM and AM-PM
-     - RF stage alone, 2 dB steps from -40 to +2 dBm at the peak current
-       and every 5 dB of current below it
+     - RF stage alone, a staircase of 15 levels from -40 to +2 dBm at
+       the peak current and every 8 dB of current below it, in one run
      - bench/model/rf_power.sp
 
-The bench then runs the whole chain's gain sweep with the gain bench's
-own deck and prints the largest difference. The model agrees with the
-transistors within 0.16 dB at every corner, 0.15 dB at tt (model bench,
-sign-off run), against 0.5 dB. Because the gain law is taken with an ideal cascode gate
+The bench then runs the whole chain at 2.44 GHz at 16 VCTRL points a
+range, 20 mV off the bias law's points, and prints the largest
+difference. The model agrees with the transistors within 0.18 dB
+at every corner, 0.17 dB at tt (model bench, sign-off run), against
+0.5 dB. Because the gain law is taken with an ideal cascode gate
 bias, a bypass too small to ground VCAS at the carrier shows as
 disagreement (section 9.2).
 
@@ -427,7 +439,7 @@ the schematic and in the layout script alike, and LVS still passes.
      - pivot_clamp (V_P near 0 V)
    * - cascode_bypass_short_side
      - one side of the cascode bypass capacitor typed as 3.2 um for 32 um
-     - model_agreement (1.16 dB at tt), while the binding gain rows
+     - model_agreement (1.14 dB at tt), while the binding gain rows
        still pass
    * - pair_gates_swapped (bias_core.toml)
      - the gates of two units of the exponential pair swapped in the
@@ -452,18 +464,19 @@ section 5, give every crossing's figures.
 --------------------------
 
 `signoff run` ends in SIGNOFF PASS on signoff/ref.toml,
-signoff/bias_core.toml and signoff/rf_stage.toml. On signoff/schivo.toml
-it ends in SIGNOFF OPEN: every row of the specification is met at every
-corner with every block extracted, and the planted faults are caught,
-but one row of the project's own is not met and stands in
-signoff/pending. The clamped current's relative sigma over the 30
-mismatch samples is 3.05% against 2.7%, and `make montecarlo` gives
-2.65% over 300 samples. The design notes, section 11, break it down by
-device group.
+signoff/bias_core.toml, signoff/rf_stage.toml and signoff/schivo.toml:
+every locked row and every row of the project's own is met at every
+corner with every block extracted, and the planted faults are caught.
+Two items stand in signoff/pending. The digital gain mode is not built
+yet. The power-down current with VCTRL held at 1.2 V is about 4.9 uA
+against 2 uA (section 5.2), which the pd_current row does not yet count.
+No release is cut while an item stands there.
 
 `make montecarlo` runs the clamp bench over 300 fixed-seed mismatch
 samples at tt on the drawn driver. The table gives its statistics
-(clamp bench, 300 samples, every block extracted).
+(clamp bench, 300 samples, every block extracted). The clamp bench of
+the sign-off run reads a relative sigma of 2.07% over its own 30
+samples, against 2.7%.
 
 .. list-table::
    :header-rows: 1
@@ -475,19 +488,18 @@ samples at tt on the drawn driver. The table gives its statistics
      - Least
      - Greatest
    * - clamped IMAX
-     - 9.989 mA
-     - 0.265 mA (2.65%)
-     - 9.302 mA (sample 132)
-     - 11.073 mA (sample 119)
+     - 9.997 mA
+     - 0.219 mA (2.19%)
+     - 9.466 mA (sample 264)
+     - 10.632 mA (sample 120)
    * - V_P
      - 1.1378 V
      - 11.3 mV
-     - 1.1078 V (sample 247)
-     - 1.1677 V (sample 81)
+     - 1.1082 V (sample 247)
+     - 1.1684 V (sample 81)
 
 Every sample keeps IMAX within 8.8 to 11.2 mA and V_P within 1.09 to
-1.19 V. The digital gain mode is not built yet and also
-stands in signoff/pending. No release is cut while a row stands there.
+1.19 V.
 
 The figures below pass with the least margin in the sign-off run, all
 from transistors with every block extracted.
@@ -501,7 +513,7 @@ from transistors with every block extracted.
      - Limit
      - Row
    * - wake-up, 5% settling time
-     - 1.06 us at ss_cold
+     - 1.011 us at ss_cold
      - 1.2 us
      - wake_settle (own)
    * - phase margin of the reference's loop

@@ -321,10 +321,10 @@ signoff/pending under digital_mode, so nothing covers them yet.
      - The mirror's reference units sit beside the common source at its
        finger pitch, and their sources join the source bus by a Kelvin
        tap placed where the bus potential, with the tap wire's own drop
-       at 0.8 mA, equals the current-weighted mean of the source
-       stripes. The bus drops 0.62 mV on average at 10 mA (1.14 mV at
+       at 1.2 mA, equals the current-weighted mean of the source
+       stripes. The bus drops 0.61 mV on average at 10 mA (1.11 mV at
        its far end), and the tap leaves the mirror an offset of about
-       0 mV at IMAX and +0.32 mV in the low range, computed from the
+       0 mV at IMAX and +0.46 mV in the low range, computed from the
        drawn geometry by `make layout`.
      - The drop recorded in doc/notes.rst (section 10.2);
        clamp bench on the drawn driver, rows imax_clamp,
@@ -432,7 +432,10 @@ because it breaks the specification's power-down current.
        configuration skips it and solves with KLU. Each ac point solves
        one operating point (keepopinfo), the transient benches step as
        their figures need (section 13.3), and the model bench runs its
-       staircases in one process (section 13.4). @@CPU@@
+       staircases in one process (section 13.4). A clean clone's
+       `bash .ci/run` took 13 min 20 s on 8 cores and 4,436 s of CPU in
+       all, pytest and the datasheet's plots included, with every
+       bench, corner, sample, row and fault kept.
      - A clean clone's `bash .ci/run`, timed; each bench's CPU at tt
        before and after in the design notes, section 13.6.
    * - L6
@@ -451,8 +454,9 @@ because it breaks the specification's power-down current.
        ringing as if the circuit rang.
      - minor
      - The carrier-free wake runs integrate with gear. wake_bias at
-       ss_cold fell from 0.446% to 0.002% on the same circuit, and the
-       plot is redrawn from the sign-off run (design notes, section 12).
+       ss_cold fell from 0.446% to 0.002% on the same circuit (0.002% in
+       the sign-off run of this release), and the plot is redrawn from
+       the sign-off run (design notes, section 12).
      - wake bench and doc/plot_wake.py.
    * - L8
      - `make` on a clean clone stopped at the first bench whose row was

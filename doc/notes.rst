@@ -924,6 +924,12 @@ no offset. In the low range the bus drop falls eightfold while the tap
 wire still carries 0.8 mA, so the stage runs 0.6% above its ratio there.
 Capacitance-only extraction shows none of this.
 
+With the mirror units 1.5 times larger (section 11.1) the reference
+carries 1.2 mA, and `make layout` now prints 1.107 mV at the far end,
+0.612 mV for the stripes' mean, a tap 0.67 um left of the exit on
+0.432 ohm of wire, -0.2 uV in the high range and +0.46 mV in the low
+range, where the stage runs about 0.9% above its ratio.
+
 10.3 The planted bypass fault on the drawn block
 ------------------------------------------------
 
@@ -1172,9 +1178,12 @@ The model bench took 506 s of CPU at tt even after the move to KLU,
 against 240 s in the plan. Eight power transients of 176 ns took most
 of it, and the gain sweep of the whole chain paid twice for each
 operating point. The chain is now compared with one ac analysis a
-point, and the power tables come from a staircase of 15 levels with
-steps of 4 to 6 ns, 6 dB of current apart, all run in one ngspice
-process with alterparam and reset, so the kit's models load once.
+point at 16 points a range, 80 mV apart and 20 mV off the law's grid,
+in a process of its own beside the block runs. The power tables come
+from a staircase of 15 levels with steps of 4 to 6 ns, 8 dB of current
+apart, all run in one ngspice process with alterparam and reset, so the
+kit's models load once. The bench then took 228 s of CPU at tt and at
+ss_cold alone on the machine (model bench).
 
 A drive ramped at 0.25 dB/ns read the gain 0.12 dB high at +2 dBm
 against steps of 8 ns, and 0.23 dB high at 0.5 dB/ns. The output lags a
@@ -1211,3 +1220,85 @@ block runs and the interpolation between the law's points, and the bias
 core's own figures stay with the gain and clamp rows.
 The model's agreement at tt moved from 0.154 to 0.189 dB with the new
 grid, which now holds points that the fit never saw.
+
+13.6 CPU by bench and the clean-clone run
+-----------------------------------------
+
+The table gives each bench's CPU (user seconds) at tt, from `signoff sim
+signoff/schivo.toml BENCH --corner tt` on the original decks and on the
+decks of this release, each time with the benches run in three lanes at
+once on the 8 cores, so both columns carry the same kind of load. The
+clamp bench runs its 30 mismatch samples, and compression and stress
+run at tt here, where the sign-off runs them at ss_hot and at the fast
+corners. CPU on this machine moves by 20% or more with load, so the
+figures compare the two columns and no more.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before (s)
+     - After (s)
+   * - model
+     - 652.8
+     - 237.6
+   * - clamp, with 30 samples
+     - 601.7
+     - 232.1
+   * - wake
+     - 260.4
+     - 117.4
+   * - startup
+     - 185.5
+     - 108.7
+   * - gain
+     - 181.1
+     - 85.0
+   * - compression (deck unchanged)
+     - 146.8
+     - 163.0
+   * - stress
+     - 122.4
+     - 115.5
+   * - steps
+     - 79.4
+     - 39.3
+   * - toggle
+     - 77.5
+     - 48.0
+   * - carrier
+     - 71.9
+     - 40.1
+   * - loops
+     - 64.9
+     - 39.8
+   * - stability
+     - 36.9
+     - 27.3
+   * - supply
+     - 30.7
+     - 18.7
+   * - pd
+     - 24.8
+     - 17.0
+   * - all
+     - 2,536.9
+     - 1,289.7
+
+A clean clone's `bash .ci/run` with an empty HOME took 46 min 51 s and
+11,500 s of CPU before. On the commit of this release's circuits it
+took 13 min 20 s on 8 cores and 4,436 s of CPU in all, pytest and the
+datasheet's plots included, with SIGNOFF PASS on all four
+configurations (schivo.toml 544 s for its rows and 152 s for its
+faults). The carrier bench now ends at 17 ns and takes its gain over
+the last 20 periods, which moved the carrier gain at tt from 14.984 to
+14.979 dB.
+
+The model rows stand first among the project's own rows in
+signoff/schivo.toml, because the sign-off started each bench's runs in
+the order of the rows, and the model bench at the slow corners had been
+the last run to finish. The clamped-current rows moved with the
+resizing of section 11.1, not with the benches: the clamped current at
+tt is 9.996 mA against 9.982 mA, the supply current 11.45 mA against
+11.00 mA, and the power-down current 0.54 uA against 0.36 uA at
+ff_hot.

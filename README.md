@@ -23,31 +23,35 @@ VCTRL becomes a current in the V-I stage, and a subthreshold pair makes it expon
 
 ## 2 Results
 
-Every figure below comes from one `signoff run signoff/schivo.toml` of the circuits of this release. Its last line reads SIGNOFF OPEN, because one row of the project's own, the sigma of the clamped current over the mismatch samples, is not met and stands in signoff/pending. Every row of the specification is met. Transistor figures are from the whole chain with the reference, the bias core and the RF stage extracted from their layouts (capacitance only); model figures are from the behavioural model fitted at the same corner. The corners are tt (1.80 V, 27 C), ss_hot and ss_cold (1.62 V, 85 and -40 C, passives high) and ff_hot and ff_cold (1.98 V, 85 and -40 C, passives low).
+Every figure below comes from one clean-clone run of `bash .ci/run` on the circuits of this release, whose `signoff run signoff/schivo.toml` ends in SIGNOFF PASS, as do the runs of the three drawn blocks. Transistor figures are from the whole chain with the reference, the bias core and the RF stage extracted from their layouts (capacitance only); model figures are from the behavioural model fitted at the same corner. The corners are tt (1.80 V, 27 C), ss_hot and ss_cold (1.62 V, 85 and -40 C, passives high) and ff_hot and ff_cold (1.98 V, 85 and -40 C, passives low).
 
 | Row of the specification        | Limit            | tt        | Worst               | View        | Bench |
 |---------------------------------|------------------|-----------|---------------------|-------------|-------|
-| Peak gain, high range           | at least 8 dB    | 15.01 dB  | 13.54 dB at ff_hot  | transistors | gain |
-| Gain-control span               | at least 22 dB   | 31.47 dB  | 29.00 dB at ff_hot  | transistors | gain |
+| Peak gain, high range           | at least 8 dB    | 15.01 dB  | 13.53 dB at ff_hot  | transistors | gain |
+| Gain-control span               | at least 22 dB   | 31.51 dB  | 29.03 dB at ff_hot  | transistors | gain |
 | dB-linearity, VCTRL 0.12 to 1.08 V | at most 1.0 dB | 0.45 dB  | 0.59 dB at ss_cold  | transistors | gain |
-| Clamped IMAX, high range        | 8.8 to 11.2 mA   | 9.98 mA   | 9.52 to 10.52 mA    | transistors | clamp |
-| Clamped IMAX, 30 mismatch samples | 8.8 to 11.2 mA | 9.46 to 10.54 mA | (tt only)    | transistors | clamp |
-| Wake-up, bias error from 2 us   | at most 5%       | 0.015%    | 0.446% at ss_cold   | transistors | wake |
-| Wake-up, gain error at 2 us     | at most 0.5 dB   | 0.002 dB  | 0.004 dB at ff_hot  | transistors | wake |
-| Supply current, peak gain       | at most 13 mA    | 11.00 mA  | (tt only)           | transistors | supply |
-| Power-down current              | at most 2 uA     | (ff_hot only) | 0.36 uA at ff_hot | transistors | pd |
-| Carrier gain, whole chain       | at least 8 dB    | 14.99 dB  | 13.49 dB at ss_hot  | transistors | carrier |
+| Clamped IMAX, high range        | 8.8 to 11.2 mA   | 10.00 mA  | 9.53 to 10.53 mA    | transistors | clamp |
+| Clamped IMAX, 30 mismatch samples | 8.8 to 11.2 mA | 9.59 to 10.35 mA | (tt only)    | transistors | clamp |
+| Wake-up, bias error from 2 us   | at most 5%       | 0.000%    | 0.013% at ff_hot    | transistors | wake |
+| Wake-up, gain error at 2 us     | at most 0.5 dB   | 0.008 dB  | 0.009 dB at ff_hot  | transistors | wake |
+| Supply current, peak gain       | at most 13 mA    | 11.45 mA  | (tt only)           | transistors | supply |
+| Power-down current, VDD alone   | at most 2 uA     | (ff_hot only) | 0.54 uA at ff_hot | transistors | pd |
+| Carrier gain, whole chain       | at least 8 dB    | 14.98 dB  | 13.49 dB at ss_hot  | transistors | carrier |
 | Phase margin, every loop        | at least 45 deg  | 65.4 deg  | 55.0 deg at ss_cold | transistors | loops |
-| Start-up after a supply ramp    | at most 5%       | 0.014%    | 0.019% at ff_cold   | transistors | startup |
-| Model against transistors       | at most 0.5 dB   | 0.15 dB   | 0.16 dB at ff_cold  | model       | model |
-| Output P1dB, stretch            | at least 0 dBm   | (ss_hot only) | 3.65 dBm at ss_hot | transistors | compression |
+| Start-up after a supply ramp    | at most 5%       | 0.014%    | 0.017% at ff_cold   | transistors | startup |
+| Model against transistors       | at most 0.5 dB   | 0.17 dB   | 0.18 dB at ff_cold  | model       | model |
+| Output P1dB, stretch            | at least 0 dBm   | (ss_hot only) | 3.66 dBm at ss_hot | transistors | compression |
 | ACP at 5 MHz, stretch           | at most -40 dBc  | -40.59 dBc | -40.59 dBc         | model       | model |
 
-The model's own compression point at peak gain is 3.99 dBm at ss_hot and 6.63 dBm at tt, beside the 3.65 dBm of the transistors. The ACP of the ideal test signal alone is also -40.59 dBc, because half-sine O-QPSK has a constant envelope and the driver adds no regrowth to it. The loops bench opens each loop in a flat copy of the extracted netlist and prints each loop's gain margin too (at least 12.1 dB). The driver is unconditionally stable as a two-port: the least Edwards-Sinsky mu from 100 MHz to 30 GHz is 1.0001 at every corner (stability bench). The project's own rows, every figure at every corner and the curves are in the datasheet, sections 3 to 6.
+The power-down row is not met as the specification counts it. The locked pd_current row now counts every pin that the bench drives, but its figure is still the VDD current alone. With PD high and VCTRL held at 1.2 V, the VCTRL pin draws another 4.35 uA at ff_hot through the V-I stage's divider, whose foot the reference pulls to VSS (pd bench, printed as ipd_vctrl_ua), so the IP draws about 4.9 uA against 2 uA. It stands in signoff/pending until the divider's foot opens in power-down.
 
-The clamped current's sigma over the 30 samples reads 3.05% against the 2.7% of its own row, and `make montecarlo` gives 2.65% over 300 samples (mean 9.989 mA, 9.30 to 11.07 mA; V_P 1.1378 V mean, 11.3 mV sigma, 1.108 to 1.168 V). The design notes, section 11, break it down by device group.
+The model's own compression point at peak gain is 3.98 dBm at ss_hot and 6.62 dBm at tt, beside the 3.66 dBm of the transistors. The ACP of the ideal test signal alone is also -40.59 dBc, because half-sine O-QPSK has a constant envelope and the driver adds no regrowth to it. The loops bench opens each loop in a flat copy of the extracted netlist and prints each loop's gain margin too (at least 12.1 dB). The driver is unconditionally stable as a two-port: the least Edwards-Sinsky mu from 100 MHz to 30 GHz is 1.0001 at every corner, and at least 1.008 between 1 and 3 GHz (stability bench). The project's own rows, every figure at every corner and the curves are in the datasheet, sections 3 to 6.
 
-Each drawn block is signed off on its own, with zero DRC errors in the kit's KLayout deck and in Magic's rules and an LVS match: the reference by signoff/ref.toml (192.0 by 195.0 um), the bias core by signoff/bias_core.toml (275.3 by 403.7 um, 9.98 mA of clamped current at tt from the extracted core) and the RF stage by signoff/rf_stage.toml (206.0 by 172.2 um, 15.01 dB of peak gain at tt from the extracted block).
+The clamped current's relative sigma over the 30 samples is 2.07% against the 2.7% of its own row, and `make montecarlo` gives 2.19% over 300 samples (mean 9.997 mA, 9.47 to 10.63 mA; V_P 1.1378 V mean, 11.3 mV sigma, 1.108 to 1.168 V). The design notes, section 11, break it down by device group.
+
+Each drawn block is signed off on its own, with zero DRC errors in the kit's KLayout deck and in Magic's rules and an LVS match: the reference by signoff/ref.toml (192.0 by 195.0 um), the bias core by signoff/bias_core.toml (275.3 by 406.3 um, 10.00 mA of clamped current at tt from the extracted core) and the RF stage by signoff/rf_stage.toml (206.0 by 172.2 um, 15.01 dB of peak gain at tt from the extracted block).
+
+The clean-clone run of `bash .ci/run` took 13 min 20 s on 8 cores and 4,436 s of CPU in all, pytest and the datasheet's plots included.
 
 ## 3 Using the IP
 
@@ -69,7 +73,7 @@ Each block is one SPICE subcircuit in ip/, with the reasons for its sizes beside
 
 | Command          | What it does |
 |------------------|--------------|
-| `make`           | draws the blocks, runs the main benches at typical and writes build/results.md |
+| `make`           | draws the blocks, runs the main benches at typical and writes build/results.md, with every bench's table whatever its rows read; it fails after the table if a row is missed |
 | `make layout`    | writes build/gds/ref.gds, bias_core.gds and rf_stage.gds |
 | `make picture`   | redraws each block's layout picture in doc/ from its GDS |
 | `make test`      | runs pytest, draws the blocks and runs `signoff run` on every configuration in signoff/ |
