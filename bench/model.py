@@ -84,20 +84,20 @@ class Mirror:
 
     def __call__(self, ibias, rng):
         log_ibias, log_current = self._tables[rng]
-        value = np.log(np.asarray(ibias, dtype=float))
-        if np.any(value < log_ibias[0]) or np.any(value > log_ibias[-1]):
-            raise ValueError(f"IBIAS {np.min(ibias):.4g}..{np.max(ibias):.4g} A is outside "
-                             f"the mirror sweep of range {rng}")
-        return np.exp(np.interp(value, log_ibias, log_current))
+        return self._interpolate(ibias, log_ibias, log_current, "IBIAS", "A", rng)
 
     def ibias(self, current, rng):
         """IBIAS (A) that gives an RF current (mA)."""
         log_ibias, log_current = self._tables[rng]
-        value = np.log(np.asarray(current, dtype=float))
-        if np.any(value < log_current[0]) or np.any(value > log_current[-1]):
-            raise ValueError(f"RF current {np.min(current):.4g}..{np.max(current):.4g} mA is "
+        return self._interpolate(current, log_current, log_ibias, "RF current", "mA", rng)
+
+    @staticmethod
+    def _interpolate(given, log_from, log_to, name, unit, rng):
+        value = np.log(np.asarray(given, dtype=float))
+        if np.any(value < log_from[0]) or np.any(value > log_from[-1]):
+            raise ValueError(f"{name} {np.min(given):.4g}..{np.max(given):.4g} {unit} is "
                              f"outside the mirror sweep of range {rng}")
-        return np.exp(np.interp(value, log_current, log_ibias))
+        return np.exp(np.interp(value, log_from, log_to))
 
 
 def gain_sweep(folder, vcas):
