@@ -1126,6 +1126,15 @@ sets), a .dc sweep even restarts gmin stepping at every point: a dc
 sweep of the bias law took 57 s against 7 s without the mode, and
 .option itl2=400 made it slower (96 s).
 
+A .nodeset of every node, taken from one solved point at VCTRL 0.6 V,
+was tried in the model bench's bias-law sweep. With KLU the nodeset
+cannot be placed ("the needed element doesn't exist in the matrix"),
+and the deck ran out of memory. With Sparse 1.3 and the direct solve
+allowed again, only 3 of 62 points still needed gmin stepping, but the
+sweep took 49 s against 31 to 63 s with KLU and no nodeset, and IBIAS
+differed by up to 0.009% (bias-law deck at tt, every block extracted),
+so the nodeset was dropped.
+
 No .nodeset was added. Every configuration now solves with KLU, which
 halves the cost of each iteration on the extracted netlists, and skips
 the direct attempt (noopiter), since it never succeeds. An operating
