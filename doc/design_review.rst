@@ -445,8 +445,9 @@ because it breaks the specification's power-down current.
      - serious
      - The clamp's nmos units, its output copy and the RF mirror's
        units were given area (design notes, section 11.1). `make
-       montecarlo` gives 2.19% over 300 samples, 9.466 to 10.632 mA,
-       and the row left the pending list.
+       montecarlo` gives 2.19% over 300 samples, 9.466 to 10.632 mA
+       (clamp bench at tt, every block extracted), and the row left the
+       pending list.
      - clamp bench, rows imax_clamp_mismatch_sigma and
        imax_clamp_mismatch; `make montecarlo`.
    * - L7

@@ -1038,8 +1038,18 @@ the low-range wake-up (1.045 us against 0.923 us at ss_cold with
 L = 2 um, schematic). The RF mirror units are 1.5 times larger at the
 common source's current density (1:8.33, 1.2 mA of IBIAS at IMAX),
 which costs 0.45 mA of supply current: 11.45 mA at tt against the
-plan's budget of 11.15 mA and the 13 mA limit. The wider output copy
-also raises the power-down leakage from 0.36 to 0.54 uA at ff_hot.
+13 mA limit (supply bench, sign-off run, every block extracted). The
+wider output copy also raises the power-down leakage from 0.36 to
+0.54 uA at ff_hot (pd bench, same run).
+
+This changes numbers of the plan (architecture, sections 3 and 5). The
+RF mirror is 1:8.33 to the common source in the high range and 1:1.04
+in the low range, not 1:12.5 and 1:1.5625. Its reference carries
+1.2 mA at IMAX, not 0.80 mA, so the supply current at peak gain is
+11.45 mA against the 11.15 mA budgeted, and with the digital mode's
+DAC it will sit near 11.47 mA rather than under 11.2 mA. The power-down
+leakage of 0.54 uA exceeds the 0.5 uA budgeted for the IP beside the RF
+pair, within the 2 uA of the specification.
 Three attempts were recorded on the way: the nmos units and the 1:8
 copy alone gave 2.42% (schematic, 100 samples), a longer output diode
 on top of them cost too much wake-up, and the larger RF units on top
@@ -1067,8 +1077,11 @@ IMIN at IMAX/320 after the larger output gain.
 
 With the cascode bias diode at 1 um, the 1/4 um units' drains sat
 0.07 V below their saturation voltage at every corner. The diode is now
-0.75 um wide, which lifts the drains to 0.31 to 0.48 V and leaves the
-output cascode 0.26 V at ss_cold.
+0.75 um wide, which lifts the drains to 0.31 V (ff_cold) to 0.48 V
+(ss_hot), between 2 mV (ff_cold) and 32 mV (ss_hot) above the units'
+saturation voltage (clamp_op block bench, which prints the headroom,
+schematic, every corner). The units are in saturation at every corner,
+with little to spare when cold.
 
 12 Trapezoidal ringing in the carrier-free wake runs
 ====================================================
@@ -1301,7 +1314,8 @@ datasheet's plots included, with SIGNOFF PASS on all four
 configurations (schivo.toml 544 s for its rows and 152 s for its
 faults). The carrier bench now ends at 17 ns and takes its gain over
 the last 20 periods, which moved the carrier gain at tt from 14.984 to
-14.979 dB.
+14.979 dB (carrier bench at tt before the change and in the sign-off
+run, every block extracted).
 
 The model rows stand first among the project's own rows in
 signoff/schivo.toml, because the sign-off started each bench's runs in

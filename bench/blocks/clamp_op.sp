@@ -35,6 +35,17 @@ let imax = 1e3 * l.x1.xl.l1#branch
 let vp   = v(x1.vp)
 echo "imax_ma = $&imax"
 echo "vp_v = $&vp"
+
+* headroom of the clamp's nmos units, drain against saturation voltage
+let head_mo = v(x1.xcore.xclmp.xcore.xo) - @m.x1.xcore.xclmp.xcore.xmo1.msky130_fd_pr__nfet_01v8[vdsat]
+let head_ms = v(x1.xcore.xclmp.xcore.xs) - @m.x1.xcore.xclmp.xcore.xms1.msky130_fd_pr__nfet_01v8[vdsat]
+let head_mg = v(x1.xcore.xclmp.xcore.xg) - @m.x1.xcore.xclmp.xcore.xmg1.msky130_fd_pr__nfet_01v8[vdsat]
+let drain_low = min(min(v(x1.xcore.xclmp.xcore.xo), v(x1.xcore.xclmp.xcore.xs)), v(x1.xcore.xclmp.xcore.xg))
+let drain_high = max(max(v(x1.xcore.xclmp.xcore.xo), v(x1.xcore.xclmp.xcore.xs)), v(x1.xcore.xclmp.xcore.xg))
+let head_least = min(min(head_mo, head_ms), head_mg)
+echo "drain_low_v = $&drain_low"
+echo "drain_high_v = $&drain_high"
+echo "headroom_v = $&head_least"
 .endc
 
 .end
