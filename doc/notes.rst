@@ -1101,7 +1101,8 @@ wake_bias figure at ss_cold fell from 0.446% to 0.002% and wake_settle
 from 1.057 to 0.976 us, because the ringing had reached -4.0% of final
 at 1.13 us (wake bench at ss_cold, every block extracted). The burst
 runs keep the trapezoidal rule, because gear damped the tank at the
-20 ps grid and read 0.1 dB less gain (a copy of the wake deck at tt).
+20 ps grid and read 0.1 dB less gain (a copy of the wake deck at tt,
+every block extracted).
 
 13 Sign-off time with every block drawn
 =======================================
@@ -1179,14 +1180,14 @@ the grid spacing after every breakpoint. Each figure at tt stayed within
 its noise, and the clamp bench reads the same to the last digit over
 its 30 samples at 14.4 s a sample instead of 21.1 s (clamp bench, tt,
 every block extracted). The start-up figure at ff_cold moved from
-0.019% to 0.014%, because the ramped and forced copies are still
+0.019% to 0.014% (start-up bench, every block extracted), because the ramped and forced copies are still
 converging at the end of the span and the move is the size that the
 solver change alone gave on the wake figures.
 
 The wake bursts are 12 ns instead of 20 ns and the carrier run ends at
 25 ns instead of 40 ns. Their gains agree with the longer runs within
 0.002 dB, because the tank settles within a few nanoseconds (wake and
-carrier benches, tt). A 40 ps grid in the bursts halved their cost but
+carrier benches, tt, every block extracted). A 40 ps grid in the bursts halved their cost but
 moved the gain by 0.03 dB, and a 50 ns largest step between bursts left
 the low range 0.044 dB short at 2 us at ss_cold, so both were dropped.
 Start-up spans cut to 10 and 110 us raised the start-up figure at tt
@@ -1219,7 +1220,8 @@ and 6 ns below, and 4 ns steps read 0.086 dB off at 0.18 mA.
 
 Two bias cores on one reference, meant to give both ranges from one
 operating point, were slower still, settled V_P at 0.935 V instead of
-1.133 V at ss_cold, and were dropped.
+1.133 V at ss_cold (a copy of the bias-law deck, every block
+extracted), and were dropped.
 
 13.5 Independent bias law
 -------------------------

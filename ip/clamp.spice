@@ -96,10 +96,10 @@ XMGC P VCN XG VSS sky130_fd_pr__nfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps
 * each. The output fingers are 4.02 um (1:14.82), which centres IMAX plus
 * IMIN on 10.0 mA in the RF stage at tt with the extracted core. They
 * stay within 1% of the diode's width, because the kit's models are
-* binned by width; 6.21 um fingers read 7% low at the bottom of the gain
-* law and bent it by 0.85 dB at ss_cold. A longer channel would cut this
-* mirror's error too, but the output gate sets the capacitance at P and
-* slows the low-range wake-up.
+* binned by width; 6.21 um fingers read low at the bottom of the gain
+* law and bent it (design notes, section 11.2). A longer channel would
+* cut this mirror's error too, but the output gate sets the capacitance
+* at P and slows the low-range wake-up.
 XMP1 P   P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4   L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP2 P   P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4   L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP3 P   P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4   L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
