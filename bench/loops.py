@@ -5,7 +5,7 @@
 import os
 from pathlib import Path
 
-from schivo.deck import ROOT, ngspice, write_deck
+from schivo.deck import ROOT, ngspice, seed, write_deck
 from schivo.measure import gain_margin_db, loop_gain_tian, phase_margin_deg
 from schivo.netlist import (flatten, open_loop, read_subckts, replace_subckt,
                             same_devices, write_subckt)
@@ -16,6 +16,9 @@ from schivo.wrdata import read_wrdata
 DECK = ROOT / "bench" / "loops.sp"
 DUT = "xdut"
 SWEEP = "ac dec 20 1k 10g"
+
+# the point whose operating point seeds the settings' (schivo.deck.seed)
+SEED_POINT = ["alter vctrl dc = 0.6"]
 
 # VCTRL of each setting, high range
 SETTINGS = {"0p0": 0.0, "1p2": 1.2}
@@ -140,7 +143,9 @@ def main():
     text, breaks = open_cells(os.environ["SIGNOFF_NETLIST"], schematic)
     netlist = folder / "cells_open.spice"
     netlist.write_text(text)
-    ngspice(write_deck(DECK, folder / "loops", netlist=netlist, control=control(breaks)))
+    deck = write_deck(DECK, folder / "loops", netlist=netlist, control=control(breaks))
+    seed(deck, SEED_POINT)
+    ngspice(deck)
 
     for _, vp in read_rows(folder / "loops" / "vp.txt", "vp", 2):
         print(f"vp_v = {vp:.4f}")

@@ -429,7 +429,12 @@ because it breaks the specification's power-down current.
      - serious
      - The direct Newton solve fails in the V-I loop and the
        reference's loop (design notes, section 13.1), so every
-       configuration skips it and solves with KLU. Each ac point solves
+       configuration skips it and solves with KLU. The benches that
+       sweep operating points (gain, stability, loops, the model's bias
+       law and whole chain) seed them from one point solved that way, a
+       .nodeset of every net, and converge directly at 59 of 62 gain
+       points with the same solution (0.0007 dB at tt, section 13.1;
+       tests/test_deck.py). Each ac point solves
        one operating point (keepopinfo), the transient benches step as
        their figures need (section 13.3), and the model bench runs its
        staircases in one process (section 13.4). A clean clone's

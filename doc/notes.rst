@@ -1149,12 +1149,69 @@ sweep took 49 s against 31 to 63 s with KLU and no nodeset, and IBIAS
 differed by up to 0.009% (bias-law deck at tt, every block extracted),
 so the nodeset was dropped.
 
-No .nodeset was added. Every configuration now solves with KLU, which
-halves the cost of each iteration on the extracted netlists, and skips
-the direct attempt (noopiter), since it never succeeds. An operating
-point of the whole chain then takes 0.50 s at tt against 1.34 s, with
-V_P, IBIAS and every gain point equal to the last printed digit (gain
-bench at tt, points.txt compared line by line).
+Every configuration solves with KLU, which halves the cost of each
+iteration on the extracted netlists, and skips the direct attempt
+(noopiter) wherever it starts from the simulator's own guess, since
+from there it never succeeds. An operating point of the whole chain
+then takes 0.50 s at tt against 1.34 s, with V_P, IBIAS and every gain
+point equal to the last printed digit (gain bench at tt, points.txt
+compared line by line).
+
+The KLU failure above had a plain cause: a nodeset needs a diagonal
+element in the matrix, and a net that only sources touch (such as VREF,
+between the supply source and the bench's IREF source) has none. With
+the nets that the bench's sources touch left out, the nodeset places. The benches that sweep operating points now seed them
+(schivo.deck.seed, with a test on a small deck in tests/test_deck.py):
+one point of the bench's own deck, VCTRL 0.6 V in the high range, is
+solved by gmin stepping as before, every net of that solution becomes a
+.nodeset (628 nets in the gain deck, device-inner nodes and the nets
+that the bench's sources touch left out), and the deck then solves each
+point directly from it. The seed is solved without any nodeset, so a
+dead reference would seed a dead sweep, which the V_P rows would show.
+The gain, stability and loops benches and the model bench's bias-law
+and whole-chain runs are seeded. The startup, clamp and wake benches are
+not, since their figures show start-up or follow a supply ramp, nor are
+the benches that solve one operating point before a transient, where a
+seed would cost as much as it saves.
+
+Newton stops at the first iteration within reltol. At the default of
+1e-3 the seeded gain sweep came within 0.5 mV of the gmin-stepping
+solution at the RF stage's cascode source, inside that tolerance, and
+the low range's gain moved by up to 0.093 dB. The gmin-stepping
+solution equals one at reltol 1e-6 to the last printed digit, since its
+last steps start next to the answer, so the seeded decks run at reltol
+1e-5. Compared with the same deck run without the nodeset at tt, every
+block extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Largest difference, seeded against gmin stepping
+     - Direct solves
+   * - gain bench, 62 points
+     - 0.0007 dB of gain, 1.0e-5 of the RF current, V_P to the last
+       printed digit
+     - 59 of 62, about 10 to 30 iterations each against about 330
+   * - stability bench, 12 ac runs
+     - every mu to its four printed digits
+     - 10 of 12
+   * - loops bench, 10 loops and settings
+     - 0.001 deg of phase margin, 0.001 dB of gain margin
+     - 20 of 20
+   * - model bench, bias law, 62 points
+     - 5.6e-6 of IBIAS, VCAS and V_P to the last printed digit
+     - 59 of 62
+   * - model bench, whole chain, 32 points
+     - 0.0003 dB
+     - 31 of 32
+
+The points that miss the direct solve fall back to gmin stepping as
+before. An operating point alone, ten points of the gain deck in one
+run, took 0.25 s a point seeded against 0.9 s by gmin stepping, at tt.
+The seeded cost grows with the number of nets set: with only the 65
+labelled nets of the extraction set, a point took 0.13 s, but which nets
+carry labels depends on the extraction's naming, so every net is set.
 
 13.2 One operating point a point
 --------------------------------
@@ -1245,6 +1302,13 @@ core's own figures stay with the gain and clamp rows.
 The model's agreement at tt moved from 0.154 to 0.189 dB with the new
 grid, which now holds points that the fit never saw.
 
+The bias-law deck drove VCTRL directly, while the gain bench and the
+whole-chain run drive it through 1 kohm, whose drop (about 3.6 mV at
+1.2 V) set the law's VCTRL apart from theirs. It now drives it through
+the same 1 kohm. The model's agreement at tt went from 0.168 to
+0.154 dB and k of the high range from 1.666 to 1.661 per volt (model
+bench at tt, seeded, every block extracted, before and after).
+
 13.6 CPU by bench and the clean-clone run
 -----------------------------------------
 
@@ -1318,6 +1382,18 @@ faults). The carrier bench now ends at 17 ns and takes its gain over
 the last 20 periods, which moved the carrier gain at tt from 14.984 to
 14.979 dB (carrier bench at tt before the change and in the sign-off
 run, every block extracted).
+
+Seeding the operating points (section 13.1) was timed the same way,
+the commit before it and the commit with it each in three lanes
+(model; gain then stability; loops then carrier) at tt: gain 79.0 s
+against 53.2 s, stability 28.1 s against 32.9 s, loops 39.9 s against
+37.6 s, model 198.1 s against 198.5 s, and carrier, which did not
+change, 36.9 s against 41.9 s. Only the gain bench gains clearly. The
+others spend most of their time in ac sweeps of many frequencies or in
+the model's power transients, and the seed's own run (about 3 s) takes
+back part of what the faster points save: the stability deck alone,
+run twice side by side, took 19.7 s unseeded against 11.2 s seeded
+plus 3.0 s for its seed.
 
 The model rows stand first among the project's own rows in
 signoff/schivo.toml, because the sign-off started each bench's runs in

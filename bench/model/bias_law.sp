@@ -17,7 +17,10 @@ iref  vref irefs 10u
 riref irefs iref 50
 
 * =========================== controls ================================
-vctrl vctrl 0 0
+* VCTRL through the 1 kohm of the gain bench and the whole chain's run,
+* so the law's VCTRL is the same source voltage as theirs
+vctrl ctrls 0 0
+rctrl ctrls vctrl 1k
 erng  rngs  0 vdd 0 1
 rrng  rngs  range 100
 vpd   pds   0 0
