@@ -131,8 +131,8 @@ shows the transducer gain at 2.44 GHz at the five corners, from the gain
 bench of the sign-off run (transistors, every block extracted), with the
 model at tt dashed. The least peak gain is 13.53 dB and the least span
 29.03 dB, both at ff_hot. The law's constant K, fitted to the model's
-bias law over the window, is 1.67 /V at tt, 1.39 /V at ss_hot and
-2.08 /V at ff_cold (model bench, sign-off run).
+bias law over the window, is 1.66 /V at tt, 1.39 /V at ss_hot and
+2.07 /V at ff_cold (model bench, sign-off run).
 
 .. figure:: gain.png
 
@@ -398,8 +398,8 @@ fits every table at the corner it is given:
 
 The bench then runs the whole chain at 2.44 GHz at 16 VCTRL points a
 range, 20 mV off the bias law's points, and prints the largest
-difference. The model agrees with the transistors within 0.18 dB
-at every corner, 0.17 dB at tt (model bench, sign-off run), against
+difference. The model agrees with the transistors within 0.16 dB
+at every corner, 0.15 dB at tt (model bench, sign-off run), against
 0.5 dB. Because the gain law is taken with an ideal cascode gate
 bias, a bypass too small to ground VCAS at the carrier shows as
 disagreement (section 9.2).

@@ -440,9 +440,13 @@ because it breaks the specification's power-down current.
        staircases in one process (section 13.4). A clean clone's
        `bash .ci/run` took 13 min 20 s on 8 cores and 4,436 s of CPU in
        all, pytest and the datasheet's plots included, with every
-       bench, corner, sample, row and fault kept.
+       bench, corner, sample, row and fault kept. With the seeding it
+       took 17 min 42 s and 4,898 s, on a machine that ran unchanged
+       decks 1.45 to 1.6 times slower than an hour before (section
+       13.6).
      - A clean clone's `bash .ci/run`, timed; each bench's CPU at tt
-       before and after in the design notes, section 13.6.
+       before and after in the design notes, section 13.6; the seeded
+       decks against the same decks unseeded at tt, section 13.1.
    * - L6
      - The clamped current's relative sigma read 3.05% over 30 samples
        against its own 2.7% and went to the pending list with no

@@ -1395,6 +1395,17 @@ back part of what the faster points save: the stability deck alone,
 run twice side by side, took 19.7 s unseeded against 11.2 s seeded
 plus 3.0 s for its seed.
 
+A clean clone's `bash .ci/run` on the commit that seeds the operating
+points took 17 min 42 s on 8 cores and 4,898 s of CPU (4,744 s user,
+154 s system), with SIGNOFF PASS on all four configurations
+(schivo.toml 714 s for its rows and 215 s for its faults). The machine
+was slower during that run: four unchanged copies of the gain deck run
+side by side, the same decks and the same load as an hour before, took
+38 to 78 s against 26 to 52 s, 1.45 to 1.6 times as long. The
+three-lane timings above show no bench slower with the seeding beyond
+the spread of the unchanged carrier bench, so the rise from 13 min 20 s
+is taken to be the machine's.
+
 The model rows stand first among the project's own rows in
 signoff/schivo.toml, because the sign-off started each bench's runs in
 the order of the rows, and the model bench at the slow corners had been

@@ -28,7 +28,7 @@ Every figure below comes from one clean-clone run of `bash .ci/run` on the circu
 | Row of the specification        | Limit            | tt        | Worst               | View        | Bench |
 |---------------------------------|------------------|-----------|---------------------|-------------|-------|
 | Peak gain, high range           | at least 8 dB    | 15.01 dB  | 13.53 dB at ff_hot  | transistors | gain |
-| Gain-control span               | at least 22 dB   | 31.51 dB  | 29.03 dB at ff_hot  | transistors | gain |
+| Gain-control span               | at least 22 dB   | 31.50 dB  | 29.03 dB at ff_hot  | transistors | gain |
 | dB-linearity, VCTRL 0.12 to 1.08 V | at most 1.0 dB | 0.45 dB  | 0.59 dB at ss_cold  | transistors | gain |
 | Clamped IMAX, high range        | 8.8 to 11.2 mA   | 10.00 mA  | 9.53 to 10.53 mA    | transistors | clamp |
 | Clamped IMAX, 30 mismatch samples | 8.8 to 11.2 mA | 9.59 to 10.35 mA | (tt only)    | transistors | clamp |
@@ -39,7 +39,7 @@ Every figure below comes from one clean-clone run of `bash .ci/run` on the circu
 | Carrier gain, whole chain       | at least 8 dB    | 14.98 dB  | 13.49 dB at ss_hot  | transistors | carrier |
 | Phase margin, every loop        | at least 45 deg  | 65.4 deg  | 55.0 deg at ss_cold | transistors | loops |
 | Start-up after a supply ramp    | at most 5%       | 0.014%    | 0.017% at ff_cold   | transistors | startup |
-| Model against transistors       | at most 0.5 dB   | 0.17 dB   | 0.18 dB at ff_cold  | model       | model |
+| Model against transistors       | at most 0.5 dB   | 0.15 dB   | 0.16 dB at ff_cold  | model       | model |
 | Output P1dB, stretch            | at least 0 dBm   | (ss_hot only) | 3.66 dBm at ss_hot | transistors | compression |
 | ACP at 5 MHz, stretch           | at most -40 dBc  | -40.59 dBc | -40.59 dBc         | model       | model |
 
@@ -51,7 +51,7 @@ The clamped current's relative sigma over the 30 samples is 2.07% against the 2.
 
 Each drawn block is signed off on its own, with zero DRC errors in the kit's KLayout deck and in Magic's rules and an LVS match: the reference by signoff/ref.toml (192.0 by 195.0 um), the bias core by signoff/bias_core.toml (275.3 by 406.3 um, 10.00 mA of clamped current at tt from the extracted core) and the RF stage by signoff/rf_stage.toml (206.0 by 172.2 um, 15.01 dB of peak gain at tt from the extracted block).
 
-The clean-clone run of `bash .ci/run` took 13 min 20 s on 8 cores and 4,436 s of CPU in all, pytest and the datasheet's plots included.
+The clean-clone run of `bash .ci/run` took 17 min 42 s on 8 cores and 4,898 s of CPU in all (user and system), pytest, the layouts and the datasheet's plots included. The same machine ran an unchanged reference deck 1.45 times slower during that run than an hour before it (design notes, section 13.6).
 
 ## 3 Using the IP
 
