@@ -3,7 +3,7 @@ Schivo gain sweep: transducer gain at 2.44 GHz over VCTRL in both ranges
 * gain.sp  transducer gain over VCTRL and RANGE
 * ---------------------------------------------------------------------
 
-* bench/gain.py --run adds a .nodeset of every net from one solved point
+* bench/gain.py adds a .nodeset of every net from one solved point
 * (schivo.deck.seed) before it runs this deck.
 
 .include ../ip/schivo.spice

@@ -17,9 +17,6 @@ DECK = ROOT / "bench" / "loops.sp"
 DUT = "xdut"
 SWEEP = "ac dec 20 1k 10g"
 
-# the point whose operating point seeds the settings' (schivo.deck.seed)
-SEED_POINT = ["alter vctrl dc = 0.6"]
-
 # VCTRL of each setting, high range
 SETTINGS = {"0p0": 0.0, "1p2": 1.2}
 
@@ -144,7 +141,7 @@ def main():
     netlist = folder / "cells_open.spice"
     netlist.write_text(text)
     deck = write_deck(DECK, folder / "loops", netlist=netlist, control=control(breaks))
-    seed(deck, SEED_POINT)
+    seed(deck)
     ngspice(deck)
 
     for _, vp in read_rows(folder / "loops" / "vp.txt", "vp", 2):

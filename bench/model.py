@@ -44,9 +44,6 @@ ACP_SEED = 1
 
 # =========================== block runs ==============================
 
-# the point whose operating point seeds the others' (schivo.deck.seed)
-SEED_POINT = ["alter vctrl dc = 0.6"]
-
 # the RF mirror's nets, and the RF block's nets that carry its RF current
 MIRROR_PORTS = ["VDD", "VSS", "PD", "RANGE", "IBIAS", "VCAS"]
 RF_NETS = ["RFIN", "RFOUT", "LX"]
@@ -61,7 +58,7 @@ def bias_law(folder):
     mirror = cut_cell(os.environ["SIGNOFF_NETLIST"], "rf_stage", MIRROR_PORTS, RF_NETS,
                       "rf_stage_mirror")
     (folder / "rf_stage_mirror.spice").write_text(mirror)
-    run_seeded(DECKS / "bias_law.sp", folder, SEED_POINT)
+    run_seeded(DECKS / "bias_law.sp", folder)
     return read_ranges(folder / "law.txt", "law", 6)
 
 
@@ -155,7 +152,7 @@ def power_sweeps(folder, tables, vcas):
 
 def chain_gains(folder):
     """Whole-chain carrier gain in dB, {range: (VCTRL, gain)}."""
-    run_seeded(DECKS / "chain.sp", folder, SEED_POINT)
+    run_seeded(DECKS / "chain.sp", folder)
     ranges = read_ranges(folder / "chain.txt", "chain", 4, CHAIN_POINTS)
     # source EMF is 1 V
     return {rng: (rows[:, 0], transducer_gain_db(rows[:, 1] + 1j * rows[:, 2], 1.0))

@@ -2,22 +2,16 @@
 # stability.py  least mu of the driver from its S-parameters
 # ---------------------------------------------------------------------
 
-# As the stability bench's command (--run) it writes bench/stability.sp
-# with the simulated cells, seeds its operating points from one solved at
-# VCTRL 0.6 V (schivo.deck.seed) and runs it, then reads what it wrote.
-
 import os
-import sys
 
 import numpy as np
 
-from schivo.measure import s_parameters, stability_mu, worst
 from schivo.deck import ROOT, run_seeded
+from schivo.measure import s_parameters, stability_mu, worst
 from schivo.post import run, run_folder
 from schivo.wrdata import read_wrdata
 
 DECK = ROOT / "bench" / "stability.sp"
-SEED_POINT = ["alter vctrl dc = 0.6"]
 
 SETTINGS = [(rng, vctrl) for rng in ("1", "0") for vctrl in ("0.0", "0.6", "1.2")]
 COLUMNS = ["frequency", "v(rfin)", "v(rfout)"]
@@ -29,8 +23,7 @@ BAND = (1e9, 3e9)
 
 def main():
     folder = run_folder()
-    if "--run" in sys.argv[1:]:
-        print("\n".join(run_seeded(DECK, folder, SEED_POINT)))
+    print("\n".join(run_seeded(DECK, folder)))
     least = []
     least_band = []
     for rng, vctrl in SETTINGS:

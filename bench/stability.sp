@@ -5,7 +5,7 @@ Schivo two-port stability: S-parameters of the whole driver, both ports driven i
 
 * Each port has its own 50 ohm source. The first .ac drives RFIN, the
 * second RFOUT, and the post script forms the S-parameters and mu.
-* bench/stability.py --run adds a .nodeset of every net from one solved
+* bench/stability.py adds a .nodeset of every net from one solved
 * point (schivo.deck.seed) before it runs this deck.
 
 .include ../ip/schivo.spice

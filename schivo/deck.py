@@ -152,6 +152,9 @@ def ngspice(deck):
 # at 1e-5 it is within 0.001 dB.
 SEEDED_OPTIONS = ".option noopiter=0 reltol=1e-5"
 
+# every seeded bench starts from mid-range VCTRL in the high range
+SEED_POINT = ("alter vctrl dc = 0.6",)
+
 CONTROL = re.compile(r"^\.control\b.*?^\.endc\b[^\n]*\n?", re.MULTILINE | re.DOTALL | re.IGNORECASE)
 SOURCES = "vieh"
 
@@ -188,7 +191,7 @@ def read_print(path):
     return values
 
 
-def seed(deck, setup):
+def seed(deck, setup=SEED_POINT):
     """Give a written deck a .nodeset of its nets from one operating point.
 
     The seed is the deck with its control section replaced by setup (the
@@ -212,8 +215,7 @@ def seed(deck, setup):
     ngspice(seed_deck)
     values = read_print(deck.parent / "seed_op.txt")
     skip = _source_nets(text) | {"0", "gnd"}
-    nets = {name: value for name, value in values.items()
-            if "#" not in name and not name.startswith(("m.", "@")) and name not in skip}
+    nets = {name: value for name, value in values.items() if "#" not in name and name not in skip}
     if not nets:
         raise ValueError(f"{seed_deck}: the seed holds no net to set")
     (deck.parent / "nodeset.inc").write_text(
@@ -227,7 +229,7 @@ def seed(deck, setup):
 FIGURE = re.compile(r"^[a-z_][a-z0-9_]* = [-+0-9.eE]+$", re.MULTILINE)
 
 
-def run_seeded(source, folder, setup):
+def run_seeded(source, folder, setup=SEED_POINT):
     """Write a bench deck into folder, seed it (seed) and run it.
 
     Returns the figures (lines "name = number") that the deck printed,
