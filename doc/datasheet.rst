@@ -176,16 +176,19 @@ specification allows 1.0 dB.
 The driver is unconditionally stable as a two-port, so a source or load
 of another impedance on the radio's die cannot make it oscillate. A
 20 ohm res_generic_po in series with the gate gives the otherwise nearly
-lossless input real loss, at a cost of about 1.3 dB of peak gain. The
+lossless input real loss, at a cost of about 1.3 dB of peak gain (gain
+bench at the crossings of the second release, schematic, design notes,
+section 5.1). The
 stability bench takes the S-parameters from two .ac runs with each port
 driven in turn through 50 ohm and prints the least Edwards-Sinsky factor
 mu from 100 MHz to 30 GHz at VCTRL 0, 0.6 and 1.2 V in both ranges. The
 least mu is 1.0001 at every corner, at the ends of the sweep where the
 input is nearly lossless. Between 1 and 3 GHz, where the first release
-fell to -0.86, mu is at least 1.008 (the bench's mu_band_min) (stability bench, sign-off run, transistors with
+fell to -0.86 (its stability bench, schematic), mu is at least 1.008 (the bench's mu_band_min) (stability bench, sign-off run, transistors with
 every block extracted). Every feedback loop inside the driver keeps at
 least 55.0 deg of phase margin and 12.1 dB of gain margin, both on the
-reference's loop at ss_cold (loops bench, sign-off run).
+reference's loop at ss_cold (loops bench, sign-off run, every block
+extracted).
 
 5 Wake-up and power-down
 ========================
@@ -227,7 +230,7 @@ does not meet the specification's 2 uA; VCTRL must be taken to 0 V in
 power-down until the divider's foot opens there. RANGE and PD may be
 switched while powered. The RF bias then settles to 5% within 1.02 us
 and returns to its first value within 0.085% (toggle bench, sign-off
-run).
+run, every block extracted).
 
 6 Linearity
 ===========
@@ -262,7 +265,8 @@ a 2 MHz band 5 MHz from the carrier, the worse side, relative to a
 corner (model bench, sign-off run), against the specification's
 -40 dBc.
 
-The ideal signal alone reads the same -40.59 dBc. Half-sine O-QPSK has a
+The ideal signal alone reads the same -40.59 dBc (model bench, sign-off
+run). Half-sine O-QPSK has a
 constant envelope, so the driver's AM-AM and AM-PM only scale and
 rotate it, and the driver adds no measurable spectral regrowth. The
 0.6 dB of margin belongs to the signal's own spectrum, and a driver
@@ -285,7 +289,8 @@ block is signed off on its own by a configuration of its own, in which
 the kit's KLayout deck and Magic's full rules both find zero DRC errors
 and LVS matches the schematic. The sizes below are those of the GDS of
 `make layout`, and the pictures are made by `make picture`
-(doc/plot_layout.py).
+(doc/plot_layout.py). The figures of each block's own sign-off come from
+its extracted netlist in the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -439,7 +444,8 @@ the schematic and in the layout script alike, and LVS still passes.
      - pivot_clamp (V_P near 0 V)
    * - cascode_bypass_short_side
      - one side of the cascode bypass capacitor typed as 3.2 um for 32 um
-     - model_agreement (1.14 dB at tt), while the binding gain rows
+     - model_agreement (1.14 dB at tt, fault check of the sign-off run,
+       every block extracted), while the binding gain rows
        still pass
    * - pair_gates_swapped (bias_core.toml)
      - the gates of two units of the exponential pair swapped in the
@@ -501,8 +507,9 @@ samples, against 2.7%.
 Every sample keeps IMAX within 8.8 to 11.2 mA and V_P within 1.09 to
 1.19 V.
 
-The figures below pass with the least margin in the sign-off run, all
-from transistors with every block extracted.
+The figures below pass with the least margin in the sign-off run. All
+but the ACP come from transistors with every block extracted, and the
+ACP comes from the model.
 
 .. list-table::
    :header-rows: 1

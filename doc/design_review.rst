@@ -71,7 +71,8 @@ under bench/blocks is named.
      - A square-law RF device gives too little span at ss_hot.
      - serious
      - RF device W = 250 um at L = 0.15 um in the first cut, now 750 um
-       at L = 0.18 um (FC1), R_P = 245 ohm, IMIN = IMAX/319. The span is
+       at L = 0.18 um (FC1), R_P = 245 ohm, IMIN = IMAX/319 (IMAX/313
+       since the resizing of design notes, section 11.1). The span is
        27.9 dB at ff_hot and 25.4 dB with K 21% low at 85 C.
      - gain bench, row gain_span at every corner.
    * - DR6
@@ -85,7 +86,8 @@ under bench/blocks is named.
    * - DR7
      - IMAX mismatch was under-budgeted and the tt centring not counted.
      - serious
-     - rf_mirror at 1:12.5 with a 0.8 mA reference; the clamp's output
+     - rf_mirror at 1:12.5 with a 0.8 mA reference (1:8.33 and 1.2 mA
+       since the resizing of design notes, section 11.1); the clamp's output
        mirror is trimmed by design to put IMAX plus IMIN on 10.0 mA at tt.
      - clamp bench, rows imax_clamp and imax_clamp_mismatch.
    * - DR8
@@ -254,7 +256,9 @@ findings are below.
        mismatch sample.
      - clamp bench, 30 samples, row pivot_clamp_mismatch.
    * - R3
-     - The RF mirror unit is 1/12.14 of the common source, not 1/12.5;
+     - The RF mirror unit is 1/12.14 of the common source, not 1/12.5
+       (1/8.09 against 1/8.33 since the resizing of design notes,
+       section 11.1);
        the ratio relies on the drain voltage at X.
      - minor
      - The 10.3 um fingers trim the +3% that the drain voltages give,
@@ -294,25 +298,31 @@ signoff/pending under digital_mode, so nothing covers them yet.
      - serious
      - Planned: the clock is gated in OFF by the kit's clock-gate cell,
        and the logic's OFF-state power is added to the transistor figure.
-     - Nothing yet; the digital mode is pending (digital_mode).
+     - Not built: the digital mode's power-down row from a pd bench and
+       the flow bench's OFF-state power row, whose limits add up to
+       2 uA; listed in signoff/pending under digital_mode.
    * - SR2
      - A 6-bit code steps 0.42 to 0.57 dB where the gain law is steepest.
      - serious
      - Planned: a 7-bit DAC, with the step checked in 30 samples.
-     - Nothing yet; the digital mode is pending (digital_mode).
+     - Not built: the dac bench's gain step per code in 30 samples;
+       listed in signoff/pending under digital_mode.
    * - SR3
      - The DAC's full scale left the clamp code no room and its error
        was not budgeted.
      - serious
      - Planned: V(VCTRL) = V_OFF + V_P * code / 128, clamp code 104 to
        124, full-scale error 2% at 3 sigma.
-     - Nothing yet; the digital mode is pending (digital_mode).
+     - Not built: the dac bench's clamp-code and full-scale rows;
+       listed in signoff/pending under digital_mode.
    * - SR4
      - The stock sky130hd flow names no slow or fast corner.
      - serious
      - Planned: the design's own configuration names the slow and fast
        Liberty files and derates by 5%.
-     - Nothing yet; the digital mode is pending (digital_mode).
+     - Not built: the flow bench and the locked flow slack rows at the
+       slow and fast libraries; listed in signoff/pending under
+       digital_mode.
    * - SR5
      - 10 mA along the common source's source bus drops about 3 mV, 3%
        of IMAX, between the mirror's sources and the average finger, and
@@ -333,7 +343,8 @@ signoff/pending under digital_mode, so nothing covers them yet.
      - A reset switches the carrier off at full power.
      - minor
      - Planned: reset is the one abrupt power-down, stated in the plan.
-     - Nothing yet; the digital mode is pending (digital_mode).
+     - Not built: the logic bench's reset cases and the locked
+       logic_reset row; listed in signoff/pending under digital_mode.
 
 5 Review of the first release as landed
 =======================================
@@ -402,7 +413,8 @@ below are built in this release except L4, which stays open.
      - Open. The specification's load is 50 ohm, where rf_stress holds
        (1.89 V at ff_cold, stress bench, sign-off run). Ruggedness against mismatch is left for a
        later release.
-     - Nothing yet.
+     - Nothing: ruggedness under mismatch lies beyond the
+       specification's 50 ohm load, and no bench covers it yet.
 
 6 Review of the whole driver drawn
 ==================================
@@ -480,7 +492,9 @@ because it breaks the specification's power-down current.
      - The two ranges leave a hole in the gain when hot.
      - serious
      - Not built in this release.
-     - Nothing yet.
+     - Not built: the gain bench's overlap row and the K crossings of
+       `make crossings`; listed in signoff/pending as range_overlap
+       with the overlap at each corner.
    * - L10
      - In power-down with VCTRL held at 1.2 V, the VCTRL pin draws
        4.35 uA through the V-I divider, which the pd bench did not count.
@@ -488,7 +502,9 @@ because it breaks the specification's power-down current.
      - Not built in this release. The pd bench prints the VCTRL pin's
        current (ipd_vctrl_ua), and pd_current_pins stands in
        signoff/pending.
-     - pd bench, printed figure ipd_vctrl_ua; signoff/pending.
+     - pd bench, printed figure ipd_vctrl_ua; signoff/pending as
+       pd_current_pins until the pd bench sums every driven pin into
+       the locked pd_current row.
    * - L11
      - The model's bias law was the chain's own current at the points
        where the model was compared with it.
@@ -503,15 +519,18 @@ because it breaks the specification's power-down current.
      - The datasheet gives no maximum output power.
      - minor
      - Not built in this release.
-     - Nothing yet.
+     - Not built: the stress bench run at the stated maximum output;
+       listed in signoff/pending as max_output.
    * - L13
      - The low range's gain at the radio's drive is above its .ac
        value.
      - minor
      - Not built in this release.
-     - Nothing yet.
+     - Not built: the model bench's gain law at drive and its datasheet
+       curve; listed in signoff/pending as gain_law_at_drive.
    * - L14
      - IMIN never acts as a floor.
      - minor
      - Not built in this release.
-     - Nothing yet.
+     - Not built: the gain bench's low-end points against IMIN; listed
+       in signoff/pending as imin_floor.

@@ -948,10 +948,11 @@ over the 30 samples of the sign-off run read 3.58% against the 2.7% of
 its own row (clamp bench, every block extracted). Each redrawing
 numbers the devices afresh and so draws new samples. The same row read
 2.26% to 3.02% in single-bench runs between the drawing steps (clamp
-bench at tt), so 30 samples cannot tell a sigma of 2.7% from one of 3%.
-`make montecarlo` on the drawn driver gave 2.99% over 300 samples
-(mean 9.985 mA, least 9.18 mA, most 10.84 mA) before the reference's
-start-up change, and 2.65% on the final circuits, whose added devices
+bench at tt, every block drawn so far extracted), so 30 samples cannot tell a sigma of 2.7% from one of 3%.
+`make montecarlo` on the drawn driver (clamp bench at tt, every block
+extracted) gave 2.99% over 300 samples (mean 9.985 mA, least 9.18 mA,
+most 10.84 mA) before the reference's start-up change, and 2.65% on the
+circuits of the third landing, before the resizing of section 11.1, whose added devices
 draw every sample afresh (mean 9.989 mA, least 9.302 mA in sample 132,
 most 11.073 mA in sample 119; V_P mean 1.1378 V, sigma 11.3 mV, least
 1.1078 V in sample 247, most 1.1677 V in sample 81). The design
@@ -1031,7 +1032,8 @@ gives the shares before and after the resizing.
      - 0.48%
 
 The clamp's nmos units are 1/4 um at the same gate area, so gm/I falls
-from 9.2 to 3.4 /V and N carries no more capacitance. The output copy
+from 9.4 to 4.3 /V at 5 uA (one diode-connected unit alone at tt,
+schematic) and N carries no more capacitance. The output copy
 is 1:8 into four diode units, because the pmos mirror's error falls
 only with current or channel length, and a longer output device slows
 the low-range wake-up (1.045 us against 0.923 us at ss_cold with
@@ -1051,14 +1053,22 @@ DAC it will sit near 11.47 mA rather than under 11.2 mA. The power-down
 leakage of 0.54 uA exceeds the 0.5 uA budgeted for the IP beside the RF
 pair, within the 2 uA of the specification.
 Three attempts were recorded on the way: the nmos units and the 1:8
-copy alone gave 2.42% (schematic, 100 samples), a longer output diode
+copy alone gave 2.42% (clamp_op block bench at tt, schematic, 100
+samples), a longer output diode
 on top of them cost too much wake-up, and the larger RF units on top
-of the first gave 2.26% but bent the gain law (section 11.2).
+of the first gave 2.26% (same bench) but bent the gain law (section
+11.2).
 
 `make montecarlo` on the final circuits gives 2.19% over 300 samples
 (mean 9.9965 mA, least 9.466 mA in sample 264, most 10.632 mA in sample
 120; V_P mean 1.1378 V, sigma 11.3 mV), and the clamp bench reads
 2.07% over its 30 samples (clamp bench at tt, every block extracted).
+
+V_P spreads wider than the plan's 25 mV share of the pivot budget for
+the reference (architecture, section 5): its sigma of 11.3 mV is 34 mV
+at 3 sigma, and the 300 samples span 1.108 to 1.168 V (same run). Every
+sample still lies within the pivot rows' 1.09 to 1.19 V, so the 50 mV
+window holds with the reference taking more than its share.
 
 11.2 Output fingers in another width bin
 ----------------------------------------
@@ -1069,8 +1079,11 @@ by 0.85 dB at VCTRL 0 V and the linearity at ss_cold rose from 0.59 to
 9.5% under its drawn ratio at the bottom of the law and 2.2% under it
 at the top, because the kit's models are binned by width and the 4 um
 diode fell in another bin. 59 fingers of 4.02 um restore the law, with
-0.591 dB at ss_cold. One extra IMIN unit (XMIM, half a bank unit) keeps
-IMIN at IMAX/320 after the larger output gain.
+0.591 dB at ss_cold. One extra IMIN unit (XMIM, half a bank unit) joins
+IBIAS beside the bank's, so IMIN stays near the plan's IMAX/300 with the
+RF mirror at 1:8.33: the two carry 2.52 and 1.33 uA, which the RF
+mirror makes 32 uA of RF current at 10.00 mA, IMAX/313 (gain deck at
+VCTRL 1.2 V and tt, schematic, device currents).
 
 11.3 Longer units near triode
 -----------------------------
@@ -1119,7 +1132,8 @@ iterations, the bias mirrors in 8 and the exponential generator with
 ideal input currents in 68, while the reference alone and the V-I stage
 alone both need gmin stepping.
 
-The V-I cell with its amplifier shows the cause. With an ideal
+The V-I cell with its amplifier shows the cause (the cell alone at tt,
+schematic, ngspice rusage). With an ideal
 amplifier in its place (a controlled source of gain 10^4) the cell
 converges directly in 9 iterations, and with the real amplifier it does
 not converge in 1000. A .nodeset on the amplifier output GATE lets it
@@ -1138,7 +1152,8 @@ every point as well, so continuation does not help.
 Under the kit's compatibility mode (ngbehavior=hsa, which the sign-off
 sets), a .dc sweep even restarts gmin stepping at every point: a dc
 sweep of the bias law took 57 s against 7 s without the mode, and
-.option itl2=400 made it slower (96 s).
+.option itl2=400 made it slower (96 s, bias-law deck at tt, every block
+extracted).
 
 A .nodeset of every node, taken from one solved point at VCTRL 0.6 V,
 was tried in the model bench's bias-law sweep. With KLU the nodeset
@@ -1207,8 +1222,11 @@ block extracted:
      - 31 of 32
 
 The points that miss the direct solve fall back to gmin stepping as
-before. An operating point alone, ten points of the gain deck in one
-run, took 0.25 s a point seeded against 0.9 s by gmin stepping, at tt.
+before. The crossings' gain bench runs the same command on the
+schematics, and at ss_hot_passive_low it solved 60 of 62 points
+directly (`signoff sim bench/crossings.toml gain`, schematic). An operating point alone, ten points of the gain deck in one
+run, took 0.25 s a point seeded against 0.9 s by gmin stepping, at tt
+with every block extracted.
 The seeded cost grows with the number of nets set: with only the 65
 labelled nets of the extraction set, a point took 0.13 s, but which nets
 carry labels depends on the extraction's naming, so every net is set.
@@ -1244,9 +1262,13 @@ solver change alone gave on the wake figures.
 The wake bursts are 12 ns instead of 20 ns and the carrier run ends at
 25 ns instead of 40 ns. Their gains agree with the longer runs within
 0.002 dB, because the tank settles within a few nanoseconds (wake and
-carrier benches, tt, every block extracted). A 40 ps grid in the bursts halved their cost but
-moved the gain by 0.03 dB, and a 50 ns largest step between bursts left
-the low range 0.044 dB short at 2 us at ss_cold, so both were dropped.
+carrier benches, tt, every block extracted). A 40 ps grid in the bursts
+halved their cost but moved each burst's gain by 0.03 dB, and a 50 ns
+largest step between bursts left the low range 0.044 dB short at 2 us
+at ss_cold, so both were dropped at first. The 40 ps grid was taken
+back later, because wake_gain is the difference of two bursts, which
+stays within 0.008 dB of the 20 ps grid's (wake bench at tt, every
+block extracted).
 Start-up spans cut to 10 and 110 us raised the start-up figure at tt
 from 0.014% to 0.025%, which the original run's own trace also reads
 at 10 us, so the spans stay at 20 and 120 us.
@@ -1300,7 +1322,9 @@ to the same extracted core. model_agreement now tests the split into
 block runs and the interpolation between the law's points, and the bias
 core's own figures stay with the gain and clamp rows.
 The model's agreement at tt moved from 0.154 to 0.189 dB with the new
-grid, which now holds points that the fit never saw.
+grid, which now holds points that the fit never saw (model bench at tt,
+every block extracted, before the resizing of section 11.1; 0.168 dB
+after it in the sign-off run).
 
 The bias-law deck drove VCTRL directly, while the gain bench and the
 whole-chain run drive it through 1 kohm, whose drop (about 3.6 mV at

@@ -43,7 +43,7 @@ XMMB3 IMAX VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.
 XMMB4 IMAX VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPA4 IP   VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* IMIN, one unit; joins IBIAS, so it is IMAX/300 after the output gain
+* IMIN, one unit; joins IBIAS with the clamp's XMIM, IMAX/313 together
 XMMIN IMIN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends bias_mirrors

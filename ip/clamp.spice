@@ -59,8 +59,8 @@ XMCN VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 W=0.75 L=12 ad=0.22 as=0.22 pd=2.08
 
 * Output diode, downstream of the bypass, cascoded. The N-node units are
 * 1/4 um, the same gate area as the first cut's 2/2 um, so N carries no
-* more capacitance. They run deeper in strong inversion (gm/I 3.4 /V
-* against 9.2 /V at 5 uA), which takes the copies' share of the clamped
+* more capacitance. They run deeper in strong inversion (gm/I 4.3 /V
+* against 9.4 /V at 5 uA and tt), which takes the copies' share of the clamped
 * current's sigma from 1.2% to 0.5% (clamp_op block bench, 100 samples).
 XMO1 XO N VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMO2 XO N VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -107,7 +107,7 @@ XMP4 P   P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4   L=1 ad=1.16 as=1.16 pd=8.58
 XMPO IBIAS P VDD VDD sky130_fd_pr__pfet_01v8_lvt W=237.18 L=1 nf=59 ad=34.9 as=35.5 pd=259.5 ps=268.0
 
 * Half a bank unit joins the bank's IMIN, which was sized for the first
-* cut's 0.8 mA of IBIAS. Together they stay IMAX/320 after the output
+* cut's 0.8 mA of IBIAS. Together they stay IMAX/313 at tt after the output
 * gain, so the bottom of the gain law and the low-range wake-up keep
 * their floor current.
 XMIM IBIAS VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

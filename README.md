@@ -43,11 +43,13 @@ Every figure below comes from one clean-clone run of `bash .ci/run` on the circu
 | Output P1dB, stretch            | at least 0 dBm   | (ss_hot only) | 3.66 dBm at ss_hot | transistors | compression |
 | ACP at 5 MHz, stretch           | at most -40 dBc  | -40.59 dBc | -40.59 dBc         | model       | model |
 
-The power-down row is not met as the specification counts it. The locked pd_current row now counts every pin that the bench drives, but its figure is still the VDD current alone. With PD high and VCTRL held at 1.2 V, the VCTRL pin draws another 4.35 uA at ff_hot through the V-I stage's divider, whose foot the reference pulls to VSS (pd bench, printed as ipd_vctrl_ua), so the IP draws about 4.9 uA against 2 uA. It stands in signoff/pending until the divider's foot opens in power-down.
+The power-down row is not met as the specification counts it. The locked pd_current row now counts every pin that the bench drives, but its figure is still the VDD current alone. With PD high and VCTRL held at 1.2 V, the VCTRL pin draws another 4.35 uA at ff_hot through the V-I stage's divider, whose foot the reference pulls to VSS (pd bench in the same sign-off run, every block extracted, printed as ipd_vctrl_ua), so the IP draws about 4.9 uA against 2 uA. It stands in signoff/pending until the divider's foot opens in power-down.
 
-The model's own compression point at peak gain is 3.98 dBm at ss_hot and 6.62 dBm at tt, beside the 3.66 dBm of the transistors. The ACP of the ideal test signal alone is also -40.59 dBc, because half-sine O-QPSK has a constant envelope and the driver adds no regrowth to it. The loops bench opens each loop in a flat copy of the extracted netlist and prints each loop's gain margin too (at least 12.1 dB). The driver is unconditionally stable as a two-port: the least Edwards-Sinsky mu from 100 MHz to 30 GHz is 1.0001 at every corner, and at least 1.008 between 1 and 3 GHz (stability bench). The project's own rows, every figure at every corner and the curves are in the datasheet, sections 3 to 6.
+The two ranges leave a hole in the gain at most corners: the low range at VCTRL 1.2 V lies 1.32 dB below the high range at 0 V at tt and 4.06 dB below it at ss_hot (gain bench, same run, every block extracted), so gain_span counts gain that no setting gives. That, the absolute maximum output, the gain law at the radio's drive and the floor that IMIN should set are open items in signoff/pending.
 
-The clamped current's relative sigma over the 30 samples is 2.07% against the 2.7% of its own row, and `make montecarlo` gives 2.19% over 300 samples (mean 9.997 mA, 9.47 to 10.63 mA; V_P 1.1378 V mean, 11.3 mV sigma, 1.108 to 1.168 V). The design notes, section 11, break it down by device group.
+The model's own compression point at peak gain is 3.98 dBm at ss_hot and 6.62 dBm at tt, beside the 3.66 dBm of the transistors (model and compression benches, sign-off run). The ACP of the ideal test signal alone, which the model bench also prints, is -40.59 dBc, because half-sine O-QPSK has a constant envelope and the driver adds no regrowth to it. The loops bench opens each loop in a flat copy of the extracted netlist and prints each loop's gain margin too (at least 12.1 dB). The driver is unconditionally stable as a two-port: the least Edwards-Sinsky mu from 100 MHz to 30 GHz is 1.0001 at every corner, and at least 1.008 between 1 and 3 GHz (stability bench, sign-off run, every block extracted). The project's own rows, every figure at every corner and the curves are in the datasheet, sections 3 to 6.
+
+The clamped current's relative sigma over the 30 samples is 2.07% against the 2.7% of its own row (clamp bench at tt, sign-off run, every block extracted), and `make montecarlo` gives 2.19% over 300 samples of the same bench and view (mean 9.997 mA, 9.47 to 10.63 mA; V_P 1.1378 V mean, 11.3 mV sigma, 1.108 to 1.168 V). The design notes, section 11, break it down by device group.
 
 Each drawn block is signed off on its own, with zero DRC errors in the kit's KLayout deck and in Magic's rules and an LVS match: the reference by signoff/ref.toml (192.0 by 195.0 um), the bias core by signoff/bias_core.toml (275.3 by 406.3 um, 10.00 mA of clamped current at tt from the extracted core) and the RF stage by signoff/rf_stage.toml (206.0 by 172.2 um, 15.01 dB of peak gain at tt from the extracted block).
 
