@@ -109,9 +109,14 @@ BAR = 0.33         # gate bar height
 METAL = 0.29       # metal1 stripe width
 
 
+def diffusion_length(nf, l):
+    """Length of the diffusion of nf gates of length l with their stripes."""
+    return nf * l + (nf + 1) * SD
+
+
 def mos(shapes, x0, kind, w, l, nf, d, g, s, lvt=False, gate="top", flip=False):
     """One transistor of nf fingers, each w wide. Returns width and pins."""
-    length = nf * l + (nf + 1) * SD
+    length = diffusion_length(nf, l)
     dx = x0 + GATE_ROOM
     shapes.box("diff", dx, 0, dx + length, w)
     shapes.box("nsdm" if kind == "n" else "psdm", dx - 0.125, -0.125, dx + length + 0.125, w + 0.125)
@@ -557,7 +562,7 @@ def mos_strapped(shapes, x0, kind, w, l, nf, d, g, s, room=(ROOM, ROOM), sides=(
     columns).
     """
     left, right = room
-    length = nf * l + (nf + 1) * SD
+    length = diffusion_length(nf, l)
     dx = x0 + left
     end = dx + length + right
     shapes.box("diff", dx, 0, dx + length, w)

@@ -10,7 +10,8 @@ Usage: python3 layout/rf_stage.py [OUTPUT]
 import sys
 from pathlib import Path
 
-from devices import (ROOM, SD, SIDE, Row, Shapes, assemble, cap_mim, fets, mos_strapped,
+from devices import (ROOM, SD, SIDE, Row, Shapes, assemble, cap_mim, diffusion_length, fets,
+                     mos_strapped,
                      res_generic_po, resistors, snap, tap_bar, via_field, write_gds)
 
 PORTS = ["VDD", "VSS", "PD", "RANGE", "IBIAS", "RFIN", "RFOUT", "LX"]
@@ -150,7 +151,7 @@ def core(top):
     width, at["dummy_ref_left"] = device(top, ROW_A, x, UNIT_FINGER, 0.18, 2, "VSS", "VSS", "VSS",
                                          room=(0.5, 0.5))
     bank_x = x + width + 0.5
-    unit_room = (PITCH - (UNIT_NF * 0.18 + (UNIT_NF + 1) * SD)) / 2
+    unit_room = (PITCH - diffusion_length(UNIT_NF, 0.18)) / 2
     for slot, unit in enumerate(BANK):
         width, at[f"MR{unit}"] = device(top, ROW_A, bank_x + slot * PITCH, UNIT_FINGER, 0.18, UNIT_NF,
                                         f"N{unit}", "VBN", "VSS", room=(unit_room, unit_room))
@@ -168,20 +169,21 @@ def core(top):
     right = x + width + 1.0
 
     # cascode row, each unit under its reference and the cascode under M1
-    cascode_room = (PITCH - (UNIT_CASCODE_NF * 0.15 + (UNIT_CASCODE_NF + 1) * SD)) / 2
+    cascode_length = diffusion_length(UNIT_CASCODE_NF, 0.15)
+    cascode_room = (PITCH - cascode_length) / 2
     width, at["dummy_cas_left"] = device(top, ROW_B, CORE_X + 1.0, UNIT_FINGER, 0.15, 2,
                                          "VSS", "VSS", "VSS", room=(0.5, 0.5))
     for slot, unit in enumerate(BANK):
         gate = "VCAS" if unit == 1 else "CGS"
         room = (cascode_room - 0.3, cascode_room) if unit == 1 else (cascode_room, cascode_room)
-        x0 = bank_x + (slot + 0.5) * PITCH - (UNIT_CASCODE_NF * 0.15 + (UNIT_CASCODE_NF + 1) * SD) / 2 - room[0]
+        x0 = bank_x + (slot + 0.5) * PITCH - cascode_length / 2 - room[0]
         width, at[f"MC{unit}"] = device(top, ROW_B, x0, UNIT_FINGER, 0.15, UNIT_CASCODE_NF, "VBN", gate, f"N{unit}",
                                         room=room)
     width, at["dummy_cas_right"] = device(top, ROW_B, at["dummy_ref_right"]["diff"][0] - 0.5, UNIT_FINGER,
                                           0.15, 2, "VSS", "VSS", "VSS", room=(0.5, 0.5))
     m1 = at["M1"]["diff"]
     centre = (m1[0] + m1[2]) / 2
-    length = CASCODE_NF * CASCODE_L + (CASCODE_NF + 1) * SD
+    length = diffusion_length(CASCODE_NF, CASCODE_L)
     width, at["M2"] = device(top, ROW_B, centre - length / 2 - ROOM, FINGER, CASCODE_L, CASCODE_NF,
                              "LX", "VCAS", "X", sides=(True, True))
 
