@@ -22,6 +22,9 @@ DECKS = ROOT / "bench" / "model"
 FREQ = 2.44e9
 PERIOD = 1.0 / FREQ
 
+# ngspice processes that share the power staircases
+POWER_LANES = 2
+
 # power staircase of rf_power.sp
 LEVELS_DBM = [-40.0, -30.0, -24.0] + [-20.0 + 2.0 * k for k in range(12)]
 HOLD = 5e-9
@@ -123,18 +126,27 @@ def staircase_step(current):
 def power_sweeps(folder, tables, vcas):
     """Complex gain at each input level for each (IBIAS, step) of tables.
 
-    Every staircase runs in one ngspice process. Returns one row a table,
-    in the order of LEVELS_DBM.
+    The staircases run in two ngspice processes side by side, each of
+    which loads the kit's models once and runs its tables one after the
+    other. Returns one row a table, in the order of LEVELS_DBM.
     """
-    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    for k, (ibias, step) in enumerate(tables):
-        stop = HOLD + (len(LEVELS_DBM) - 1) * step
-        lines += [f"alterparam ibias = {ibias:.6g}", f"alterparam step = {step:.6g}", "reset",
-                  f"tran 2p {stop:.6g} 0 10p", "linearize v(rfsrc) v(rfout)",
-                  f"wrdata power_{k}.txt v(rfsrc) v(rfout)", "destroy all"]
-    lines.append(".endc")
-    ngspice(write_deck(DECKS / "rf_power.sp", folder, {"vcas": vcas, "hold": HOLD},
-                       control="\n".join(lines), expose=IDEAL_CASCODE))
+    def staircases(lane):
+        lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+        for k in range(lane, len(tables), POWER_LANES):
+            ibias, step = tables[k]
+            stop = HOLD + (len(LEVELS_DBM) - 1) * step
+            lines += [f"alterparam ibias = {ibias:.6g}", f"alterparam step = {step:.6g}", "reset",
+                      f"tran 2p {stop:.6g} 0 10p", "linearize v(rfsrc) v(rfout)",
+                      f"wrdata ../power_{k}.txt v(rfsrc) v(rfout)", "destroy all"]
+        lines.append(".endc")
+        ngspice(write_deck(DECKS / "rf_power.sp", folder / f"lane_{lane}",
+                           {"vcas": vcas, "hold": HOLD}, control="\n".join(lines),
+                           expose=IDEAL_CASCODE))
+
+    folder.mkdir(parents=True, exist_ok=True)
+    with ThreadPoolExecutor(max_workers=POWER_LANES) as pool:
+        for done in [pool.submit(staircases, lane) for lane in range(POWER_LANES)]:
+            done.result()
 
     rows = []
     for k, (_, step) in enumerate(tables):

@@ -398,7 +398,8 @@ fits every table at the corner it is given:
      - bench/model/rf_gain.sp
    * - AM-AM and AM-PM
      - RF stage alone, a staircase of 15 levels from -40 to +2 dBm at
-       the peak current and every 8 dB of current below it, in one run
+       the peak current and every 8 dB of current below it, in two
+       ngspice processes
      - bench/model/rf_power.sp
 
 The bench then runs the whole chain at 2.44 GHz at 16 VCTRL points a

@@ -449,7 +449,8 @@ because it breaks the specification's power-down current.
        tests/test_deck.py). Each ac point solves
        one operating point (keepopinfo), the transient benches step as
        their figures need (section 13.3), and the model bench runs its
-       staircases in one process (section 13.4). A clean clone's
+       staircases in two processes that each load the kit's models once
+       (section 13.4). A clean clone's
        `bash .ci/run` took 13 min 20 s on 8 cores and 4,436 s of CPU in
        all, pytest and the datasheet's plots included, with every
        bench, corner, sample, row and fault kept. With the seeding it

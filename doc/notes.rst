@@ -1287,6 +1287,19 @@ apart, all run in one ngspice process with alterparam and reset, so the
 kit's models load once. The bench then took 228 s of CPU at tt and at
 ss_cold alone on the machine (model bench).
 
+In the clean-clone run with seeded operating points, on a machine
+running 1.45 to 1.6 times slower than usual (section 13.6), the model
+bench took 268 to 302 s a corner against the 4 minutes that the plan
+allows, and its power staircases 206 s of the 279 s at tt. A largest
+step of 20 ps instead of 10 ps halved their cost but moved the AM-PM
+tables by up to 3 degrees and the AM-AM tables by up to 0.06 dB (power
+staircases at tt, RF block extracted), so the step stays. The
+staircases now run in two ngspice processes side by side, alternate
+tables in each, since the whole-chain run has ended by then. The AM-AM
+table and every printed figure are unchanged to the last digit, and the
+bench took 145 s wall and 221 s of CPU at tt, alone on the machine
+(model bench, every block extracted).
+
 A drive ramped at 0.25 dB/ns read the gain 0.12 dB high at +2 dBm
 against steps of 8 ns, and 0.23 dB high at 0.5 dB/ns. The output lags a
 growing envelope by about 0.5 ns, and the lag changes as the stage
