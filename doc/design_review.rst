@@ -453,10 +453,10 @@ because it breaks the specification's power-down current.
        (section 13.4). A clean clone's
        `bash .ci/run` took 13 min 20 s on 8 cores and 4,436 s of CPU in
        all, pytest and the datasheet's plots included, with every
-       bench, corner, sample, row and fault kept. With the seeding it
-       took 17 min 42 s and 4,898 s, on a machine that ran unchanged
-       decks 1.45 to 1.6 times slower than an hour before (section
-       13.6).
+       bench, corner, sample, row and fault kept. With the seeding and
+       the model's staircases in two processes it took 17 min 56 s and
+       4,929 s, on a machine that ran unchanged decks 1.5 to 1.9 times
+       slower than earlier the same day (section 13.6).
      - A clean clone's `bash .ci/run`, timed; each bench's CPU at tt
        before and after in the design notes, section 13.6; the seeded
        decks against the same decks unseeded at tt, section 13.1.

@@ -1443,6 +1443,14 @@ three-lane timings above show no bench slower with the seeding beyond
 the spread of the unchanged carrier bench, so the rise from 13 min 20 s
 is taken to be the machine's.
 
+The run of the final commit, with the model's power staircases in two
+processes, took 17 min 56 s and 4,929 s of CPU (4,774 s user, 155 s
+system), SIGNOFF PASS on all four configurations (schivo.toml 770 s for
+its rows and 173 s for its faults), and the model bench 215 to 238 s a
+corner against 268 to 302 s in the run before. The same four copies of
+the gain deck took 40 to 93 s just after it, 1.5 to 1.9 times their
+time earlier that day.
+
 The model rows stand first among the project's own rows in
 signoff/schivo.toml, because the sign-off started each bench's runs in
 the order of the rows, and the model bench at the slow corners had been

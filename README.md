@@ -53,7 +53,7 @@ The clamped current's relative sigma over the 30 samples is 2.07% against the 2.
 
 Each drawn block is signed off on its own, with zero DRC errors in the kit's KLayout deck and in Magic's rules and an LVS match: the reference by signoff/ref.toml (192.0 by 195.0 um), the bias core by signoff/bias_core.toml (275.3 by 406.3 um, 10.00 mA of clamped current at tt from the extracted core) and the RF stage by signoff/rf_stage.toml (206.0 by 172.2 um, 15.01 dB of peak gain at tt from the extracted block).
 
-The clean-clone run of `bash .ci/run` took 17 min 42 s on 8 cores and 4,898 s of CPU in all (user and system), pytest, the layouts and the datasheet's plots included. The same machine ran an unchanged reference deck 1.45 times slower during that run than an hour before it (design notes, section 13.6).
+The clean-clone run of `bash .ci/run` took 17 min 56 s on 8 cores and 4,929 s of CPU in all (user and system), pytest, the layouts and the datasheet's plots included, against the 20 minutes and 5,000 s that the driver's runs may take. The machine ran an unchanged reference deck 1.5 to 1.9 times slower around that run than earlier the same day (design notes, section 13.6).
 
 ## 3 Using the IP
 
