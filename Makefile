@@ -61,7 +61,7 @@ picture: layout
 
 # datasheet plots and table, from a finished sign-off run; nothing is simulated
 RUN   ?= build/signoff/schivo
-PLOTS := gain linearity alpha wake amam spectrum
+PLOTS := gain drive linearity alpha wake amam spectrum
 
 datasheet:
 	@test -f $(RUN)/spec/values.csv || \
@@ -70,26 +70,29 @@ datasheet:
 	$(PYTHON) doc/characteristics.py $(RUN) doc/characteristics.rst
 
 # Crossings outside CI. R2 is scaled in copies of ip/ so that R1 and R2
-# sit at opposite resistor extremes.
+# sit at opposite resistor extremes. Each run is a target of its own, so
+# `make -j8 crossings` runs them side by side.
 CROSSINGS := ff_hot_lowvdd ss_hot_passive_low ff_cold_passive_high ss_cold_passive_low
 SKEW      := build/kskew
+XRUNS     := $(foreach corner,$(CROSSINGS),$(foreach bench,gain clamp wake,x_$(bench)_$(corner)))
+KRUNS     := $(foreach corner,k_low_hot k_low_cold k_high_hot k_high_cold,$(foreach bench,gain wake,x_$(bench)_$(corner)))
 
-crossings:
+.PHONY: skew $(XRUNS) $(KRUNS)
+
+crossings: $(XRUNS) $(KRUNS)
+
+skew:
 	rm -rf $(SKEW) && mkdir -p $(SKEW)/low $(SKEW)/high
 	cp ip/*.spice $(SKEW)/low/ && cp ip/*.spice $(SKEW)/high/
-	sed -i 's/^\(XR2[AB][12] .*res_generic_nd w=1\) l=44.4$$/\1 l=36.32/' $(SKEW)/low/exp_gen.spice
-	sed -i 's/^\(XR2[AB][12] .*res_generic_nd w=1\) l=44.4$$/\1 l=54.26/' $(SKEW)/high/exp_gen.spice
-	test $$(grep -c 'l=36.32$$' $(SKEW)/low/exp_gen.spice) = 4
-	test $$(grep -c 'l=54.26$$' $(SKEW)/high/exp_gen.spice) = 4
-	for corner in $(CROSSINGS); do for bench in gain clamp wake; do \
-	  signoff sim bench/crossings.toml $$bench --corner $$corner --out build/signoff/x_$${bench}_$$corner || exit 1; \
-	done; done
-	for corner in k_low_hot k_low_cold; do for bench in gain wake; do \
-	  signoff sim bench/crossings.toml $$bench --corner $$corner -D netlists=$(SKEW)/low --out build/signoff/x_$${bench}_$$corner || exit 1; \
-	done; done
-	for corner in k_high_hot k_high_cold; do for bench in gain wake; do \
-	  signoff sim bench/crossings.toml $$bench --corner $$corner -D netlists=$(SKEW)/high --out build/signoff/x_$${bench}_$$corner || exit 1; \
-	done; done
+	sed -i 's/^\(XR2[AB][12] .*res_generic_nd w=1\) l=48.84$$/\1 l=39.96/' $(SKEW)/low/exp_gen.spice
+	sed -i 's/^\(XR2[AB][12] .*res_generic_nd w=1\) l=48.84$$/\1 l=59.68/' $(SKEW)/high/exp_gen.spice
+	test $$(grep -c 'l=39.96$$' $(SKEW)/low/exp_gen.spice) = 4
+	test $$(grep -c 'l=59.68$$' $(SKEW)/high/exp_gen.spice) = 4
+
+$(XRUNS) $(KRUNS): skew
+	bench=$(word 2,$(subst _, ,$@)); corner=$(patsubst x_$(word 2,$(subst _, ,$@))_%,%,$@); \
+	case $$corner in k_low_*) netlists=$(SKEW)/low;; k_high_*) netlists=$(SKEW)/high;; *) netlists=ip;; esac; \
+	signoff sim bench/crossings.toml $$bench --corner $$corner -D netlists=$$netlists --out build/signoff/$@
 
 # 300 fixed-seed mismatch samples of the clamp bench at tt, outside CI
 MONTECARLO := build/signoff/montecarlo

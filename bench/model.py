@@ -14,7 +14,7 @@ from schivo.deck import ROOT, cut_cell, ngspice, run_seeded, write_deck
 from schivo.measure import carrier_ratio, transducer_gain_db, worst
 from schivo.model import HIGH, LOW, RANGES, BiasLaw, Compression, Driver, GainLaw
 from schivo.post import run, run_folder
-from schivo.sweep import read_ranges, read_rows
+from schivo.sweep import range_figures, read_ranges, read_rows
 from schivo.wrdata import read_wrdata
 
 DECKS = ROOT / "bench" / "model"
@@ -43,6 +43,9 @@ TABLE_STEP_DB = 8.0
 
 ACP_OUTPUT_DBM = -6.0
 ACP_SEED = 1
+
+# the radio's drive: the input that gives this output at peak gain
+DRIVE_OUTPUT_DBM = -6.0
 
 
 # =========================== block runs ==============================
@@ -183,11 +186,8 @@ def acp_figures(driver, folder):
     signal, rate = acp.reference_signal(seed=ACP_SEED)
     nonlinearity = driver.nonlinearity(1.2, HIGH)
 
-    # input level for -6 dBm out; the envelope is constant, so one amplitude
-    target = amplitude_of(ACP_OUTPUT_DBM)
-    amplitude = target / abs(nonlinearity.small_signal)
-    for _ in range(50):
-        amplitude *= target / (amplitude * abs(nonlinearity.gain(amplitude)))
+    # the envelope is constant, so the single tone's amplitude
+    amplitude = driver.drive_for(ACP_OUTPUT_DBM)
     output = nonlinearity(amplitude * signal)
     p_out = 10.0 * np.log10(np.mean(np.abs(output) ** 2) * 1e3)
     if abs(p_out - ACP_OUTPUT_DBM) > 0.01:
@@ -203,6 +203,32 @@ def acp_figures(driver, folder):
         "acp_dbc": acp.acp_dbc(output, rate),
         "acp_ideal_dbc": acp.acp_dbc(signal, rate),
         "acp_pin_dbm": 10.0 * math.log10(amplitude ** 2 * 1e3),
+    }
+
+
+def drive_figures(driver, law, folder):
+    """Gain law at the input that gives DRIVE_OUTPUT_DBM at peak gain.
+
+    Writes drive.txt, the .ac law and the law at drive over the bias law's
+    VCTRL points, and returns the linearity, span and overlap there.
+    """
+    amplitude = driver.drive_for(DRIVE_OUTPUT_DBM)
+    curves = {}
+    with open(folder / "drive.txt", "w") as handle:
+        for rng in RANGES:
+            vctrl = law[rng][:, 0]
+            small = driver.gain_db(vctrl, rng)
+            at_drive = driver.gain_at_drive_db(amplitude, vctrl, rng)
+            curves[rng] = (vctrl, at_drive)
+            for v, g0, g in zip(vctrl, small, at_drive):
+                handle.write(f"drive {rng} {v:.2f} {g0:.4f} {g:.4f}\n")
+
+    figures = range_figures(curves)
+    return {
+        "drive_pin_dbm": 10.0 * math.log10(amplitude ** 2 * 1e3),
+        "drive_lin_err_db": figures["lin_err_db"],
+        "drive_span_db": figures["span_db"],
+        "drive_overlap_db": figures["overlap_db"],
     }
 
 
@@ -272,6 +298,8 @@ def main():
     print(f"peak_db = {float(driver.gain_db(1.2, HIGH)):.4f}")
     print(f"op1db_dbm = {driver.compression_point_dbm(1.2, HIGH):.3f}")
     for name, value in acp_figures(driver, folder).items():
+        print(f"{name} = {value:.3f}")
+    for name, value in drive_figures(driver, law, folder).items():
         print(f"{name} = {value:.3f}")
 
 

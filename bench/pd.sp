@@ -1,4 +1,4 @@
-Schivo power-down bench: VDD current with PD high from a settled transient
+Schivo power-down bench: current into every driven pin with PD high, settled
 * ---------------------------------------------------------------------
 * pd.sp  power-down current
 * ---------------------------------------------------------------------
@@ -6,7 +6,7 @@ Schivo power-down bench: VDD current with PD high from a settled transient
 .include ../ip/schivo.spice
 
 * =========================== supplies ================================
-* IREF has its own source, so VDD carries the IP's own current only.
+* IREF has its own source, so it stays out of the sum.
 vdd   vdd  0 pwl(0 0 1u {vdd})
 viref vref 0 pwl(0 0 1u {vdd})
 iref  vref irefs 10u
@@ -27,7 +27,7 @@ rl  rfout 0 50
 
 x1 vdd 0 rfin rfout vctrl iref range pd schivo
 
-.save i(vdd) i(vctrl) v(x1.vp)
+.save i(vdd) i(vctrl) i(erng) i(vpd) v(x1.vp)
 * The current is read once settled, so the step may grow to 100 ns
 * there. Gear integration keeps such steps from ringing.
 .option method=gear
@@ -35,17 +35,24 @@ x1 vdd 0 rfin rfout vctrl iref range pd schivo
 
 .control
 run
-meas tran isup avg i(vdd) from=11u to=12u
 meas tran vp avg v(x1.vp) from=11u to=12u
-let ipd = -1e6*isup
-echo "ipd_ua = $&ipd"
 echo "vp_pd_v = $&vp"
 
-* The VCTRL pin's share, printed beside the VDD figure that pd_current
-* still reads
+* each driven pin's share, counted by its size; bench IREF excluded
+meas tran ivdd avg i(vdd) from=11u to=12u
 meas tran ictrl avg i(vctrl) from=11u to=12u
-let ipd_vctrl = -1e6*ictrl
+meas tran irng avg i(erng) from=11u to=12u
+meas tran ipdn avg i(vpd) from=11u to=12u
+let ipd_vdd = 1e6*abs(ivdd)
+let ipd_vctrl = 1e6*abs(ictrl)
+let ipd_range = 1e6*abs(irng)
+let ipd_pd = 1e6*abs(ipdn)
+let ipd = ipd_vdd + ipd_vctrl + ipd_range + ipd_pd
+echo "ipd_vdd_ua = $&ipd_vdd"
 echo "ipd_vctrl_ua = $&ipd_vctrl"
+echo "ipd_range_ua = $&ipd_range"
+echo "ipd_pd_ua = $&ipd_pd"
+echo "ipd_ua = $&ipd"
 .endc
 
 .end

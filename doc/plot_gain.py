@@ -11,8 +11,8 @@ corner found under RUN_FOLDER/spec/gain/ is drawn, and the model at tt.
 """
 
 import sheet
-from schivo.model import HIGH, RANGES
-from schivo.sweep import FIT_HI, FIT_LO, gain_figures, read_points, read_rows
+from schivo.model import HIGH, LOW, RANGES
+from schivo.sweep import gain_figures, read_points, read_rows
 
 SCRIPT = "doc/plot_gain.py"
 
@@ -22,12 +22,21 @@ def draw(run, output, shown):
 
     # transistors
     corners = sheet.corner_folders(run, "gain", SCRIPT)
+    overlaps = []
     for corner, folder in corners:
-        curves = gain_figures(read_points(folder / "points.txt"))["curves"]
-        for rng, (vctrl, gain) in curves.items():
+        figures = gain_figures(read_points(folder / "points.txt"))
+        for rng, (vctrl, gain) in figures["curves"].items():
             axis.plot(vctrl, gain, color=sheet.colour(corner),
                       linewidth=1.4 if corner == "tt" else 0.9,
                       label=corner if rng == HIGH else None)
+        overlaps.append((figures["overlap_db"], corner, figures["curves"]))
+
+    # the least overlap, between the high range's bottom and the low range's top
+    least, corner, curves = min(overlaps, key=lambda item: item[0])
+    bottom, top = curves[HIGH][1][0], curves[LOW][1][-1]
+    axis.axhspan(bottom, top, color=sheet.colour(corner), alpha=0.2, zorder=0.5)
+    axis.text(0.6, (bottom + top) / 2, f"least overlap {least:.2f} dB ({corner})",
+              fontsize=7, va="center")
 
     # model at tt
     path = run / "spec" / "model" / "tt" / "curves.txt"
@@ -39,14 +48,8 @@ def draw(run, output, shown):
         axis.plot(chosen[:, 1], chosen[:, 2], "--", color="k", linewidth=0.7,
                   label="model, tt" if rng == HIGH else None)
 
-    axis.axvspan(FIT_LO, FIT_HI, color="0.93", zorder=0)
-    axis.text(0.03, 0.95, "high range", transform=axis.transAxes, fontsize=8, va="top")
-    axis.text(0.97, 0.05, "low range", transform=axis.transAxes, fontsize=8, ha="right")
-    axis.set_xlabel("VCTRL (V)")
-    axis.set_ylabel("transducer gain (dB)")
-    axis.set_title("Gain at 2.44 GHz, fit window shaded", fontsize=10)
-    axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=7, loc="center left", ncol=2)
+    sheet.vctrl_axes(axis, "transducer gain (dB)",
+                     "Gain at 2.44 GHz, fit window and least range overlap shaded")
     sheet.save(plot, output, SCRIPT, shown, [corner for corner, _ in corners],
                f"{sheet.EXTRACTED}, dashed line {sheet.MODEL} at tt")
 

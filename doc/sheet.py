@@ -14,6 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from schivo.post import run  # noqa: E402
+from schivo.sweep import FIT_HI, FIT_LO  # noqa: E402
 from schivo.wrdata import read_figures  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -105,6 +106,18 @@ def printed(path, *names):
 
 def figure(rows=1, **options):
     return plt.subplots(rows, 1, figsize=SIZE, dpi=DPI, **options)
+
+
+def vctrl_axes(axis, ylabel, title):
+    """Fit window shaded, range labels, grid and legend of a gain law plot."""
+    axis.axvspan(FIT_LO, FIT_HI, color="0.93", zorder=0)
+    axis.text(0.03, 0.95, "high range", transform=axis.transAxes, fontsize=8, va="top")
+    axis.text(0.97, 0.05, "low range", transform=axis.transAxes, fontsize=8, ha="right")
+    axis.set_xlabel("VCTRL (V)")
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=10)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7, loc="center left", ncol=2)
 
 
 def save(plot, output, script, run_folder, corners, source):

@@ -52,16 +52,15 @@ XMQ D1 PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.15 as=0.15 pd=1.58 ps
 
 .subckt exp_r2 VSS IMAIN IREP
 
-* R2, 10.7 kohm each side of the tap, n-diffusion for its +0.14 %/K. Its
-* length sets K at 1.70 /V. The RF gain law then bends 0.73 dB across the
-* window when cold with K 29% high, and the span keeps 25.4 dB with K 21%
-* low at 85 C (rf_alpha block bench and make crossings, schematic).
+* R2, 11.8 kohm each side of the tap, n-diffusion for its +0.14 %/K. Its
+* length sets K at 1.87 /V. At the first cut's 1.70 /V the high range
+* was too narrow at 85 C to meet the low range (ss_hot, gain bench).
 * Each side is two equal segments in series, drawn A B B A about the
 * tap. The model has no head resistance, so the split keeps the value.
-XR2A1 IMAIN RA VSS sky130_fd_pr__res_generic_nd w=1 l=44.4
-XR2A2 RA    CT VSS sky130_fd_pr__res_generic_nd w=1 l=44.4
-XR2B1 IREP  RB VSS sky130_fd_pr__res_generic_nd w=1 l=44.4
-XR2B2 RB    CT VSS sky130_fd_pr__res_generic_nd w=1 l=44.4
+XR2A1 IMAIN RA VSS sky130_fd_pr__res_generic_nd w=1 l=48.84
+XR2A2 RA    CT VSS sky130_fd_pr__res_generic_nd w=1 l=48.84
+XR2B1 IREP  RB VSS sky130_fd_pr__res_generic_nd w=1 l=48.84
+XR2B2 RB    CT VSS sky130_fd_pr__res_generic_nd w=1 l=48.84
 
 * centre tap diode, carries I_MAIN + I_REP (11 to 19 uA)
 XMCT CT CT VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.6 ps=20.6

@@ -47,12 +47,17 @@ XMQ2 OUT PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.15 as=0.15 pd=1.58 
 * three equal units, so TAP = VOFF + (VIN - VOFF)/3, and the follower
 * forces TAP across R1.
 
-.subckt vi_cell VDD VSS VIN VOFF TAP GATE X IOUT
+.subckt vi_cell VDD VSS PDB VIN VOFF TAP GATE X IOUT
 
 * divider, three 100 kohm units (300 kohm at the VCTRL pin)
 XRD1 VIN  RD12 VSS sky130_fd_pr__res_high_po w=0.5 l=150
 XRD2 RD12 TAP  VSS sky130_fd_pr__res_high_po w=0.5 l=150
-XRD3 TAP  VOFF VSS sky130_fd_pr__res_high_po w=0.5 l=150
+XRD3 TAP  FOOT VSS sky130_fd_pr__res_high_po w=0.5 l=150
+
+* Foot switch. In power-down the reference pulls VOFF to VSS, and a
+* VCTRL held high would drain 4 uA through the divider. About 0.5 kohm
+* on, the same in both cells, so it scales K by 0.3% and moves no pivot.
+XMS  FOOT PDB  VOFF VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * R1, 50 kohm; the two cells' R1 are one common-centroid pair
 XR1 X VSS VSS sky130_fd_pr__res_high_po w=1 l=150
@@ -80,12 +85,16 @@ XMO4 IOUT D VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 
 
 .subckt vi_stage VDD VSS PD VBP VCTRL VP VOFF IMAIN IREP
 
+* power-down decode for the foot switches
+XMIP PDB PD VDD VDD sky130_fd_pr__pfet_01v8 W=1   L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
 * main cell
-XCM VDD VSS VCTRL VOFF TAPM GATEM XM IMAIN vi_cell
+XCM VDD VSS PDB VCTRL VOFF TAPM GATEM XM IMAIN vi_cell
 XAM VDD VSS VBP PD TAPM XM GATEM vi_amp
 
 * replica cell
-XCR VDD VSS VP VOFF TAPR GATER XR IREP vi_cell
+XCR VDD VSS PDB VP VOFF TAPR GATER XR IREP vi_cell
 XAR VDD VSS VBP PD TAPR XR GATER vi_amp
 
 .ends vi_stage

@@ -54,10 +54,10 @@ EXP_TAIL = [
 EXP_TAIL_CAP = [("XCD", "D1", "VSS", 32, 32)]
 
 EXP_R2 = [
-    ("XR2A1", "IMAIN", "RA", 1, 44.4),
-    ("XR2A2", "RA",    "CT", 1, 44.4),
-    ("XR2B1", "IREP",  "RB", 1, 44.4),
-    ("XR2B2", "RB",    "CT", 1, 44.4),
+    ("XR2A1", "IMAIN", "RA", 1, 48.84),
+    ("XR2A2", "RA",    "CT", 1, 48.84),
+    ("XR2B1", "IREP",  "RB", 1, 48.84),
+    ("XR2B2", "RB",    "CT", 1, 48.84),
 ]
 EXP_R2_ORDER = ["XR2A1", "XR2B1", "XR2B2", "XR2A2"]
 EXP_R2_DIODE = [("MCT", "nfet_01v8", "CT", "CT", "VSS", 10, 1, 1)]
@@ -113,10 +113,15 @@ VI_AMP_CC = [("XCC", "ZC", "N1", 17, 17)]
 VI_CELL_DIVIDER = [
     ("XRD1", "VIN",  "RD12", 0.5, 150),
     ("XRD2", "RD12", "TAP",  0.5, 150),
-    ("XRD3", "TAP",  "VOFF", 0.5, 150),
+    ("XRD3", "TAP",  "FOOT", 0.5, 150),
 ]
 VI_CELL_R1 = [("XR1", "X", "VSS", 1, 150)]
-VI_CELL_N = [("MF", "nfet_01v8", "D", "GATE", "X", 10, 1, 1)]
+VI_CELL_N = [
+    ("MF", "nfet_01v8", "D",    "GATE", "X",    10, 1,   1),
+    ("MS", "nfet_01v8", "FOOT", "PDB",  "VOFF", 4,  0.5, 1),
+]
+VI_DECODE_P = [("MIP", "pfet_01v8", "PDB", "PD", "VDD", 1,   0.5, 1)]
+VI_DECODE_N = [("MIN", "nfet_01v8", "PDB", "PD", "VSS", 0.5, 0.5, 1)]
 VI_CELL_P = [
     ("MD1", "pfet_01v8_lvt", "D",    "D", "VDD", 4, 4, 1),
     ("MD2", "pfet_01v8_lvt", "D",    "D", "VDD", 4, 4, 1),
@@ -130,10 +135,14 @@ VI_CELL_P = [
 
 
 def vi_stage(rows):
+    decode = namer("xvi", {"PD": "PD"})
+    fets(rows["vi_p"], VI_DECODE_P, decode)
+    fets(rows["vi_n"], VI_DECODE_N, decode)
+
     sides = {}
     for side, vin, iout in (("m", "VCTRL", "IMAIN"), ("r", "VP", "IREP")):
         tap, gate, x = f"xvi.TAP{side.upper()}", f"xvi.GATE{side.upper()}", f"xvi.X{side.upper()}"
-        cell = namer(f"xvi.xc{side}", {"VIN": vin, "VOFF": "VOFF", "TAP": tap,
+        cell = namer(f"xvi.xc{side}", {"VIN": vin, "VOFF": "VOFF", "TAP": tap, "PDB": "xvi.PDB",
                                        "GATE": gate, "X": x, "IOUT": iout})
         amp = namer(f"xvi.xa{side}", {"VBP": "VBP", "PD": "PD", "INP": tap,
                                       "INN": x, "OUT": gate})

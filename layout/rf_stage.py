@@ -95,7 +95,7 @@ ROW_A = 14.5           # common-source row
 CORE_X = 2.0
 
 # unit 1, always on, stands next to the common source
-BANK = [8, 6, 4, 2, 3, 5, 7, 1]
+BANK = [4, 2, 3, 1]
 
 # metal3 lines across the core (bottom, top)
 LINES = {

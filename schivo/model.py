@@ -63,6 +63,13 @@ def _inside(name, value, axis, unit):
     return np.clip(value, axis[0], axis[-1])
 
 
+def _scalar_dbm(value):
+    value = float(value)
+    if not math.isfinite(value):
+        raise ValueError("output level is NaN or infinite")
+    return value
+
+
 def _polar(gains):
     """Magnitude in dB and unwrapped phase in radians."""
     return 20.0 * np.log10(np.abs(gains)), np.unwrap(np.angle(gains))
@@ -264,3 +271,28 @@ class Driver:
 
     def compression_point_dbm(self, vctrl, rng):
         return self.nonlinearity(vctrl, rng).compression_point_dbm()
+
+    def drive_for(self, output_dbm, vctrl=1.2, rng=HIGH, tolerance_db=1e-6):
+        """Input amplitude of a single tone that gives output_dbm at one setting.
+
+        Raises ValueError if the output cannot reach output_dbm inside the
+        AM-AM table, or the iteration does not settle.
+        """
+        table = self.nonlinearity(vctrl, rng)
+        target = math.sqrt(1e-3 * 10.0 ** (_scalar_dbm(output_dbm) / 10.0))
+        amplitude = target / abs(table.small_signal)
+        for _ in range(50):
+            amplitude = min(amplitude, float(table.amplitude[-1]))
+            output = amplitude * abs(table.gain(amplitude))
+            if abs(20.0 * math.log10(output / target)) < tolerance_db:
+                return amplitude
+            amplitude *= target / output
+        raise ValueError(f"no input inside the AM-AM table gives {output_dbm} dBm "
+                         f"at VCTRL {vctrl} V, range {rng}")
+
+    def gain_at_drive_db(self, amplitude, vctrl, rng):
+        """Single-tone gain in dB at an input amplitude, over VCTRL."""
+        amplitude = float(amplitude)
+        vctrl = np.atleast_1d(np.asarray(vctrl, dtype=float))
+        gains = [abs(self.nonlinearity(v, rng).gain(amplitude)) for v in vctrl]
+        return 20.0 * np.log10(np.array(gains, dtype=float))

@@ -83,7 +83,9 @@ def gain_figures(rows, fit_lo=FIT_LO, fit_hi=FIT_HI):
     rows is what read_points returns. The peak is the high-range gain at
     VCTRL 1.2 V, the span that peak less the low-range gain at VCTRL 0 V,
     and the linearity error the worse range's largest distance from its
-    least-squares line over fit_lo..fit_hi. Raises ValueError if the RF
+    least-squares line over fit_lo..fit_hi. The overlap is the low range's
+    gain at VCTRL 1.2 V less the high range's at 0 V, negative where the
+    two ranges leave a hole in the gain. Raises ValueError if the RF
     current does not rise with VCTRL up to fit_hi in either range, which
     marks an operating point that the reference or the loops missed.
     """
@@ -97,6 +99,14 @@ def gain_figures(rows, fit_lo=FIT_LO, fit_hi=FIT_HI):
         # source EMF is 1 V
         curves[rng] = (vctrl, transducer_gain_db(np.array([p[1] for p in points]), 1.0))
 
+    return {**range_figures(curves, fit_lo, fit_hi), "curves": curves}
+
+
+def range_figures(curves, fit_lo=FIT_LO, fit_hi=FIT_HI):
+    """Peak, span, overlap and linearity of gain curves {range: (VCTRL, dB)}.
+
+    Raises ValueError if a range has no point at VCTRL 0 or 1.2 V.
+    """
     def at(rng, value):
         vctrl, gain = curves[rng]
         index = int(np.argmin(abs(vctrl - value)))
@@ -109,8 +119,8 @@ def gain_figures(rows, fit_lo=FIT_LO, fit_hi=FIT_HI):
     return {
         "peak_db": peak,
         "span_db": peak - at(0, 0.0),
+        "overlap_db": at(0, 1.2) - at(1, 0.0),
         "lin_err_high_db": errors[1],
         "lin_err_low_db": errors[0],
         "lin_err_db": worst([errors[1], errors[0]], "max"),
-        "curves": curves,
     }

@@ -157,6 +157,54 @@ def test_constant_envelope_passes_unchanged_in_shape():
     assert np.ptp(np.abs(ratio)) < 1e-12
 
 
+def compressing_driver():
+    """Cubic compression at every current, saturating at SATURATION."""
+    vctrl = np.linspace(0.0, 1.2, 31)
+    law = BiasLaw({HIGH: (vctrl, 0.5 * np.exp(K * vctrl)), LOW: (vctrl, 0.05 * np.exp(K * vctrl))})
+    current = np.geomspace(0.01, 10.0, 80)
+    gain_law = GainLaw(current, 2.0 * current ** ALPHA)
+    amplitude = np.geomspace(1e-4, 0.05, 200)
+    relative = 1.0 - (amplitude / SATURATION) ** 2
+    compression = Compression([0.01, 10.0], amplitude, [relative, relative])
+    return Driver(law, gain_law, compression)
+
+
+def test_drive_for_a_level_at_small_signal():
+    driver = exponential_driver()
+    amplitude = driver.drive_for(-30.0)
+    gain = abs(driver.small_signal_gain(1.2, HIGH))
+    assert dbm((amplitude * gain) ** 2) == pytest.approx(-30.0, abs=0.001)
+
+
+def test_drive_for_a_level_in_compression():
+    driver = compressing_driver()
+    amplitude = driver.drive_for(-6.0)
+    gain = abs(driver.small_signal_gain(1.2, HIGH)) * (1.0 - (amplitude / SATURATION) ** 2)
+    assert dbm((amplitude * gain) ** 2) == pytest.approx(-6.0, abs=0.001)
+    assert amplitude > 10 ** (-6.0 / 20) * math.sqrt(1e-3) / abs(driver.small_signal_gain(1.2, HIGH))
+
+
+def test_gain_at_drive_of_an_equal_compression_keeps_the_law():
+    """Compression alike at every current shifts the law and keeps its slope."""
+    driver = compressing_driver()
+    amplitude = 0.03
+    vctrl = np.array([0.12, 0.6, 1.08])
+    at_drive = driver.gain_at_drive_db(amplitude, vctrl, LOW)
+    shift = 20.0 * math.log10(1.0 - (amplitude / SATURATION) ** 2)
+    # the table is interpolated, so to 1e-4 dB
+    assert at_drive - driver.gain_db(vctrl, LOW) == pytest.approx(np.full(3, shift), abs=1e-4)
+
+
+def test_drive_past_the_table_fails():
+    with pytest.raises(ValueError, match="no input inside the AM-AM table"):
+        compressing_driver().drive_for(20.0)
+
+
+def test_drive_for_a_garbled_level():
+    with pytest.raises(ValueError, match="NaN"):
+        exponential_driver().drive_for(float("nan"))
+
+
 # ---------------------------------------------------------------------
 # Garbled input
 # ---------------------------------------------------------------------

@@ -41,7 +41,7 @@ def test_cut_of_the_rf_stage_schematic(tmp_path):
                                   "mirror_only"))
     units = [element for element in cell.elements
              if element.letter == "x" and element.nodes[1] == "ibias"]
-    assert len(units) == 8
+    assert len(units) == 4
     assert all("nfet" in element.model for element in units)
     assert cell.ports == ["vdd", "vss", "pd", "range", "ibias", "vcas"]
     assert not any(element.name in ("xm1", "xm2", "xrb", "xcin") for element in cell.elements)

@@ -88,6 +88,14 @@ def test_span_sign(tmp_path):
     assert figures["span_db"] == pytest.approx(-20 + 12 - 5, abs=1e-9)
 
 
+def test_overlap(tmp_path):
+    """Low range at 1.2 V against high range at 0 V, a hole reading negative."""
+    figures = gain_figures(read_points(write_points(tmp_path / "a.txt", line(10, 4), line(10, -6))))
+    assert figures["overlap_db"] == pytest.approx(-6 + 12 - 4, abs=1e-9)
+    figures = gain_figures(read_points(write_points(tmp_path / "b.txt", line(10, 4), line(10, -12))))
+    assert figures["overlap_db"] == pytest.approx(-12 + 12 - 4, abs=1e-9)
+
+
 def test_worse_range_in_both_orders(tmp_path):
     bent = line(10, 4)
     bent[GRID.index(0.6)] += 0.5
