@@ -38,7 +38,8 @@ LOOPS = [
 ]
 
 # loops whose margin also has a row of its own
-OWN_FIGURES = {"clp": ["pm_clamp_deg"], "vim": ["pm_vi_deg"], "vir": ["pm_vi_deg"]}
+OWN_FIGURES = {"clp": ["pm_clamp_deg"], "vim": ["pm_vi_deg"], "vir": ["pm_vi_deg"],
+               "fol": ["pm_voff_deg"]}
 
 # gate widths at a break may differ from the schematic by LVS's tolerance
 WIDTH_TOLERANCE = 0.01

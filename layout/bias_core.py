@@ -118,7 +118,7 @@ VI_CELL_DIVIDER = [
 VI_CELL_R1 = [("XR1", "X", "VSS", 1, 150)]
 VI_CELL_N = [
     ("MF", "nfet_01v8", "D",    "GATE", "X",    10, 1,   1),
-    ("MS", "nfet_01v8", "FOOT", "PDB",  "VOFF", 4,  0.5, 1),
+    ("MS", "nfet_01v8", "FOOT", "PDB",  "VOFF", 1,  0.5, 1),
 ]
 VI_DECODE_P = [("MIP", "pfet_01v8", "PDB", "PD", "VDD", 1,   0.5, 1)]
 VI_DECODE_N = [("MIN", "nfet_01v8", "PDB", "PD", "VSS", 0.5, 0.5, 1)]

@@ -321,7 +321,7 @@ def kelvin(top, at):
 
     # the drop and the offset left at both ranges
     error, values, mean = offset(at, tap_x, I_STAGE, I_REFERENCE)
-    low_range, _, _ = offset(at, tap_x, I_STAGE / 8, I_REFERENCE)
+    low_range, _, _ = offset(at, tap_x, I_STAGE / len(BANK), I_REFERENCE)
     print(f"source bus at 10 mA: far end {max(v for v, c in values) * 1e3:.3f} mV, "
           f"stripe mean {mean * 1e3:.3f} mV above its exit")
     print(f"Kelvin tap {exit_x - tap_x:.2f} um from the exit, tap wire {tap_wire(at, tap_x):.3f} ohm; "
