@@ -30,7 +30,7 @@ everything above IMAX into a bypass, as in the current limiter of the
 same paper (Fig. 3), and a fixed IMIN sets the floor. A switched cascode
 mirror copies the bias into a cascoded common-source RF stage with a
 2 nH coil load and an L-section output match. RANGE selects one or all
-eight of the mirror's units, which scales the RF bias by 1/8.
+four of the mirror's units, which scales the RF bias by 1/4.
 
 The signal and bias paths are shown below.
 
@@ -85,7 +85,7 @@ The top cell ``schivo`` (ip/schivo.spice) has the pins below.
    * - VCTRL
      - input
      - 0 to 1.2 V
-     - gain control, 300 kohm to V_OFF
+     - gain control, 300 kohm to V_OFF, open in power-down
    * - IREF
      - input
      - 10 uA into the pin
@@ -129,10 +129,51 @@ figures tighter than, or beside, the specification's.
 The gain rises in a straight line with VCTRL in both ranges. The figure
 shows the transducer gain at 2.44 GHz at the five corners, from the gain
 bench of the sign-off run (transistors, every block extracted), with the
-model at tt dashed. The least peak gain is 13.53 dB and the least span
-29.03 dB, both at ff_hot. The law's constant K, fitted to the model's
-bias law over the window, is 1.66 /V at tt, 1.39 /V at ss_hot and
-2.07 /V at ff_cold (model bench, sign-off run).
+model at tt dashed. The least peak gain is 13.57 dB, at ss_hot and
+ff_hot, and the least span 24.85 dB, at ss_hot. The law's constant K,
+fitted to the model's bias law over the window, is 1.85 /V at tt,
+1.56 /V at ss_hot and 2.30 /V at ff_cold (model bench, sign-off run).
+
+The two ranges overlap, so every gain inside the span is reachable. The
+overlap is the low range's gain at VCTRL 1.2 V less the high range's at
+0 V, and it is at least 0.5 dB at every corner by a row of the
+project's own. The table gives the overlap and the span at each corner
+(gain bench, sign-off run, every block extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - High range at 0 V (dB)
+     - Low range at 1.2 V (dB)
+     - Overlap (dB)
+     - Span (dB)
+   * - tt
+     - 0.78
+     - 6.83
+     - 6.05
+     - 27.17
+   * - ss_hot
+     - 2.06
+     - 5.37
+     - 3.31
+     - 24.85
+   * - ss_cold
+     - -0.33
+     - 7.71
+     - 8.04
+     - 29.66
+   * - ff_hot
+     - 0.40
+     - 5.28
+     - 4.88
+     - 24.85
+   * - ff_cold
+     - -1.97
+     - 8.00
+     - 9.96
+     - 31.02
 
 .. figure:: gain.png
 
@@ -161,7 +202,7 @@ IBIAS, with its cascode gate held by an ideal source.
 
 The dB-linearity error is the distance of the gain from its
 least-squares line over VCTRL 0.12 to 1.08 V, the central 80% of the
-control range. The worst is 0.59 dB at ss_cold, in the high range (gain
+control range. The worst is 0.72 dB at ss_cold, in the high range (gain
 bench, sign-off run, transistors with every block extracted), and the
 specification allows 1.0 dB.
 
@@ -170,7 +211,37 @@ specification allows 1.0 dB.
    Linearity error against VCTRL (doc/plot_linearity.py, gain bench of
    the sign-off run, transistors with every block extracted).
 
-4.4 Stability
+4.4 Gain at the radio's drive
+-----------------------------
+
+The rows above are small-signal figures. At the drive that gives
+-6 dBm at peak gain, an input of -21.15 dBm at tt, the low range's gain
+at its bottom is higher than at small signal, because a large input raises
+the mean drain current of a device biased near threshold. The figure
+shows the gain law at that drive from the model, fitted at each corner,
+beside the small-signal law at tt. The linearity error at drive is at
+most 0.69 dB (ss_cold), the span at least 24.28 dB and the overlap at least 3.25 dB (ss_hot), against 0.71,
+24.87 and 3.31 dB for the model at small signal (model bench, sign-off
+run, model). The drive lifts the bottom of the low range by 0.4 to
+0.8 dB.
+
+.. figure:: drive.png
+
+   Gain at the input that gives -6 dBm at peak gain (doc/plot_drive.py,
+   model bench of the sign-off run, model).
+
+4.5 The IMIN floor
+------------------
+
+IMIN, IMAX/313, is always added to the exponential current. At VCTRL
+0 V the exponential still carries 23 to 52 times as much in the
+high range, so IMIN adds 1.9 to 4.3% to the bias current there and sets
+no floor inside the control range (gain bench of the sign-off run,
+every block extracted, with IMIN taken as IMAX/313 from the design
+notes, section 11). It lifts the gain at VCTRL 0 V by 0.2 to
+0.4 dB, outside the fit window.
+
+4.6 Stability
 -------------
 
 The driver is unconditionally stable as a two-port, so a source or load
@@ -184,10 +255,11 @@ driven in turn through 50 ohm and prints the least Edwards-Sinsky factor
 mu from 100 MHz to 30 GHz at VCTRL 0, 0.6 and 1.2 V in both ranges. The
 least mu is 1.0001 at every corner, at the ends of the sweep where the
 input is nearly lossless. Between 1 and 3 GHz, where the first release
-fell to -0.86 (its stability bench, schematic), mu is at least 1.008 (the bench's mu_band_min) (stability bench, sign-off run, transistors with
-every block extracted). Every feedback loop inside the driver keeps at
-least 55.0 deg of phase margin and 12.1 dB of gain margin, both on the
-reference's loop at ss_cold (loops bench, sign-off run, every block
+fell to -0.86 (its stability bench, schematic), mu is at least 1.008
+(the bench's mu_band_min; stability bench, sign-off run, transistors
+with every block extracted). Every feedback loop inside the driver keeps
+at least 55.0 deg of phase margin and 12.1 dB of gain margin, both on
+the reference's loop at ss_cold (loops bench, sign-off run, every block
 extracted).
 
 5 Wake-up and power-down
@@ -198,7 +270,7 @@ extracted).
 
 After PD is released, the reference, the bias core and the RF mirror
 start together. The RF bias stays within 5% of its final value from
-1.011 us after release at the slowest corner (ss_cold), at every one of
+1.103 us after release at the slowest corner (ff_cold), at every one of
 the four wake settings, and the carrier gain 2 us after release is
 within 0.009 dB of its final value (wake bench, sign-off run,
 transistors with every block extracted). The carrier-free runs
@@ -218,19 +290,70 @@ normalised to its final value.
 5.2 Power-down
 --------------
 
-With PD high every branch is off and the RF bias nodes are pulled to
-VSS. The supply current is 0.54 uA at ff_hot, the corner of most
-leakage (pd bench, sign-off run, transistors with every block
-extracted). The bench current into IREF still flows to VSS through its
-diode and is not counted. A VCTRL pin held at 1.2 V in power-down draws
-another 4.35 uA at ff_hot, because the reference pulls V_OFF, the foot
-of the V-I stage's 300 kohm divider, to VSS (the same run). The IP
-therefore draws about 4.9 uA in power-down with VCTRL held high, which
-does not meet the specification's 2 uA; VCTRL must be taken to 0 V in
-power-down until the divider's foot opens there. RANGE and PD may be
-switched while powered. The RF bias then settles to 5% within 1.02 us
-and returns to its first value within 0.085% (toggle bench, sign-off
-run, every block extracted).
+With PD high every branch is off, the RF bias nodes are pulled to VSS
+and the V-I stage opens the foot of its 300 kohm divider, so a VCTRL
+held high draws no current. The table gives the current into each pin
+that the pd bench drives at ff_hot, the corner of most leakage, with
+VCTRL held at 1.2 V and RANGE high (pd bench, sign-off run, transistors
+with every block extracted). The bench current into IREF still flows
+to VSS through its diode and is not counted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Pin
+     - Current at ff_hot
+     - Path
+   * - VDD
+     - 0.538 uA
+     - leakage of the powered-down blocks
+   * - VCTRL at 1.2 V
+     - 12 pA
+     - the open foot switches of the V-I divider
+   * - PD
+     - 24 pA
+     - gate leakage
+   * - RANGE
+     - below 1 pA
+     - gate leakage
+   * - all
+     - 0.538 uA
+     - against 2 uA
+
+RANGE and PD may be switched while powered. The RF bias then settles to
+5% within 1.03 us and returns to its first value within
+0.10% (toggle bench, sign-off run, every block extracted).
+
+5.3 Absolute maximum ratings
+----------------------------
+
+Above the output and input powers below, a device of the RF stack sees
+more than the 1.98 V that the kit's 1.8 V devices stand. They are the
+least of the stress bench's searches at ff_hot and ff_cold, the corners
+of the largest swing, at peak gain into 50 ohm (stress bench, sign-off
+run, every block extracted). Under load mismatch the stack sees more
+(Schivo design review table, L4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Parameter
+     - Maximum
+     - Condition
+   * - supply voltage VDD
+     - 1.98 V
+     - the 1.8 V devices' rating
+   * - output power into 50 ohm
+     - +1.0 dBm
+     - peak gain; +1.03 dBm at ff_cold, +1.56 dBm at ff_hot
+   * - input power from 50 ohm
+     - -14.8 dBm
+     - peak gain, ff_cold
+   * - VCTRL, RANGE, PD
+     - VDD
+     - gates and the VCTRL divider only
 
 6 Linearity
 ===========
@@ -238,10 +361,11 @@ run, every block extracted).
 6.1 Compression
 ---------------
 
-The output 1 dB compression point at peak gain is 3.66 dBm at ss_hot
+The output 1 dB compression point at peak gain is 3.63 dBm at ss_hot
 (compression bench, sign-off run, transistors with every block
-extracted), against the specification's 0 dBm. The model gives 3.98 dBm
-at the same corner and 6.62 dBm at tt (model bench, sign-off run). The
+extracted), against the specification's 0 dBm. Its absolute maximum
+output is +1.0 dBm (section 5.3). The model gives 3.97 dBm at the same corner and 6.62 dBm at tt
+(model bench, sign-off run). The
 figure shows the RF stage's gain and phase change against input power
 at the bias currents of the model's tables. At the least currents the
 stage expands, because a large input raises the mean drain current of a
@@ -305,13 +429,11 @@ its extracted netlist in the sign-off run.
        100 us equal to a forced run's within the printed 0.001% at every
        corner
    * - bias_core
-     - 275.3 x 406.3 um (0.112 mm2)
-     - signoff/bias_core.toml, row core_imax: 10.00 mA at tt, 9.56 to
-       10.51 mA over the corners
+     - 279.5 x 412.7 um (0.115 mm2)
+     - signoff/bias_core.toml, row core_imax: 10.00 mA at tt, 9.56 to 10.51 mA over the corners
    * - rf_stage
      - 206.0 x 172.2 um (0.035 mm2)
-     - signoff/rf_stage.toml, row rf_peak_gain: 15.01 dB at tt, 13.50 dB
-       at ff_hot
+     - signoff/rf_stage.toml, row rf_peak_gain: 15.03 dB at tt, 13.55 dB at ff_hot
 
 7.1 Reference
 -------------
@@ -334,7 +456,7 @@ drawn common-centroid.
 The exponential pair is drawn ABBA with dummies, the I_P and IMAX units
 are interleaved in one bank with dummies, the halves of R2 are drawn
 A B B A about their tap, and the divider units alternate main and
-replica.
+replica. Each V-I cell's foot switch stands in the V-I stage's nmos row.
 
 .. figure:: bias_core_layout.png
 
@@ -346,13 +468,14 @@ replica.
 
 The common source is a symmetric array of 75 fingers of 10 um, with its
 gate fed from both ends, and the cascode stands beside it with a short,
-wide X node. The mirror's reference and cascode units sit beside the
-common source at the same orientation and finger pitch, with dummies.
+wide X node. The mirror's four reference units and their cascodes sit
+beside the common source at the same orientation and finger pitch, with
+dummies.
 Their sources join the common source's source bus by a Kelvin tap,
 placed so that the bus potential there, with the tap wire's own drop,
 equals the current-weighted mean of the source stripes. At 10 mA the bus
 drops 0.61 mV on average, and the tap leaves the mirror about 0 mV of
-offset at IMAX and 0.46 mV in the low range, computed from the drawn
+offset at IMAX and 0.40 mV in the low range, computed from the drawn
 geometry by `make layout` (doc/notes.rst, section 10.2), because
 capacitance-only extraction cannot show it. The 10 mA paths are sized to
 the kit's current-density rule at 90 C (2.8 mA/um on metal1 and metal2).
@@ -404,9 +527,9 @@ fits every table at the corner it is given:
 
 The bench then runs the whole chain at 2.44 GHz at 16 VCTRL points a
 range, 20 mV off the bias law's points, and prints the largest
-difference. The model agrees with the transistors within 0.16 dB
-at every corner, 0.15 dB at tt (model bench, sign-off run), against
-0.5 dB. Because the gain law is taken with an ideal cascode gate
+difference. The model agrees with the transistors within 0.17 dB at every corner, 0.16 dB at tt
+(model bench, sign-off run), against 0.5 dB. It also gives the gain law
+at the input that gives -6 dBm at peak gain (section 4.4). Because the gain law is taken with an ideal cascode gate
 bias, a bypass too small to ground VCAS at the carrier shows as
 disagreement (section 9.2).
 
@@ -442,10 +565,10 @@ the schematic and in the layout script alike, and LVS still passes.
      - Caught by
    * - ref_startup_open
      - the reference's start-up pull-down drains into an unconnected net
-     - pivot_clamp (V_P near 0 V)
+     - pivot_clamp (V_P at 0.16 V at ss_hot)
    * - cascode_bypass_short_side
      - one side of the cascode bypass capacitor typed as 3.2 um for 32 um
-     - model_agreement (1.14 dB at tt, fault check of the sign-off run,
+     - model_agreement (1.17 dB at tt, fault check of the sign-off run,
        every block extracted), while the binding gain rows
        still pass
    * - pair_gates_swapped (bias_core.toml)
@@ -460,12 +583,16 @@ The crossings that CI does not run are made by `make crossings`: fast
 and hot at 1.62 V, passives against transistors at the slow and fast
 corners, and R1 and R2 at opposite extremes, which moves K about 21% low
 or 29% high. They simulate the schematics, because R2 is scaled in a
-copy of the netlists. Run on the schematics of this release with the
-20 ohm gate resistor, before the RF stage was drawn, every crossing
-meets every row. The linearity error is largest at -40 C with K high
-(0.69 dB), the span least at 85 C with K low (25.1 dB), and the peak
-gain least at ss_hot with low passives (13.4 dB). The design notes,
-section 5, give every crossing's figures.
+copy of the netlists. Run on the schematics of this release, every
+crossing meets every row but two, which are listed here. With K low and
+hot (ss, 1.62 V, 85 C, R1 high, R2 low) the ranges overlap by 0.60 dB
+and the span is 20.24 dB, against 22 dB. With K high and cold (ff,
+1.98 V, -40 C, R1 low, R2 high) the bias settles to 5% in 1.32 us,
+against the 1.2 us of the project's own wake_settle row, and is within
+0.000% of final at 2 us. The linearity error is largest at ss, -40 C
+with low passives (0.76 dB) and the peak gain least at ss, 85 C with
+low passives (12.61 dB). The design notes, section 14.2, give every
+crossing's figures and the attempts on the K-low crossing.
 
 9.4 Release and open items
 --------------------------
@@ -474,15 +601,13 @@ section 5, give every crossing's figures.
 signoff/bias_core.toml, signoff/rf_stage.toml and signoff/schivo.toml:
 every locked row and every row of the project's own is met at every
 corner with every block extracted, and the planted faults are caught.
-Two items stand in signoff/pending. The digital gain mode is not built
-yet. The power-down current with VCTRL held at 1.2 V is about 4.9 uA
-against 2 uA (section 5.2), which the pd_current row does not yet count.
-No release is cut while an item stands there.
+One item stands in signoff/pending, the digital gain mode, which is not
+built yet. No release is cut while an item stands there.
 
 `make montecarlo` runs the clamp bench over 300 fixed-seed mismatch
 samples at tt on the drawn driver. The table gives its statistics
 (clamp bench, 300 samples, every block extracted). The clamp bench of
-the sign-off run reads a relative sigma of 2.07% over its own 30
+the sign-off run reads a relative sigma of 2.35% over its own 30
 samples, against 2.7%.
 
 .. list-table::
@@ -495,15 +620,15 @@ samples, against 2.7%.
      - Least
      - Greatest
    * - clamped IMAX
-     - 9.997 mA
-     - 0.219 mA (2.19%)
-     - 9.466 mA (sample 264)
-     - 10.632 mA (sample 120)
+     - 9.980 mA
+     - 0.212 mA (2.12%)
+     - 9.337 mA (sample 57)
+     - 10.532 mA (sample 189)
    * - V_P
-     - 1.1378 V
+     - 1.1398 V
      - 11.3 mV
-     - 1.1082 V (sample 247)
-     - 1.1684 V (sample 81)
+     - 1.1099 V (sample 247)
+     - 1.1701 V (sample 81)
 
 Every sample keeps IMAX within 8.8 to 11.2 mA and V_P within 1.09 to
 1.19 V.
@@ -521,9 +646,17 @@ ACP comes from the model.
      - Limit
      - Row
    * - wake-up, 5% settling time
-     - 1.011 us at ss_cold
+     - 1.103 us at ff_cold
      - 1.2 us
      - wake_settle (own)
+   * - largest output at 1.97 V in the RF stack
+     - +1.03 dBm at ff_cold
+     - +1.0 dBm, the stated rating
+     - max_output (own)
+   * - gain-control span
+     - 24.85 dB at ss_hot
+     - 22 dB
+     - gain_span
    * - phase margin of the reference's loop
      - 55.0 deg at ss_cold
      - 45 deg

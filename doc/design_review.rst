@@ -421,9 +421,8 @@ below are built in this release except L4, which stays open.
 
 The release with every block drawn was reviewed from its netlists,
 layout scripts, bench results at every corner, the pending list and a
-clean-clone CI run. L5 to L8 and L11 are built in this release. L9, L10
-and L12 to L14 are left for the next, and L10 stands in signoff/pending
-because it breaks the specification's power-down current.
+clean-clone CI run. L5 to L8 and L11 were built in the release that
+followed it, and L9, L10 and L12 to L14 in the one after.
 
 .. list-table::
    :header-rows: 1
@@ -467,9 +466,10 @@ because it breaks the specification's power-down current.
      - serious
      - The clamp's nmos units, its output copy and the RF mirror's
        units were given area (design notes, section 11.1). `make
-       montecarlo` gives 2.19% over 300 samples, 9.466 to 10.632 mA
-       (clamp bench at tt, every block extracted), and the row left the
-       pending list.
+       montecarlo` gave 2.19% over 300 samples, 9.466 to 10.632 mA, and
+       gives 2.12%, 9.337 to 10.532 mA, with the range change of
+       section 7 (clamp bench at tt, every block extracted). The row
+       left the pending list.
      - clamp bench, rows imax_clamp_mismatch_sigma and
        imax_clamp_mismatch; `make montecarlo`.
    * - L7
@@ -492,20 +492,24 @@ because it breaks the specification's power-down current.
    * - L9
      - The two ranges leave a hole in the gain when hot.
      - serious
-     - Not built in this release.
-     - Not built: the gain bench's overlap row and the K crossings of
-       `make crossings`; listed in signoff/pending as range_overlap
-       with the overlap at each corner.
+     - Four mirror units in the low range, a range step of 4, and R2
+       10% longer, K 1.87 /V (design notes, section 14.1). The ranges
+       overlap by at least 3.31 dB (ss_hot) and the span is at least
+       24.85 dB (ss_hot), every block extracted. At the K-low crossing
+       the span is 20.24 dB (schematic). R2 10% and 14% longer both
+       miss 22 dB there, and no range step can reach it, so the
+       crossing is listed (section 14.2, C1 below).
+     - gain bench, rows range_overlap (own, 0.5 dB) and gain_span;
+       `make crossings`.
    * - L10
      - In power-down with VCTRL held at 1.2 V, the VCTRL pin draws
        4.35 uA through the V-I divider, which the pd bench did not count.
      - serious
-     - Not built in this release. The pd bench prints the VCTRL pin's
-       current (ipd_vctrl_ua), and pd_current_pins stands in
-       signoff/pending.
-     - pd bench, printed figure ipd_vctrl_ua; signoff/pending as
-       pd_current_pins until the pd bench sums every driven pin into
-       the locked pd_current row.
+     - Each V-I cell opens its divider's foot with the same switch in
+       power-down (design notes, section 14.3). The pd bench sums VDD,
+       VCTRL, RANGE and PD and prints each pin's share: 0.538 uA in
+       all at ff_hot.
+     - pd bench, row pd_current with every driven pin summed.
    * - L11
      - The model's bias law was the chain's own current at the points
        where the model was compared with it.
@@ -519,19 +523,111 @@ because it breaks the specification's power-down current.
    * - L12
      - The datasheet gives no maximum output power.
      - minor
-     - Not built in this release.
-     - Not built: the stress bench run at the stated maximum output;
-       listed in signoff/pending as max_output.
+     - The stress bench finds the largest output at which the RF stack
+       reads 1.97 V, +1.03 dBm at ff_cold and +1.56 dBm at ff_hot, and the datasheet states +1.0 dBm
+       out and -14.8 dBm in as absolute maximum ratings (design notes,
+       section 14.4).
+     - stress bench, rows max_output (own, at least 1.0 dBm) and
+       max_output_stress (own, 1.98 V) at ff_hot and ff_cold.
    * - L13
      - The low range's gain at the radio's drive is above its .ac
        value.
      - minor
-     - Not built in this release.
-     - Not built: the model bench's gain law at drive and its datasheet
-       curve; listed in signoff/pending as gain_law_at_drive.
+     - The model gives the gain law at the input that gives -6 dBm at
+       peak gain, with its linearity, span and overlap (design notes,
+       section 14.5), and the datasheet shows it beside the .ac law.
+     - model bench, printed figures drive_lin_err_db, drive_span_db and
+       drive_overlap_db; doc/plot_drive.py; tests/test_model.py.
    * - L14
      - IMIN never acts as a floor.
      - minor
-     - Not built in this release.
-     - Not built: the gain bench's low-end points against IMIN; listed
-       in signoff/pending as imin_floor.
+     - Kept, because raising it to the exponential's current at 0.12 V
+       would take about 5 dB from each range's width. The datasheet
+       states what it does, 1.9 to 4.3% of the bias at VCTRL 0 V (design
+       notes, section 14.6).
+     - The datasheet, section 4.5, from the gain bench's points at
+       VCTRL 0 and 1.2 V.
+
+7 Review of the range change
+============================
+
+The range step of 4, the longer R2 and the divider's foot switch change
+the plan's gain law (plan, sections 3 to 5). The change was reviewed
+from the specification, the plan, the changed netlists and its runs
+before the documents were updated, working its cases through the gain,
+wake and loops benches at the corners and through copies of the
+extracted decks at the K crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - K-low crossing (ss, 1.62 V, 85 C, R1 high, R2 low): the span is
+       21.18 dB and the overlap 0.46 dB (copy of the extracted gain
+       deck, 4 um foot switch); the two ranges together cover less than
+       the 22.5 dB that both rows need, so no range step can meet them.
+     - serious
+     - None that holds the other crossing. R2 14% longer reaches only
+       20.72 dB there (schematic) and takes the K-high crossing over the
+       plan's linearity budget. Listed with its figures (design notes,
+       section 14.2; datasheet, section 9.3).
+     - `make crossings`, recorded in the design notes, section 14.2.
+   * - C2
+     - K-high crossing (ff, 1.98 V, -40 C, R1 low, R2 high): the
+       linearity error is 0.88 dB on the extracted driver against the
+       plan's 0.75 dB for the RF law (0.74 dB on the schematics).
+     - serious
+     - Accepted. The specification's 1.0 dB row holds there, and K
+       cannot fall without losing the span when hot (C1).
+     - `make crossings`; db_linearity at the five corners.
+   * - C3
+     - K-high crossing: the wake-up's 5% settling time is 1.48 to
+       1.53 us on the extracted driver (1.32 us on the schematics)
+       against the 1.2 us of wake_settle. The specification's 2 us rows
+       hold (0.000%).
+     - serious
+     - Listed with its figures. A release boost for the pair's least
+       current would shorten it.
+     - `make crossings`; wake_settle at the five corners.
+   * - C4
+     - The reference's V_OFF follower loop fell from 66.5 to 57.1
+       degrees at ff_cold with a 4 um foot switch on VOFF.
+     - minor
+     - The switch is 1 um wide, 60.2 degrees at ff_cold, and the loop
+       has a row of its own at 55 degrees.
+     - loops bench, row stability_voff.
+   * - C5
+     - The digital mode gives up the span below V_OFF, now 2.07 dB at
+       ss_hot against the plan's 1.5 dB, which leaves the digital
+       mode's span near 22.4 dB at ss_hot.
+     - minor
+     - Left for the digital mode, whose DAC's lowest code and span are
+       checked when it is built.
+     - Not built: the dac bench, under digital_mode in signoff/pending.
+   * - C6
+     - With the foot open, VCTRL has no DC path to VSS in power-down but
+       the off switch (1 pA at ff_hot), so a DAC that leaks into VCTRL
+       lifts it and the V-I amplifier's input towards VDD.
+     - minor
+     - The digital mode's DAC must pull VCTRL to VSS in power-down.
+     - Not built: the digital mode's pd and txramp benches, under
+       digital_mode in signoff/pending.
+   * - C7
+     - The RF stage's layout script computed the low range's Kelvin
+       offset for eight units.
+     - minor
+     - It divides by the number of units.
+     - `make layout`, which prints the offset.
+   * - C8
+     - The pending list still named the built findings, and the model
+       bench had not yet printed the figures at drive.
+     - minor
+     - The pending list holds only the digital mode, and the sign-off
+       run prints the figures at drive.
+     - signoff/pending; model bench.

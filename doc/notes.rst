@@ -1459,3 +1459,329 @@ resizing of section 11.1, not with the benches: the clamped current at
 tt is 9.996 mA against 9.982 mA, the supply current 11.45 mA against
 11.00 mA, and the power-down current 0.54 uA against 0.36 uA at
 ff_hot.
+
+14 The gain range as used
+=========================
+
+14.1 A hole between the ranges
+------------------------------
+
+With eight mirror units in the low range, the low range's gain at VCTRL
+1.2 V lay below the high range's at 0 V at three corners: -1.32 dB at
+tt, -4.06 dB at ss_hot and -1.92 dB at ff_hot (gain bench of the
+previous release's sign-off run, every block extracted). No setting gave
+a gain inside that hole, although gain_span counted it. The high range
+covers K V_P nepers of current, and K is least when hot (1.39 /V at
+ss_hot), so its bottom sat at 2 mA there while the low range, an eighth
+of the high range, topped at 1.24 mA.
+
+The span is the high range's width plus the low range's width less the
+overlap. A smaller range step moves gain from the span to the overlap,
+and a larger K widens both ranges. The steps were tried on the
+schematics at the five corners, with the edits in a copy of ip/ (gain
+bench, schematic). The table gives the binding corner, ss_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Overlap at ss_hot (dB)
+     - Span at ss_hot (dB)
+   * - eight units, K 1.70 /V
+     - -3.88
+     - 27.65
+   * - four units, K 1.70 /V
+     - 1.54
+     - 21.37
+   * - four units, R2 5% longer
+     - 2.15
+     - 22.09
+   * - four units, R2 10% longer
+     - 2.77
+     - 22.82
+
+Four units alone lose the span at ss_hot, and 5% more R2 leaves it at
+22.09 dB. The design takes four units and R2 10% longer (K 1.87 /V by
+design, 1.85 /V fitted at tt with the foot switch of section 14.3).
+Extraction lowers the gain at the least currents by 1 to 3 dB, which
+widens the span of the drawn driver.
+
+The table gives the drawn driver before and after the change (gain
+bench, the previous release's sign-off run and this release's, every
+block extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Overlap before (dB)
+     - Span before (dB)
+     - Overlap (dB)
+     - Span (dB)
+     - Linearity (dB)
+   * - tt
+     - -1.32
+     - 31.50
+     - +6.05
+     - 27.17
+     - 0.54
+   * - ss_hot
+     - -4.06
+     - 29.82
+     - +3.31
+     - 24.85
+     - 0.48
+   * - ss_cold
+     - +0.48
+     - 34.05
+     - +8.04
+     - 29.66
+     - 0.72
+   * - ff_hot
+     - -1.92
+     - 29.03
+     - +4.88
+     - 24.85
+     - 0.41
+   * - ff_cold
+     - +2.72
+     - 35.05
+     - +9.96
+     - 31.02
+     - 0.65
+
+The linearity error grows with K at the cold corners, from 0.59 to
+0.72 dB at ss_cold, against 1.0 dB. The wake-up settles more slowly,
+because the pair runs at less current at VCTRL 0 V. The slowest 5%
+settling time went from 1.011 us (ss_cold) to 1.103 us (ff_cold),
+against the 1.2 us of wake_settle.
+
+This changes numbers of the plan (architecture, sections 3 and 4). The
+RF mirror is 1:2.08 to the common source in the low range, four units
+on, so the RANGE step is 4 rather than 8 and the low range carries
+2.5 mA at IMAX. K is 1.87 /V at 27 C by design rather than 1.70 /V, and
+the fitted K runs from 1.56 /V at ss_hot to 2.30 /V at ff_cold (model
+bench, sign-off run). The digital mode gives up the gain below V_OFF,
+about 2.1 dB at ss_hot rather than the plan's 1.5 dB (Schivo design
+review table, section 7, C5).
+
+14.2 The K crossings
+--------------------
+
+`make crossings` was run again on the schematics of this release (runs
+side by side with -j4). R2 is scaled by 0.818 (l = 39.96 um) at the
+high-resistor corners and by 1.222 (l = 59.68 um) at the low ones.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Peak gain (dB)
+     - Span (dB)
+     - Overlap (dB)
+     - Linearity (dB)
+     - IMAX (mA)
+     - Wake settling (us)
+   * - ff, 1.62 V, 85 C, passives low
+     - 12.84
+     - 25.48
+     - 5.39
+     - 0.50
+     - 9.95
+     - 0.79
+   * - ss, 1.62 V, 85 C, passives low
+     - 12.61
+     - 25.09
+     - 4.48
+     - 0.51
+     - 9.80
+     - 0.78
+   * - ff, 1.98 V, -40 C, passives high
+     - 17.13
+     - 27.04
+     - 7.90
+     - 0.54
+     - 10.39
+     - 1.00
+   * - ss, 1.62 V, -40 C, passives low
+     - 14.51
+     - 30.00
+     - 9.50
+     - 0.76
+     - 9.66
+     - 0.93
+   * - ss, 1.62 V, 85 C, R1 high, R2 low
+     - 14.29
+     - 20.24
+     - 0.60
+     - 0.33
+     - not run
+     - 0.84
+   * - ss, 1.62 V, -40 C, R1 high, R2 low
+     - 16.19
+     - 23.59
+     - 4.05
+     - 0.47
+     - not run
+     - 0.86
+   * - ff, 1.98 V, 85 C, R1 low, R2 high
+     - 13.29
+     - 27.14
+     - 7.94
+     - 0.43
+     - not run
+     - 0.84
+   * - ff, 1.98 V, -40 C, R1 low, R2 high
+     - 15.64
+     - 34.55
+     - 14.45
+     - 0.74
+     - not run
+     - 1.32
+
+Two crossings miss. With K low and hot the ranges overlap by 0.60 dB,
+so every gain inside the span is reachable, but the span is 20.24 dB
+against 22 dB. Before this change the same crossing read 25.06 dB with a
+6.05 dB hole, so its longest stretch of reachable gain was 11.5 dB. With
+K high and cold the wake settling time is 1.32 us against the 1.2 us of
+wake_settle; the wake rows of the specification hold there (0.000% at
+2 us). The extracted driver at the same crossings, in copies of the
+extracted gain and wake decks with the 4 um foot switch of the first
+cut, read 21.18 dB of span and 0.46 dB of overlap with K low, and 0.88 dB
+of linearity and 1.48 to 1.53 us of settling with K high.
+
+No range step closes the K-low crossing, because its two ranges together
+cover less than the 22.5 dB that 22 dB of span and 0.5 dB of overlap
+need. A second attempt took R2 14% longer than before this change,
+l = 50.62 um (schematic, the same crossings). The K-low span rose only
+to 20.72 dB, while the
+K-high linearity rose to 0.77 dB, over the plan's 0.75 dB budget for the
+RF law, and its settling time to 1.42 us. The spread of K over the two
+resistor types is the cause, and the kit offers no pair that tracks and
+also cancels part of the thermal voltage (plan, section 3). Both
+crossings are listed here and in the datasheet, section 9.3, with these
+figures.
+
+14.3 Power-down through VCTRL
+-----------------------------
+
+In power-down the reference pulls V_OFF to VSS, and a VCTRL held at
+1.2 V drained 4.35 uA through the V-I stage's 300 kohm divider at ff_hot.
+Each V-I cell now opens its divider's foot with an nfet switch (W/L
+1/0.5) driven by a power-down inverter of the V-I stage, the same in both
+cells, so they stay matched. The switch is 1.4 to 3.5 kohm on, which
+raises K by 1 to 2% in both cells alike and moves no pivot. The first cut
+used W = 4 um. Its capacitance, and the wiring that now takes VOFF to
+the switches in the drawn core, lowered the reference's V_OFF follower
+loop from 66.5 to 57.1 degrees at ff_cold (loops bench, every block
+extracted). At W = 1 um it reads 60.2 degrees there, and the schematic
+bias core loses only 1.1 degrees to the switch (67.5 against 68.6
+degrees, loops bench with the bias core as schematic and the switch
+shorted in a copy), so the rest is the drawn wiring. The loop now has
+a row of its own, stability_voff, at 55 degrees.
+
+The pd bench sums the current into every pin that it drives. At ff_hot
+the VCTRL pin now draws 12 pA, and the IP 0.538 uA in all (pd
+bench, sign-off run, every block extracted).
+
+With the foot open, VCTRL has no DC path to VSS in power-down but the
+off switch. The analog mode drives VCTRL from outside, but a DAC that
+leaks into VCTRL would lift it towards VDD, so the digital mode's DAC
+must pull VCTRL to VSS in power-down.
+
+14.4 Maximum output
+-------------------
+
+The stress bench scales the drive to 0 dBm out, then moves it by the
+secant rule until the largest device voltage of the RF stack reads
+1.97 V, 10 mV under the 1.98 V that the devices stand. At 0 dBm the
+largest device voltage is 1.889 V at ff_cold and 1.847 V at ff_hot,
+the cascode's drain-source voltage at both. It reaches 1.97 V
+at +1.03 dBm out (-14.76 dBm in) at ff_cold and at +1.56 dBm out
+(-11.88 dBm in) at ff_hot (stress bench, sign-off run, every block
+extracted). The datasheet rounds the least down and states +1.0 dBm out
+and -14.8 dBm in as absolute maximum ratings, and a row of the
+project's own, max_output, holds the bench's search above +1.0 dBm. The
+bench's seven runs take about 200 s a corner, against about 115 s for
+the four that only reached 0 dBm (section 13.6).
+
+14.5 Gain law at the radio's drive
+----------------------------------
+
+At small signal the stage's gain follows gm. At the least currents a
+large input raises the mean drain current of a device biased near
+threshold, so the gain rises with drive (datasheet, section 6.1). The
+model bench evaluates the model at the input that gives -6 dBm at peak
+gain (-21.15 dBm at tt) over the bias law's VCTRL points in both ranges.
+Both ranges stay straight at drive. The table gives the model's figures
+at drive beside its own small-signal figures at the same points (model
+bench, sign-off run, model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Input (dBm)
+     - Linearity, drive (dB)
+     - Span, drive (dB)
+     - Overlap, drive (dB)
+     - Linearity, small signal (dB)
+     - Span, small signal (dB)
+     - Overlap, small signal (dB)
+   * - tt
+     - -21.15
+     - 0.52
+     - 26.65
+     - 5.94
+     - 0.53
+     - 27.21
+     - 6.05
+   * - ss_hot
+     - -19.65
+     - 0.47
+     - 24.28
+     - 3.25
+     - 0.47
+     - 24.87
+     - 3.31
+   * - ss_cold
+     - -21.58
+     - 0.69
+     - 28.82
+     - 7.83
+     - 0.71
+     - 29.70
+     - 8.04
+   * - ff_hot
+     - -19.69
+     - 0.40
+     - 24.45
+     - 4.81
+     - 0.40
+     - 24.88
+     - 4.88
+   * - ff_cold
+     - -22.06
+     - 0.62
+     - 30.24
+     - 9.79
+     - 0.63
+     - 31.05
+     - 9.95
+
+The drive lifts the bottom of the low range by 0.4 to 0.8 dB, so the
+span at drive is 0.4 to 0.9 dB less than at small signal, and the
+linearity error is the same within 0.02 dB.
+
+14.6 IMIN
+---------
+
+IMIN is IMAX/313 (section 11). At VCTRL 0 V the exponential still
+carries 23 to 52 times that in the high range, so IMIN adds 1.9 to
+4.3% to the bias there (gain bench, sign-off run, every block
+extracted) and sets no floor inside 0 to 1.2 V. Raising
+IMIN to the exponential's current at the window's lower end (0.12 V)
+would lift the current at VCTRL 0 V by a factor of 2.2 and take about
+5 dB from each range's width, which the span and the overlap cannot
+spare (section 14.1). IMIN is kept, and the datasheet states what it
+does.

@@ -1,6 +1,6 @@
 # Schivo
 
-Schivo is a transistor-level transmit driver IP for 2.44 GHz radios in wireless microcontrollers, built on SKY130. One control voltage sets its gain, and the gain in dB moves in a straight line with that voltage, in a high range and a low range that together cover about 30 dB. It powers down to a fraction of a microamp between packets and is ready again within 2 us. It runs from 1.62 to 1.98 V between -40 and 85 C, from a 50 ohm source into a 50 ohm load.
+Schivo is a transistor-level transmit driver IP for 2.44 GHz radios in wireless microcontrollers, built on SKY130. One control voltage sets its gain, and the gain in dB moves in a straight line with that voltage, in a high range and a low range that overlap and together cover about 27 dB. It powers down to a fraction of a microamp between packets and is ready again within 2 us. It runs from 1.62 to 1.98 V between -40 and 85 C, from a 50 ohm source into a 50 ohm load.
 
 The datasheet is doc/datasheet.rst.
 
@@ -19,7 +19,7 @@ The datasheet is doc/datasheet.rst.
                                                 LX --- coil (model) --- VDD
 ```
 
-VCTRL becomes a current in the V-I stage, and a subthreshold pair makes it exponential, I_EXP = I_P exp(K (VCTRL - V_P)), after the dB-linear converter of *A CMOS dB-Linear RF VGA for SAW-less WEDGE Transmitters* (Section III.B). A clamp holds the current below IMAX, and the clipped current, IBIAS, is the only signal that crosses into the RF stage. There a switched cascode mirror copies it into a cascoded common-source stage with a 2 nH coil load and an output match. RANGE picks one or all eight mirror units. The reference, the bias core and the RF stage are drawn and extracted, and the coil is a lumped model outside them.
+VCTRL becomes a current in the V-I stage, and a subthreshold pair makes it exponential, I_EXP = I_P exp(K (VCTRL - V_P)), after the dB-linear converter of *A CMOS dB-Linear RF VGA for SAW-less WEDGE Transmitters* (Section III.B). A clamp holds the current below IMAX, and the clipped current, IBIAS, is the only signal that crosses into the RF stage. There a switched cascode mirror copies it into a cascoded common-source stage with a 2 nH coil load and an output match. RANGE picks one or all four mirror units, a step of 4 in the RF bias. The reference, the bias core and the RF stage are drawn and extracted, and the coil is a lumped model outside them.
 
 ## 2 Results
 
@@ -27,33 +27,35 @@ Every figure below comes from one clean-clone run of `bash .ci/run` on the circu
 
 | Row of the specification        | Limit            | tt        | Worst               | View        | Bench |
 |---------------------------------|------------------|-----------|---------------------|-------------|-------|
-| Peak gain, high range           | at least 8 dB    | 15.01 dB  | 13.53 dB at ff_hot  | transistors | gain |
-| Gain-control span               | at least 22 dB   | 31.50 dB  | 29.03 dB at ff_hot  | transistors | gain |
-| dB-linearity, VCTRL 0.12 to 1.08 V | at most 1.0 dB | 0.45 dB  | 0.59 dB at ss_cold  | transistors | gain |
-| Clamped IMAX, high range        | 8.8 to 11.2 mA   | 10.00 mA  | 9.53 to 10.53 mA    | transistors | clamp |
-| Clamped IMAX, 30 mismatch samples | 8.8 to 11.2 mA | 9.59 to 10.35 mA | (tt only)    | transistors | clamp |
-| Wake-up, bias error from 2 us   | at most 5%       | 0.000%    | 0.013% at ff_hot    | transistors | wake |
-| Wake-up, gain error at 2 us     | at most 0.5 dB   | 0.008 dB  | 0.009 dB at ff_hot  | transistors | wake |
-| Supply current, peak gain       | at most 13 mA    | 11.45 mA  | (tt only)           | transistors | supply |
-| Power-down current, VDD alone   | at most 2 uA     | (ff_hot only) | 0.54 uA at ff_hot | transistors | pd |
-| Carrier gain, whole chain       | at least 8 dB    | 14.98 dB  | 13.49 dB at ss_hot  | transistors | carrier |
-| Phase margin, every loop        | at least 45 deg  | 65.4 deg  | 55.0 deg at ss_cold | transistors | loops |
-| Start-up after a supply ramp    | at most 5%       | 0.014%    | 0.017% at ff_cold   | transistors | startup |
-| Model against transistors       | at most 0.5 dB   | 0.15 dB   | 0.16 dB at ff_cold  | model       | model |
-| Output P1dB, stretch            | at least 0 dBm   | (ss_hot only) | 3.66 dBm at ss_hot | transistors | compression |
+| Peak gain, high range           | at least 8 dB    | 15.03 dB  | 13.57 dB at ss_hot  | transistors | gain |
+| Gain-control span               | at least 22 dB   | 27.17 dB  | 24.85 dB at ss_hot  | transistors | gain |
+| dB-linearity, VCTRL 0.12 to 1.08 V | at most 1.0 dB | 0.54 dB  | 0.72 dB at ss_cold  | transistors | gain |
+| Clamped IMAX, high range        | 8.8 to 11.2 mA   | 10.00 mA  | 9.54 to 10.54 mA    | transistors | clamp |
+| Clamped IMAX, 30 mismatch samples | 8.8 to 11.2 mA | 9.40 to 10.38 mA | (tt only)    | transistors | clamp |
+| Wake-up, bias error from 2 us   | at most 5%       | 0.000%    | 0.012% at ff_hot    | transistors | wake |
+| Wake-up, gain error at 2 us     | at most 0.5 dB   | 0.007 dB  | 0.009 dB at ff_hot  | transistors | wake |
+| Supply current, peak gain       | at most 13 mA    | 11.46 mA  | (tt only)           | transistors | supply |
+| Power-down current, every driven pin | at most 2 uA | (ff_hot only) | 0.54 uA at ff_hot | transistors | pd |
+| Carrier gain, whole chain       | at least 8 dB    | 15.00 dB  | 13.49 dB at ss_hot  | transistors | carrier |
+| Phase margin, every loop        | at least 45 deg  | 63.0 deg  | 55.0 deg at ss_cold | transistors | loops |
+| Start-up after a supply ramp    | at most 5%       | 0.018%    | 0.023% at ff_cold   | transistors | startup |
+| Model against transistors       | at most 0.5 dB   | 0.16 dB   | 0.16 dB at ff_cold  | model       | model |
+| Output P1dB, stretch            | at least 0 dBm   | (ss_hot only) | 3.63 dBm at ss_hot | transistors | compression |
 | ACP at 5 MHz, stretch           | at most -40 dBc  | -40.59 dBc | -40.59 dBc         | model       | model |
 
-The power-down row is not met as the specification counts it. The locked pd_current row now counts every pin that the bench drives, but its figure is still the VDD current alone. With PD high and VCTRL held at 1.2 V, the VCTRL pin draws another 4.35 uA at ff_hot through the V-I stage's divider, whose foot the reference pulls to VSS (pd bench in the same sign-off run, every block extracted, printed as ipd_vctrl_ua), so the IP draws about 4.9 uA against 2 uA. It stands in signoff/pending until the divider's foot opens in power-down.
+The two ranges overlap at every corner, so every gain inside the span can be set: the low range at VCTRL 1.2 V lies at least 3.31 dB above the high range at 0 V (ss_hot; 6.05 dB at tt), against the 0.5 dB of a row of the project's own (gain bench, sign-off run, every block extracted). The power-down current counts VDD, VCTRL held at 1.2 V, RANGE and PD. The V-I stage opens its divider's foot in power-down, so VCTRL draws 12 pA of the 0.54 uA (pd bench, same run).
 
-The two ranges leave a hole in the gain at most corners: the low range at VCTRL 1.2 V lies 1.32 dB below the high range at 0 V at tt and 4.06 dB below it at ss_hot (gain bench, same run, every block extracted), so gain_span counts gain that no setting gives. That, the absolute maximum output, the gain law at the radio's drive and the floor that IMIN should set are open items in signoff/pending.
+The absolute maximum output is +1.0 dBm into 50 ohm and the input -14.8 dBm at peak gain: the stress bench finds the RF stack's largest device voltage at 1.97 V at +1.03 dBm out at ff_cold and +1.56 dBm at ff_hot (same run), against the 1.98 V that the devices stand. At the drive that gives -6 dBm at peak gain, the model's gain law keeps its linearity within 0.69 dB and its span at least 24.28 dB (model bench, same run). IMIN adds 1.9 to 4.3% to the bias at VCTRL 0 V and sets no floor inside the control range.
 
-The model's own compression point at peak gain is 3.98 dBm at ss_hot and 6.62 dBm at tt, beside the 3.66 dBm of the transistors (model and compression benches, sign-off run). The ACP of the ideal test signal alone, which the model bench also prints, is -40.59 dBc, because half-sine O-QPSK has a constant envelope and the driver adds no regrowth to it. The loops bench opens each loop in a flat copy of the extracted netlist and prints each loop's gain margin too (at least 12.1 dB). The driver is unconditionally stable as a two-port: the least Edwards-Sinsky mu from 100 MHz to 30 GHz is 1.0001 at every corner, and at least 1.008 between 1 and 3 GHz (stability bench, sign-off run, every block extracted). The project's own rows, every figure at every corner and the curves are in the datasheet, sections 3 to 6.
+The model's own compression point at peak gain is 3.97 dBm at ss_hot and 6.62 dBm at tt, beside the 3.63 dBm of the transistors (model and compression benches, sign-off run). The ACP of the ideal test signal alone, which the model bench also prints, is -40.59 dBc, because half-sine O-QPSK has a constant envelope and the driver adds no regrowth to it. The loops bench opens each loop in a flat copy of the extracted netlist and prints each loop's gain margin too (at least 12.1 dB). The driver is unconditionally stable as a two-port: the least Edwards-Sinsky mu from 100 MHz to 30 GHz is 1.0001 at every corner, and at least 1.008 between 1 and 3 GHz (stability bench, sign-off run, every block extracted). The project's own rows, every figure at every corner and the curves are in the datasheet, sections 3 to 6.
 
-The clamped current's relative sigma over the 30 samples is 2.07% against the 2.7% of its own row (clamp bench at tt, sign-off run, every block extracted), and `make montecarlo` gives 2.19% over 300 samples of the same bench and view (mean 9.997 mA, 9.47 to 10.63 mA; V_P 1.1378 V mean, 11.3 mV sigma, 1.108 to 1.168 V). The design notes, section 11, break it down by device group.
+The clamped current's relative sigma over the 30 samples is 2.35% against the 2.7% of its own row (clamp bench at tt, sign-off run, every block extracted), and `make montecarlo` gives 2.12% over 300 samples of the same bench and view (mean 9.980 mA, 9.34 to 10.53 mA; V_P 1.1398 V mean, 11.3 mV sigma, 1.110 to 1.170 V). The design notes, section 11, break it down by device group.
 
-Each drawn block is signed off on its own, with zero DRC errors in the kit's KLayout deck and in Magic's rules and an LVS match: the reference by signoff/ref.toml (192.0 by 195.0 um), the bias core by signoff/bias_core.toml (275.3 by 406.3 um, 10.00 mA of clamped current at tt from the extracted core) and the RF stage by signoff/rf_stage.toml (206.0 by 172.2 um, 15.01 dB of peak gain at tt from the extracted block).
+Outside the specification's corners, `make crossings` (schematics) finds two cases listed in the datasheet, section 9.3: with R1 high, R2 low and 85 C the span is 20.24 dB, and with R1 low, R2 high and -40 C the wake-up settles in 1.32 us against the 1.2 us of an own row.
 
-The clean-clone run of `bash .ci/run` took 17 min 56 s on 8 cores and 4,929 s of CPU in all (user and system), pytest, the layouts and the datasheet's plots included, against the 20 minutes and 5,000 s that the driver's runs may take. The machine ran an unchanged reference deck 1.5 to 1.9 times slower around that run than earlier the same day (design notes, section 13.6).
+Each drawn block is signed off on its own, with zero DRC errors in the kit's KLayout deck and in Magic's rules and an LVS match: the reference by signoff/ref.toml (192.0 by 195.0 um), the bias core by signoff/bias_core.toml (279.5 by 412.7 um, 10.00 mA of clamped current at tt from the extracted core) and the RF stage by signoff/rf_stage.toml (206.0 by 172.2 um, 15.03 dB of peak gain at tt from the extracted block).
+
+The clean-clone run of `bash .ci/run` took 14 min 35 s on 8 cores and 4,351 s of CPU in all (user and system), pytest, the layouts and the datasheet's plots included, against the 20 minutes and 5,000 s that the driver's runs may take.
 
 ## 3 Using the IP
 
@@ -80,7 +82,7 @@ Each block is one SPICE subcircuit in ip/, with the reasons for its sizes beside
 | `make picture`   | redraws each block's layout picture in doc/ from its GDS |
 | `make test`      | runs pytest, draws the blocks and runs `signoff run` on every configuration in signoff/ |
 | `make datasheet` | redraws the datasheet's plots and its characteristics table from build/signoff/schivo |
-| `make crossings` | runs the corner crossings outside CI |
+| `make crossings` | runs the corner crossings outside CI (`make -j8 crossings` runs them side by side) |
 | `make montecarlo` | runs the clamp bench over 300 fixed-seed mismatch samples at tt outside CI, and prints their statistics |
 | `bash .ci/run`   | installs what the tests use, runs `make test` and prints signoff/pending |
 
