@@ -27,7 +27,7 @@ turns the current into an exponential one,
 after the dB-linear voltage-to-current converter of *A CMOS dB-Linear
 RF VGA for SAW-less WEDGE Transmitters* (Section III.B). A clamp steers
 everything above IMAX into a bypass, as in the current limiter of the
-same paper (Fig. 3), and a fixed IMIN sets the floor. A switched cascode
+same paper (Fig. 3), and a fixed IMIN is added to it. A switched cascode
 mirror copies the bias into a cascoded common-source RF stage with a
 2 nH coil load and an L-section output match. RANGE selects one or all
 four of the mirror's units, which scales the RF bias by 1/4.
@@ -185,8 +185,9 @@ project's own. The table gives the overlap and the span at each corner
 The gain of the common source goes as gm squared, and gm grows as the
 bias current to a power that depends on the inversion level. The slope
 alpha is the gain's change in dB per dB of bias current. It falls from
-about 0.9 to 0.5 across the high range, where the 750 um device moves
-into moderate inversion, and stays near 1 in the low range. An
+about 1.0 to 0.5 across the high range, where the 750 um device moves
+into moderate inversion, and from about 1.2 to 0.9 across the low
+range. An
 exponential current therefore gives a gain that bends slightly at the
 top of the high range. The curves come from the model's gain law, which
 is fitted to a block run of the extracted RF stage driven by an ideal
@@ -234,12 +235,13 @@ run, model). The drive lifts the bottom of the low range by 0.4 to
 ------------------
 
 IMIN, IMAX/313, is always added to the exponential current. At VCTRL
-0 V the exponential still carries 23 to 52 times as much in the
-high range, so IMIN adds 1.9 to 4.3% to the bias current there and sets
+0 V the exponential still carries 22 to 51 times as much in the
+high range, so IMIN is 1.9 to 4.3% of the bias current there and sets
 no floor inside the control range (gain bench of the sign-off run,
 every block extracted, with IMIN taken as IMAX/313 from the design
-notes, section 11). It lifts the gain at VCTRL 0 V by 0.2 to
-0.4 dB, outside the fit window.
+notes, section 11). Its share of the current, with alpha near 1 there,
+puts about 0.2 to 0.4 dB on the gain at VCTRL 0 V (an estimate),
+outside the fit window.
 
 4.6 Stability
 -------------
@@ -278,8 +280,8 @@ integrate with gear, because the trapezoidal rule rang on the stiff
 bias nodes, and the 40 ps time grid of the bursts sets the noise of the
 gain figure, about 0.008 dB. The reference's start-up
 pull-down is held ready in power-down and pulls through a long channel,
-so V_P is within 5 mV of final about 0.85 us after release at every
-corner. The figure shows the RF bias current at the slowest corner,
+so V_P is within 5 mV of final 0.53 us (ff_cold) to 0.92 us (ss_cold)
+after release (wake bench, sign-off run). The figure shows the RF bias current at the slowest corner,
 normalised to its final value.
 
 .. figure:: wake.png
@@ -364,8 +366,8 @@ run, every block extracted). Under load mismatch the stack sees more
 The output 1 dB compression point at peak gain is 3.63 dBm at ss_hot
 (compression bench, sign-off run, transistors with every block
 extracted), against the specification's 0 dBm. Its absolute maximum
-output is +1.0 dBm (section 5.3). The model gives 3.97 dBm at the same corner and 6.62 dBm at tt
-(model bench, sign-off run). The
+output is +1.0 dBm (section 5.3). The model gives 3.97 dBm at the same
+corner and 6.62 dBm at tt (model bench, sign-off run). The
 figure shows the RF stage's gain and phase change against input power
 at the bias currents of the model's tables. At the least currents the
 stage expands, because a large input raises the mean drain current of a
@@ -430,10 +432,12 @@ its extracted netlist in the sign-off run.
        corner
    * - bias_core
      - 279.5 x 412.7 um (0.115 mm2)
-     - signoff/bias_core.toml, row core_imax: 10.00 mA at tt, 9.56 to 10.51 mA over the corners
+     - signoff/bias_core.toml, row core_imax: 10.00 mA at tt, 9.56 to
+       10.51 mA over the corners
    * - rf_stage
      - 206.0 x 172.2 um (0.035 mm2)
-     - signoff/rf_stage.toml, row rf_peak_gain: 15.03 dB at tt, 13.55 dB at ff_hot
+     - signoff/rf_stage.toml, row rf_peak_gain: 15.03 dB at tt, 13.55 dB
+       at ff_hot
 
 7.1 Reference
 -------------
@@ -476,7 +480,7 @@ placed so that the bus potential there, with the tap wire's own drop,
 equals the current-weighted mean of the source stripes. At 10 mA the bus
 drops 0.61 mV on average, and the tap leaves the mirror about 0 mV of
 offset at IMAX and 0.40 mV in the low range, computed from the drawn
-geometry by `make layout` (doc/notes.rst, section 10.2), because
+geometry by `make layout` (design notes, section 10.2), because
 capacitance-only extraction cannot show it. The 10 mA paths are sized to
 the kit's current-density rule at 90 C (2.8 mA/um on metal1 and metal2).
 
@@ -527,11 +531,12 @@ fits every table at the corner it is given:
 
 The bench then runs the whole chain at 2.44 GHz at 16 VCTRL points a
 range, 20 mV off the bias law's points, and prints the largest
-difference. The model agrees with the transistors within 0.17 dB at every corner, 0.16 dB at tt
+difference. The model agrees with the transistors within 0.165 dB at
+every corner, 0.159 dB at tt
 (model bench, sign-off run), against 0.5 dB. It also gives the gain law
-at the input that gives -6 dBm at peak gain (section 4.4). Because the gain law is taken with an ideal cascode gate
-bias, a bypass too small to ground VCAS at the carrier shows as
-disagreement (section 9.2).
+at the input that gives -6 dBm at peak gain (section 4.4). Because the
+gain law is taken with an ideal cascode gate bias, a bypass too small
+to ground VCAS at the carrier shows as disagreement (section 9.2).
 
 9 Verification
 ==============
@@ -633,9 +638,11 @@ samples, against 2.7%.
 Every sample keeps IMAX within 8.8 to 11.2 mA and V_P within 1.09 to
 1.19 V.
 
-The figures below pass with the least margin in the sign-off run. All
-but the ACP come from transistors with every block extracted, and the
-ACP comes from the model.
+The table gives figures of the sign-off run that come close to their
+limits. The two maximum-output rows sit at theirs by the stress bench's
+search, and imax_clamp_typical is centred in its own 2% band, so they
+are left out. All but the ACP come from transistors with every block
+extracted, and the ACP comes from the model.
 
 .. list-table::
    :header-rows: 1
@@ -645,14 +652,22 @@ ACP comes from the model.
      - Worst
      - Limit
      - Row
+   * - V_P in 30 mismatch samples
+     - 1.1667 V, sample 21
+     - 1.19 V
+     - pivot_clamp_mismatch (own)
+   * - clamped IMAX over the corners
+     - 10.537 mA at ff_hot
+     - 10.8 mA
+     - imax_clamp_corners (own)
+   * - V_P at every operating point
+     - 1.1317 V at ss_hot
+     - 1.09 V
+     - pivot_gain (own)
    * - wake-up, 5% settling time
      - 1.103 us at ff_cold
      - 1.2 us
      - wake_settle (own)
-   * - largest output at 1.97 V in the RF stack
-     - +1.03 dBm at ff_cold
-     - +1.0 dBm, the stated rating
-     - max_output (own)
    * - gain-control span
      - 24.85 dB at ss_hot
      - 22 dB

@@ -455,7 +455,9 @@ followed it, and L9, L10 and L12 to L14 in the one after.
        bench, corner, sample, row and fault kept. With the seeding and
        the model's staircases in two processes it took 17 min 56 s and
        4,929 s, on a machine that ran unchanged decks 1.5 to 1.9 times
-       slower than earlier the same day (section 13.6).
+       slower than earlier the same day (section 13.6). With the range
+       change of section 7 and the stress bench's search it took
+       14 min 35 s and 4,351 s.
      - A clean clone's `bash .ci/run`, timed; each bench's CPU at tt
        before and after in the design notes, section 13.6; the seeded
        decks against the same decks unseeded at tt, section 13.1.
@@ -477,7 +479,7 @@ followed it, and L9, L10 and L12 to L14 in the one after.
        ringing as if the circuit rang.
      - minor
      - The carrier-free wake runs integrate with gear. wake_bias at
-       ss_cold fell from 0.446% to 0.002% on the same circuit (0.002% in
+       ss_cold fell from 0.446% to 0.002% on the same circuit (0.003% in
        the sign-off run of this release), and the plot is redrawn from
        the sign-off run (design notes, section 12).
      - wake bench and doc/plot_wake.py.
@@ -498,7 +500,7 @@ followed it, and L9, L10 and L12 to L14 in the one after.
        24.85 dB (ss_hot), every block extracted. At the K-low crossing
        the span is 20.24 dB (schematic). R2 10% and 14% longer both
        miss 22 dB there, and no range step can reach it, so the
-       crossing is listed (section 14.2, C1 below).
+       crossing is listed (section 14.2, RC1 below).
      - gain bench, rows range_overlap (own, 0.5 dB) and gain_span;
        `make crossings`.
    * - L10
@@ -524,9 +526,9 @@ followed it, and L9, L10 and L12 to L14 in the one after.
      - The datasheet gives no maximum output power.
      - minor
      - The stress bench finds the largest output at which the RF stack
-       reads 1.97 V, +1.03 dBm at ff_cold and +1.56 dBm at ff_hot, and the datasheet states +1.0 dBm
-       out and -14.8 dBm in as absolute maximum ratings (design notes,
-       section 14.4).
+       reads 1.97 V, +1.03 dBm at ff_cold and +1.56 dBm at ff_hot, and
+       the datasheet states +1.0 dBm out and -14.8 dBm in as absolute
+       maximum ratings (design notes, section 14.4).
      - stress bench, rows max_output (own, at least 1.0 dBm) and
        max_output_stress (own, 1.98 V) at ff_hot and ff_cold.
    * - L13
@@ -567,10 +569,10 @@ extracted decks at the K crossings.
      - Severity
      - Fix
      - Covered by
-   * - C1
+   * - RC1
      - K-low crossing (ss, 1.62 V, 85 C, R1 high, R2 low): the span is
        21.18 dB and the overlap 0.46 dB (copy of the extracted gain
-       deck, 4 um foot switch); the two ranges together cover less than
+       deck, 4 um foot switch). The two ranges together cover less than
        the 22.5 dB that both rows need, so no range step can meet them.
      - serious
      - None that holds the other crossing. R2 14% longer reaches only
@@ -578,53 +580,58 @@ extracted decks at the K crossings.
        plan's linearity budget. Listed with its figures (design notes,
        section 14.2; datasheet, section 9.3).
      - `make crossings`, recorded in the design notes, section 14.2.
-   * - C2
+   * - RC2
      - K-high crossing (ff, 1.98 V, -40 C, R1 low, R2 high): the
-       linearity error is 0.88 dB on the extracted driver against the
-       plan's 0.75 dB for the RF law (0.74 dB on the schematics).
+       linearity error is 0.88 dB on a copy of the extracted driver
+       with the first cut's 4 um foot switch, against the plan's
+       0.75 dB for the RF law (0.74 dB on the schematics of this
+       release).
      - serious
      - Accepted. The specification's 1.0 dB row holds there, and K
-       cannot fall without losing the span when hot (C1).
-     - `make crossings`; db_linearity at the five corners.
-   * - C3
+       cannot fall without losing the span when hot (RC1).
+     - `make crossings` (schematics only); db_linearity at the five
+       corners. No extracted crossing run is kept.
+   * - RC3
      - K-high crossing: the wake-up's 5% settling time is 1.48 to
-       1.53 us on the extracted driver (1.32 us on the schematics)
-       against the 1.2 us of wake_settle. The specification's 2 us rows
-       hold (0.000%).
+       1.53 us on a copy of the extracted driver with the 4 um switch
+       (1.32 us on the schematics of this release), against the 1.2 us
+       of wake_settle. The specification's 2 us rows hold (0.000%).
      - serious
      - Listed with its figures. A release boost for the pair's least
        current would shorten it.
-     - `make crossings`; wake_settle at the five corners.
-   * - C4
+     - `make crossings` (schematics only); wake_settle at the five
+       corners. No extracted crossing run is kept.
+   * - RC4
      - The reference's V_OFF follower loop fell from 66.5 to 57.1
        degrees at ff_cold with a 4 um foot switch on VOFF.
      - minor
      - The switch is 1 um wide, 60.2 degrees at ff_cold, and the loop
        has a row of its own at 55 degrees.
      - loops bench, row stability_voff.
-   * - C5
-     - The digital mode gives up the span below V_OFF, now 2.07 dB at
-       ss_hot against the plan's 1.5 dB, which leaves the digital
-       mode's span near 22.4 dB at ss_hot.
+   * - RC5
+     - The digital mode gives up the span below V_OFF (0.128 V), now
+       2.11 dB at ss_hot against the plan's 1.5 dB, which leaves the
+       digital mode about 22.7 dB of span there (gain bench's points,
+       sign-off run, design notes, section 14.1).
      - minor
      - Left for the digital mode, whose DAC's lowest code and span are
        checked when it is built.
      - Not built: the dac bench, under digital_mode in signoff/pending.
-   * - C6
+   * - RC6
      - With the foot open, VCTRL has no DC path to VSS in power-down but
-       the off switch (1 pA at ff_hot), so a DAC that leaks into VCTRL
+       the off switch (12 pA at ff_hot), so a DAC that leaks into VCTRL
        lifts it and the V-I amplifier's input towards VDD.
      - minor
      - The digital mode's DAC must pull VCTRL to VSS in power-down.
      - Not built: the digital mode's pd and txramp benches, under
        digital_mode in signoff/pending.
-   * - C7
+   * - RC7
      - The RF stage's layout script computed the low range's Kelvin
        offset for eight units.
      - minor
      - It divides by the number of units.
      - `make layout`, which prints the offset.
-   * - C8
+   * - RC8
      - The pending list still named the built findings, and the model
        bench had not yet printed the figures at drive.
      - minor

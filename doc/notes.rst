@@ -928,7 +928,9 @@ With the mirror units 1.5 times larger (section 11.1) the reference
 carries 1.2 mA, and `make layout` now prints 1.107 mV at the far end,
 0.612 mV for the stripes' mean, a tap 0.67 um left of the exit on
 0.432 ohm of wire, -0.2 uV in the high range and +0.46 mV in the low
-range, where the stage runs about 0.9% above its ratio.
+range, where the stage runs about 0.9% above its ratio. With four units
+in the low range (section 14.1) the stage carries 2.5 mA there, and
+`make layout` prints +0.40 mV.
 
 10.3 The planted bypass fault on the drawn block
 ------------------------------------------------
@@ -1478,8 +1480,8 @@ of the high range, topped at 1.24 mA.
 The span is the high range's width plus the low range's width less the
 overlap. A smaller range step moves gain from the span to the overlap,
 and a larger K widens both ranges. The steps were tried on the
-schematics at the five corners, with the edits in a copy of ip/ (gain
-bench, schematic). The table gives the binding corner, ss_hot.
+schematics at three to five corners each, with the edits in a copy of
+ip/ (gain bench, schematic). The table gives the binding corner, ss_hot.
 
 .. list-table::
    :header-rows: 1
@@ -1561,9 +1563,12 @@ RF mirror is 1:2.08 to the common source in the low range, four units
 on, so the RANGE step is 4 rather than 8 and the low range carries
 2.5 mA at IMAX. K is 1.87 /V at 27 C by design rather than 1.70 /V, and
 the fitted K runs from 1.56 /V at ss_hot to 2.30 /V at ff_cold (model
-bench, sign-off run). The digital mode gives up the gain below V_OFF,
-about 2.1 dB at ss_hot rather than the plan's 1.5 dB (Schivo design
-review table, section 7, C5).
+bench, sign-off run). The digital mode gives up the gain below V_OFF
+(0.128 V at every corner, the gain bench's seed). Read off the low
+range's gain points, that is 2.11 dB at ss_hot and 2.05 dB at ff_hot
+rather than the plan's 1.5 dB, and leaves the digital mode about
+22.7 dB of span at ss_hot and 22.8 dB at ff_hot (Schivo design review
+table, section 7, RC5).
 
 14.2 The K crossings
 --------------------
@@ -1644,11 +1649,13 @@ so every gain inside the span is reachable, but the span is 20.24 dB
 against 22 dB. Before this change the same crossing read 25.06 dB with a
 6.05 dB hole, so its longest stretch of reachable gain was 11.5 dB. With
 K high and cold the wake settling time is 1.32 us against the 1.2 us of
-wake_settle; the wake rows of the specification hold there (0.000% at
-2 us). The extracted driver at the same crossings, in copies of the
+wake_settle, while the wake rows of the specification hold there (0.000%
+at 2 us). The extracted driver at the same crossings, in copies of the
 extracted gain and wake decks with the 4 um foot switch of the first
 cut, read 21.18 dB of span and 0.46 dB of overlap with K low, and 0.88 dB
-of linearity and 1.48 to 1.53 us of settling with K high.
+of linearity and 1.48 to 1.53 us of settling with K high. Those were
+scratch runs of the review of this change (Schivo design review table,
+section 7), and no extracted crossing run is kept.
 
 No range step closes the K-low crossing, because its two ranges together
 cover less than the 22.5 dB that 22 dB of span and 0.5 dB of overlap
@@ -1777,8 +1784,8 @@ linearity error is the same within 0.02 dB.
 ---------
 
 IMIN is IMAX/313 (section 11). At VCTRL 0 V the exponential still
-carries 23 to 52 times that in the high range, so IMIN adds 1.9 to
-4.3% to the bias there (gain bench, sign-off run, every block
+carries 22 to 51 times that in the high range, so IMIN is 1.9 to 4.3%
+of the bias current there (gain bench, sign-off run, every block
 extracted) and sets no floor inside 0 to 1.2 V. Raising
 IMIN to the exponential's current at the window's lower end (0.12 V)
 would lift the current at VCTRL 0 V by a factor of 2.2 and take about

@@ -57,8 +57,8 @@ XRD3 TAP  FOOT VSS sky130_fd_pr__res_high_po w=0.5 l=150
 * Foot switch. In power-down the reference pulls VOFF to VSS, and a
 * VCTRL held high would drain 4 uA through the divider. It is the same
 * in both cells, so its 1.4 to 3.5 kohm scales K by 1 to 2% and moves no
-* pivot. At W = 4 um its capacitance on VOFF cost the reference's VOFF
-* follower 9 degrees of margin at ff_cold (loops bench).
+* pivot. With W = 4 um the drawn core's VOFF follower lost 9 degrees of
+* margin at ff_cold, and 1 um wins back 3 (loops bench).
 XMS  FOOT PDB  VOFF VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * R1, 50 kohm; the two cells' R1 are one common-centroid pair

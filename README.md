@@ -43,15 +43,15 @@ Every figure below comes from one clean-clone run of `bash .ci/run` on the circu
 | Output P1dB, stretch            | at least 0 dBm   | (ss_hot only) | 3.63 dBm at ss_hot | transistors | compression |
 | ACP at 5 MHz, stretch           | at most -40 dBc  | -40.59 dBc | -40.59 dBc         | model       | model |
 
-The two ranges overlap at every corner, so every gain inside the span can be set: the low range at VCTRL 1.2 V lies at least 3.31 dB above the high range at 0 V (ss_hot; 6.05 dB at tt), against the 0.5 dB of a row of the project's own (gain bench, sign-off run, every block extracted). The power-down current counts VDD, VCTRL held at 1.2 V, RANGE and PD. The V-I stage opens its divider's foot in power-down, so VCTRL draws 12 pA of the 0.54 uA (pd bench, same run).
+The two ranges overlap at every corner, so every gain inside the span can be set. The low range at VCTRL 1.2 V lies at least 3.31 dB above the high range at 0 V (ss_hot, and 6.05 dB at tt), against the 0.5 dB of a row of the project's own (gain bench, sign-off run, every block extracted). The power-down current counts VDD, VCTRL held at 1.2 V, RANGE and PD. The V-I stage opens its divider's foot in power-down, so VCTRL draws 12 pA of the 0.54 uA (pd bench, same run).
 
-The absolute maximum output is +1.0 dBm into 50 ohm and the input -14.8 dBm at peak gain: the stress bench finds the RF stack's largest device voltage at 1.97 V at +1.03 dBm out at ff_cold and +1.56 dBm at ff_hot (same run), against the 1.98 V that the devices stand. At the drive that gives -6 dBm at peak gain, the model's gain law keeps its linearity within 0.69 dB and its span at least 24.28 dB (model bench, same run). IMIN adds 1.9 to 4.3% to the bias at VCTRL 0 V and sets no floor inside the control range.
+The absolute maximum output is +1.0 dBm into 50 ohm and the input -14.8 dBm at peak gain. The stress bench finds the RF stack's largest device voltage at 1.97 V at +1.03 dBm out at ff_cold and +1.56 dBm at ff_hot (same run), against the 1.98 V that the devices stand. At the drive that gives -6 dBm at peak gain, the model's gain law keeps its linearity within 0.69 dB and its span at least 24.28 dB (model bench, same run). IMIN adds 1.9 to 4.3% to the bias at VCTRL 0 V and sets no floor inside the control range.
 
 The model's own compression point at peak gain is 3.97 dBm at ss_hot and 6.62 dBm at tt, beside the 3.63 dBm of the transistors (model and compression benches, sign-off run). The ACP of the ideal test signal alone, which the model bench also prints, is -40.59 dBc, because half-sine O-QPSK has a constant envelope and the driver adds no regrowth to it. The loops bench opens each loop in a flat copy of the extracted netlist and prints each loop's gain margin too (at least 12.1 dB). The driver is unconditionally stable as a two-port: the least Edwards-Sinsky mu from 100 MHz to 30 GHz is 1.0001 at every corner, and at least 1.008 between 1 and 3 GHz (stability bench, sign-off run, every block extracted). The project's own rows, every figure at every corner and the curves are in the datasheet, sections 3 to 6.
 
 The clamped current's relative sigma over the 30 samples is 2.35% against the 2.7% of its own row (clamp bench at tt, sign-off run, every block extracted), and `make montecarlo` gives 2.12% over 300 samples of the same bench and view (mean 9.980 mA, 9.34 to 10.53 mA; V_P 1.1398 V mean, 11.3 mV sigma, 1.110 to 1.170 V). The design notes, section 11, break it down by device group.
 
-Outside the specification's corners, `make crossings` (schematics) finds two cases listed in the datasheet, section 9.3: with R1 high, R2 low and 85 C the span is 20.24 dB, and with R1 low, R2 high and -40 C the wake-up settles in 1.32 us against the 1.2 us of an own row.
+Outside the specification's corners, `make crossings` (schematics) finds two cases, which the datasheet lists in section 9.3. With R1 high, R2 low and 85 C the span is 20.24 dB, and with R1 low, R2 high and -40 C the wake-up settles in 1.32 us against the 1.2 us of the wake_settle row.
 
 Each drawn block is signed off on its own, with zero DRC errors in the kit's KLayout deck and in Magic's rules and an LVS match: the reference by signoff/ref.toml (192.0 by 195.0 um), the bias core by signoff/bias_core.toml (279.5 by 412.7 um, 10.00 mA of clamped current at tt from the extracted core) and the RF stage by signoff/rf_stage.toml (206.0 by 172.2 um, 15.03 dB of peak gain at tt from the extracted block).
 
