@@ -12,7 +12,7 @@ import numpy as np
 from schivo import acp
 from schivo.deck import ROOT, cut_cell, ngspice, run_seeded, write_deck
 from schivo.measure import carrier_ratio, transducer_gain_db, worst
-from schivo.model import HIGH, LOW, RANGES, BiasLaw, Compression, Driver, GainLaw
+from schivo.model import HIGH, LOW, RANGES, BiasLaw, Compression, Driver, GainLaw, amplitude_of
 from schivo.post import run, run_folder
 from schivo.sweep import range_figures, read_ranges, read_rows
 from schivo.wrdata import read_wrdata
@@ -41,11 +41,10 @@ CHAIN_POINTS = 16
 # tables at the peak current and 8 dB of current apart below it
 TABLE_STEP_DB = 8.0
 
+# the radio's drive, at which the ACP and the gain law at drive are taken:
+# the input that gives this output at peak gain
 ACP_OUTPUT_DBM = -6.0
 ACP_SEED = 1
-
-# the radio's drive: the input that gives this output at peak gain
-DRIVE_OUTPUT_DBM = -6.0
 
 
 # =========================== block runs ==============================
@@ -176,18 +175,14 @@ def chain_gains(folder):
 
 # =========================== figures =================================
 
-def amplitude_of(level_dbm):
-    """Envelope amplitude, in root watts, of an available power in dBm."""
-    return math.sqrt(1e-3 * 10.0 ** (level_dbm / 10.0))
+def acp_figures(driver, amplitude, folder):
+    """ACP of the driver's output at -6 dBm and of the ideal signal.
 
-
-def acp_figures(driver, folder):
-    """ACP of the driver's output at -6 dBm and of the ideal signal."""
+    amplitude is the single tone's input for -6 dBm out, which serves the
+    test signal too, because its envelope is constant.
+    """
     signal, rate = acp.reference_signal(seed=ACP_SEED)
     nonlinearity = driver.nonlinearity(1.2, HIGH)
-
-    # the envelope is constant, so the single tone's amplitude
-    amplitude = driver.drive_for(ACP_OUTPUT_DBM)
     output = nonlinearity(amplitude * signal)
     p_out = 10.0 * np.log10(np.mean(np.abs(output) ** 2) * 1e3)
     if abs(p_out - ACP_OUTPUT_DBM) > 0.01:
@@ -206,13 +201,12 @@ def acp_figures(driver, folder):
     }
 
 
-def drive_figures(driver, law, folder):
-    """Gain law at the input that gives DRIVE_OUTPUT_DBM at peak gain.
+def drive_figures(driver, amplitude, law, folder):
+    """Gain law at the input amplitude that gives -6 dBm at peak gain.
 
     Writes drive.txt, the .ac law and the law at drive over the bias law's
     VCTRL points, and returns the linearity, span and overlap there.
     """
-    amplitude = driver.drive_for(DRIVE_OUTPUT_DBM)
     curves = {}
     with open(folder / "drive.txt", "w") as handle:
         for rng in RANGES:
@@ -225,7 +219,6 @@ def drive_figures(driver, law, folder):
 
     figures = range_figures(curves)
     return {
-        "drive_pin_dbm": 10.0 * math.log10(amplitude ** 2 * 1e3),
         "drive_lin_err_db": figures["lin_err_db"],
         "drive_span_db": figures["span_db"],
         "drive_overlap_db": figures["overlap_db"],
@@ -297,9 +290,10 @@ def main():
         print(f"k_{name}_per_v = {k:.4f}")
     print(f"peak_db = {float(driver.gain_db(1.2, HIGH)):.4f}")
     print(f"op1db_dbm = {driver.compression_point_dbm(1.2, HIGH):.3f}")
-    for name, value in acp_figures(driver, folder).items():
+    drive = driver.drive_for(ACP_OUTPUT_DBM)
+    for name, value in acp_figures(driver, drive, folder).items():
         print(f"{name} = {value:.3f}")
-    for name, value in drive_figures(driver, law, folder).items():
+    for name, value in drive_figures(driver, drive, law, folder).items():
         print(f"{name} = {value:.3f}")
 
 

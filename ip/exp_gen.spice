@@ -53,7 +53,7 @@ XMQ D1 PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.15 as=0.15 pd=1.58 ps
 .subckt exp_r2 VSS IMAIN IREP
 
 * R2, 11.8 kohm each side of the tap, n-diffusion for its +0.14 %/K. Its
-* length sets K at 1.87 /V. At the first cut's 1.70 /V the high range
+* length sets K at 1.87 /V. At 1.70 /V the high range
 * was too narrow at 85 C to meet the low range (ss_hot, gain bench).
 * Each side is two equal segments in series, drawn A B B A about the
 * tap. The model has no head resistance, so the split keeps the value.

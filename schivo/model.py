@@ -22,7 +22,7 @@ import math
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from schivo.measure import _values, compression_point_dbm
+from schivo.measure import _scalar, _values, compression_point_dbm
 
 HIGH = 1
 LOW = 0
@@ -63,11 +63,9 @@ def _inside(name, value, axis, unit):
     return np.clip(value, axis[0], axis[-1])
 
 
-def _scalar_dbm(value):
-    value = float(value)
-    if not math.isfinite(value):
-        raise ValueError("output level is NaN or infinite")
-    return value
+def amplitude_of(level_dbm):
+    """Envelope amplitude, in root watts, of a power in dBm."""
+    return math.sqrt(1e-3 * 10.0 ** (_scalar("power level", level_dbm) / 10.0))
 
 
 def _polar(gains):
@@ -279,7 +277,7 @@ class Driver:
         AM-AM table, or the iteration does not settle.
         """
         table = self.nonlinearity(vctrl, rng)
-        target = math.sqrt(1e-3 * 10.0 ** (_scalar_dbm(output_dbm) / 10.0))
+        target = amplitude_of(output_dbm)
         amplitude = target / abs(table.small_signal)
         for _ in range(50):
             amplitude = min(amplitude, float(table.amplitude[-1]))
@@ -292,7 +290,8 @@ class Driver:
 
     def gain_at_drive_db(self, amplitude, vctrl, rng):
         """Single-tone gain in dB at an input amplitude, over VCTRL."""
-        amplitude = float(amplitude)
-        vctrl = np.atleast_1d(np.asarray(vctrl, dtype=float))
-        gains = [abs(self.nonlinearity(v, rng).gain(amplitude)) for v in vctrl]
+        amplitude = _scalar("amplitude", amplitude)
+        currents = np.atleast_1d(self.current(vctrl, rng))
+        gains = [abs(self.gain_law(current) * self.compression.relative(amplitude, current))
+                 for current in currents]
         return 20.0 * np.log10(np.array(gains, dtype=float))

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from schivo.model import HIGH, LOW, AmPm, BiasLaw, Compression, Driver, GainLaw
+from schivo.model import HIGH, LOW, AmPm, BiasLaw, Compression, Driver, GainLaw, amplitude_of
 from schivo.sweep import read_ranges
 
 CASES = Path(__file__).parent / "cases"
@@ -203,6 +203,12 @@ def test_drive_past_the_table_fails():
 def test_drive_for_a_garbled_level():
     with pytest.raises(ValueError, match="NaN"):
         exponential_driver().drive_for(float("nan"))
+
+
+def test_amplitude_of_a_level():
+    assert dbm(amplitude_of(-6.0) ** 2) == pytest.approx(-6.0, abs=1e-12)
+    with pytest.raises(ValueError, match="NaN"):
+        amplitude_of(float("inf"))
 
 
 # ---------------------------------------------------------------------
