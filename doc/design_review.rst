@@ -457,7 +457,7 @@ followed it, and L9, L10 and L12 to L14 in the one after.
        4,929 s, on a machine that ran unchanged decks 1.5 to 1.9 times
        slower than earlier the same day (section 13.6). With the range
        change of section 7 and the stress bench's search it took
-       14 min 35 s and 4,351 s.
+       14 min 35 s and 4,351 s, and 16 min 53 s and 4,522 s on the final commit.
      - A clean clone's `bash .ci/run`, timed; each bench's CPU at tt
        before and after in the design notes, section 13.6; the seeded
        decks against the same decks unseeded at tt, section 13.1.

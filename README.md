@@ -55,7 +55,7 @@ Outside the specification's corners, `make crossings` (schematics) finds two cas
 
 Each drawn block is signed off on its own, with zero DRC errors in the kit's KLayout deck and in Magic's rules and an LVS match: the reference by signoff/ref.toml (192.0 by 195.0 um), the bias core by signoff/bias_core.toml (279.5 by 412.7 um, 10.00 mA of clamped current at tt from the extracted core) and the RF stage by signoff/rf_stage.toml (206.0 by 172.2 um, 15.03 dB of peak gain at tt from the extracted block).
 
-The clean-clone run of `bash .ci/run` took 14 min 35 s on 8 cores and 4,351 s of CPU in all (user and system), pytest, the layouts and the datasheet's plots included, against the 20 minutes and 5,000 s that the driver's runs may take.
+The clean-clone run of `bash .ci/run` on the final commit took 16 min 53 s on 8 cores and 4,522 s of CPU in all (user and system), pytest, the layouts and the datasheet's plots included, against the 20 minutes and 5,000 s that the driver's runs may take.
 
 ## 3 Using the IP
 
