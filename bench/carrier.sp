@@ -30,17 +30,17 @@ vrf rfsrc 0 sin(0 {vemf} {fc})
 rs  rfsrc rfin 50
 rl  rfout 0 50
 
-x1 vdd 0 rfin rfout vctrl iref range pd schivo
+x1 vdd 0 rfin rfout vctrl iref range pd vp voff schivo
 
 
-.save v(rfsrc) v(rfout) v(x1.vp)
+.save v(rfsrc) v(rfout) v(vp)
 .tran 2p 17n 0 10p
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-meas tran vp avg v(x1.vp) from=0 to=17n
+meas tran vp avg v(vp) from=0 to=17n
 echo "vp_v = $&vp"
 linearize v(rfsrc) v(rfout)
 wrdata carrier.txt v(rfsrc) v(rfout)

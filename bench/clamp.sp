@@ -24,9 +24,9 @@ vrf rfsrc 0 0
 rs  rfsrc rfin 50
 rl  rfout 0 50
 
-x1 vdd 0 rfin rfout vctrl iref range pd schivo
+x1 vdd 0 rfin rfout vctrl iref range pd vp voff schivo
 
-.save v(x1.vp) i(l.x1.xl.l1)
+.save v(vp) i(l.x1.xl.l1)
 * The current is read once settled, so the step may grow to 100 ns
 * there. Gear integration keeps such steps from ringing.
 .option method=gear
@@ -35,7 +35,7 @@ x1 vdd 0 rfin rfout vctrl iref range pd schivo
 .control
 run
 meas tran irf avg i(l.x1.xl.l1) from=11u to=12u
-meas tran vp avg v(x1.vp) from=11u to=12u
+meas tran vp avg v(vp) from=11u to=12u
 let imax = 1e3*irf
 echo "imax_ma = $&imax"
 echo "vp_v = $&vp"

@@ -28,16 +28,16 @@ brf  rfsrc 0 v = v(env) * sin(2 * pi * fc * time)
 rs   rfsrc rfin 50
 rl   rfout 0 50
 
-x1 vdd 0 rfin rfout vctrl iref range pd schivo
+x1 vdd 0 rfin rfout vctrl iref range pd vp voff schivo
 
-.save v(rfsrc) v(rfout) v(x1.vp)
+.save v(rfsrc) v(rfout) v(vp)
 .tran 2p 104n 0 10p
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-meas tran vp avg v(x1.vp) from=0 to=104n
+meas tran vp avg v(vp) from=0 to=104n
 echo "vp_v = $&vp"
 linearize v(rfsrc) v(rfout)
 wrdata sweep.txt v(rfsrc) v(rfout)

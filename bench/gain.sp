@@ -27,7 +27,7 @@ vrf rfsrc 0 dc 0 ac 1
 rs  rfsrc rfin 50
 rl  rfout 0 50
 
-x1 vdd 0 rfin rfout vctrl iref range pd schivo
+x1 vdd 0 rfin rfout vctrl iref range pd vp voff schivo
 
 .control
 * One operating point a point. keepopinfo keeps the operating point that
@@ -43,7 +43,7 @@ foreach rng 1 0
     let gim = imag(v(rfout))
     set gain = "$&gre $&gim"
     setplot previous
-    let vp = v(x1.vp)
+    let vp = v(vp)
     let irf = 1e3*i(l.x1.xl.l1)
     echo "vp_v = $&vp"
     echo "irf_ma = $&irf"

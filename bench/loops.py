@@ -5,7 +5,7 @@
 import os
 from pathlib import Path
 
-from schivo.deck import ROOT, ngspice, seed, write_deck
+from schivo.deck import ROOT, TOPS, ngspice, seed, write_deck
 from schivo.measure import gain_margin_db, loop_gain_tian, phase_margin_deg
 from schivo.netlist import (flatten, open_loop, read_subckts, replace_subckt,
                             same_devices, write_subckt)
@@ -47,32 +47,37 @@ WIDTH_TOLERANCE = 0.01
 
 # =========================== opening =================================
 
-def instances(schematic):
-    """Instance name of each leaf cell in the top level."""
+def instances(schematic, top="schivo"):
+    """Instance path of each leaf cell under a top level, through any top level it holds."""
     found = {}
-    for element in schematic["schivo"].elements:
-        if element.letter == "x":
+    for element in schematic[top].elements:
+        if element.letter != "x":
+            continue
+        if element.model in TOPS:
+            for cell, paths in instances(schematic, element.model).items():
+                found.setdefault(cell, []).extend(f"{element.name}.{path}" for path in paths)
+        else:
             found.setdefault(element.model, []).append(element.name)
     return found
 
 
-def open_cells(netlist, schematic):
+def open_cells(netlist, schematic, loops=LOOPS, top="schivo"):
     """Open every loop in a flat copy of its cell; the probes' paths and breaks."""
     used = read_subckts(netlist)
     text = Path(netlist).read_text()
-    top = instances(schematic)
+    paths = instances(schematic, top)
     breaks = {}
-    for cell in dict.fromkeys(loop[1] for loop in LOOPS):
+    for cell in dict.fromkeys(loop[1] for loop in loops):
         if cell not in used:
             raise ValueError(f"{netlist} holds no cell {cell}")
-        if len(top.get(cell, [])) != 1:
-            raise ValueError(f"the top level holds {len(top.get(cell, []))} instances of {cell}")
-        path = f"{DUT}.{top[cell][0]}"
+        if len(paths.get(cell, [])) != 1:
+            raise ValueError(f"the top level holds {len(paths.get(cell, []))} instances of {cell}")
+        path = f"{DUT}.{paths[cell][0]}"
 
         opened = flatten(used, cell)
         intended = flatten(schematic, cell)
         view = "schematic" if same_devices(opened, intended) else "extracted"
-        for probe, owner, net, channel, _ in LOOPS:
+        for probe, owner, net, channel, _ in loops:
             if owner != cell:
                 continue
             opened, cut = open_loop(opened, probe, net, channel)
@@ -106,7 +111,7 @@ def control(breaks):
                 lines += [f"alter {source} = 1", SWEEP,
                           f"wrdata {probe}_{setting}_{kind}.txt {vectors}"]
                 if first:
-                    lines += ["setplot previous", f"let vp = v({DUT}.vp)",
+                    lines += ["setplot previous", "let vp = v(vp)",
                               f'echo "vp {vctrl} $&vp" >> vp.txt']
                     first = False
                 lines += [f"alter {source} = 0", "destroy all"]

@@ -28,6 +28,6 @@ vrf rfsrc 0 0
 rs  rfsrc rfin 50
 rl  rfout 0 50
 
-xdut vdd 0 rfin rfout vctrl iref range pd schivo
+xdut vdd 0 rfin rfout vctrl iref range pd vp voff schivo
 
 .end

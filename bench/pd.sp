@@ -25,9 +25,9 @@ vrf rfsrc 0 0
 rs  rfsrc rfin 50
 rl  rfout 0 50
 
-x1 vdd 0 rfin rfout vctrl iref range pd schivo
+x1 vdd 0 rfin rfout vctrl iref range pd vp voff schivo
 
-.save i(vdd) i(vctrl) i(erng) i(vpd) v(x1.vp)
+.save i(vdd) i(vctrl) i(erng) i(vpd) v(vp)
 * The current is read once settled, so the step may grow to 100 ns
 * there. Gear integration keeps such steps from ringing.
 .option method=gear
@@ -35,7 +35,7 @@ x1 vdd 0 rfin rfout vctrl iref range pd schivo
 
 .control
 run
-meas tran vp avg v(x1.vp) from=11u to=12u
+meas tran vp avg v(vp) from=11u to=12u
 echo "vp_pd_v = $&vp"
 
 * each driven pin's share, counted by its size; bench IREF excluded

@@ -27,11 +27,11 @@ vrf rfsrc 0 dc 0 ac 1
 rs  rfsrc rfin 50
 rl  rfout 0 50
 
-x1 vdd 0 rfin rfout vctrl iref range pd schivo
+x1 vdd 0 rfin rfout vctrl iref range pd vp voff schivo
 
 .control
 op
-let vp = v(x1.vp)
+let vp = v(vp)
 let irf = 1e3*i(l.x1.xl.l1)
 echo "vp_v = $&vp"
 echo "irf_ma = $&irf"

@@ -30,7 +30,7 @@ rs1 src1 rfin 50
 vp2 src2 0 dc 0 ac 0
 rs2 src2 rfout 50
 
-x1 vdd 0 rfin rfout vctrl iref range pd schivo
+x1 vdd 0 rfin rfout vctrl iref range pd vp voff schivo
 
 .control
 set wr_singlescale
@@ -45,7 +45,7 @@ foreach rng 1 0
     ac dec 40 100meg 30g
     wrdata s_{$rng}_{$vc}_1.txt v(rfin) v(rfout)
     setplot previous
-    let vp = v(x1.vp)
+    let vp = v(vp)
     echo "vp_v = $&vp"
     destroy all
     alter vp1 acmag = 0

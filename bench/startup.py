@@ -24,7 +24,7 @@ def main():
     for ramp, end in RAMPS.items():
         for run, setting in SETTINGS.items():
             data = read_wrdata(os.path.join(folder, f"{ramp}_{run}.txt"),
-                               ["time", "iramp", "igood", "v(xramp.vp)", "v(xgood.vp)"])
+                               ["time", "iramp", "igood", "v(vpr)", "v(vpg)"])
             time = data["time"]
             ramped = final(time, data["iramp"], end)
             forced = final(time, data["igood"], end)
@@ -33,8 +33,8 @@ def main():
             deviation = abs(ramped - forced) / forced * 100
             deviations.append(deviation)
             print(f"ibias_dev_{ramp}_{setting}_pct = {deviation:.3f}")
-            print(f"vp_v = {final(time, data['v(xramp.vp)'], end):.4f}")
-            print(f"vp_forced_v = {final(time, data['v(xgood.vp)'], end):.4f}")
+            print(f"vp_v = {final(time, data['v(vpr)'], end):.4f}")
+            print(f"vp_forced_v = {final(time, data['v(vpg)'], end):.4f}")
     print(f"ibias_dev_pct = {worst(deviations, 'max'):.3f}")
 
 

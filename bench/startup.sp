@@ -35,12 +35,12 @@ rlg rfoutg 0 50
 rsr rfinr 0 50
 rlr rfoutr 0 50
 
-xgood vddg 0 rfing rfoutg vctrl irefg range pd schivo
-xramp vddr 0 rfinr rfoutr vctrl irefr range pd schivo
+xgood vddg 0 rfing rfoutg vctrl irefg range pd vpg voffg schivo
+xramp vddr 0 rfinr rfoutr vctrl irefr range pd vpr voffr schivo
 
 .ic v(xgood.xref.pg) = 0.3
 
-.save v(xramp.vp) v(xgood.vp) i(l.xramp.xl.l1) i(l.xgood.xl.l1)
+.save v(vpr) v(vpg) i(l.xramp.xl.l1) i(l.xgood.xl.l1)
 
 * The currents are compared once settled, so the step may grow to 100
 * and 500 ns. Gear integration keeps such steps from ringing.
@@ -69,14 +69,14 @@ foreach setting 1 2 3
   tran 10n 20u 0 100n
   let iramp = i(l.xramp.xl.l1)
   let igood = i(l.xgood.xl.l1)
-  wrdata fast_{$setting}.txt iramp igood v(xramp.vp) v(xgood.vp)
+  wrdata fast_{$setting}.txt iramp igood v(vpr) v(vpg)
   destroy all
 
   alter @vramp[pwl] = [ 0 0 100u $&@vgood[dc] ]
   tran 10n 120u 0 500n
   let iramp = i(l.xramp.xl.l1)
   let igood = i(l.xgood.xl.l1)
-  wrdata slow_{$setting}.txt iramp igood v(xramp.vp) v(xgood.vp)
+  wrdata slow_{$setting}.txt iramp igood v(vpr) v(vpg)
   destroy all
 end
 .endc

@@ -32,7 +32,7 @@ def main():
     overshoots = []
     rings = []
     for run_number, setting in SETTINGS.items():
-        data = read_wrdata(os.path.join(folder, f"steps_{run_number}.txt"), ["time", "irf", "v(x1.vp)"])
+        data = read_wrdata(os.path.join(folder, f"steps_{run_number}.txt"), ["time", "irf", "v(vp)"])
         time, current = data["time"], data["irf"]
         for step, begin, end in STEPS:
             if (setting, step) in SKIP:
@@ -47,7 +47,7 @@ def main():
             print(f"step_{setting}_{step}_pct = {100.0 * (final - initial) / initial:.3f}")
             print(f"overshoot_{setting}_{step}_pct = {overshoot:.2f}")
             print(f"ring_{setting}_{step} = {ring}")
-        print(f"vp_v = {settled(time, data['v(x1.vp)'], STEPS[-1][2]):.4f}")
+        print(f"vp_v = {settled(time, data['v(vp)'], STEPS[-1][2]):.4f}")
 
     print(f"overshoot_pct = {worst(overshoots, 'max'):.2f}")
     print(f"ring = {int(worst(rings, 'max'))}")

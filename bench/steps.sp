@@ -38,9 +38,9 @@ rgrid1 grid1 0 1k
 rgrid2 grid2 0 1k
 .option method=gear
 
-x1 vdd 0 rfin rfout vctrl iref range pd schivo
+x1 vdd 0 rfin rfout vctrl iref range pd vp voff schivo
 
-.save v(x1.vp) i(l.x1.xl.l1)
+.save v(vp) i(l.x1.xl.l1)
 
 .control
 set wr_singlescale
@@ -53,7 +53,7 @@ foreach setting 1 2
   end
   tran 5n 14u 0 50n
   let irf = i(l.x1.xl.l1)
-  wrdata steps_{$setting}.txt irf v(x1.vp)
+  wrdata steps_{$setting}.txt irf v(vp)
   destroy all
 end
 .endc

@@ -34,9 +34,9 @@ vrf rfsrc 0 sin(0 {vemf} {fc})
 rs  rfsrc rfin 50
 rl  rfout 0 50
 
-x1 vdd 0 rfin rfout vctrl iref range pd schivo
+x1 vdd 0 rfin rfout vctrl iref range pd vp voff schivo
 
-.save v(rfout) v(x1.xrf.g) v(x1.xrf.x) v(x1.lx) v(x1.xrf.vcas) v(x1.vp)
+.save v(rfout) v(x1.xrf.g) v(x1.xrf.x) v(x1.lx) v(x1.xrf.vcas) v(vp)
 
 .control
 let target = 0.3162
@@ -88,7 +88,7 @@ while pass < 7
   let pin = 10 * log10(drive^2 / (8 * 50) / 1m)
 
   if pass = 3
-    meas tran vp avg v(x1.vp) from=0 to=30n
+    meas tran vp avg v(vp) from=0 to=30n
     echo "vstress_v = $&peak"
     echo "pout_dbm = $&pout"
     echo "vp_v = $&vp"

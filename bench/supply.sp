@@ -25,9 +25,9 @@ vrf rfsrc 0 0
 rs  rfsrc rfin 50
 rl  rfout 0 50
 
-x1 vdd 0 rfin rfout vctrl iref range pd schivo
+x1 vdd 0 rfin rfout vctrl iref range pd vp voff schivo
 
-.save i(vdd) v(x1.vp)
+.save i(vdd) v(vp)
 * The current is read once settled, so the step may grow to 100 ns
 * there. Gear integration keeps such steps from ringing.
 .option method=gear
@@ -36,7 +36,7 @@ x1 vdd 0 rfin rfout vctrl iref range pd schivo
 .control
 run
 meas tran isup avg i(vdd) from=11u to=12u
-meas tran vp avg v(x1.vp) from=11u to=12u
+meas tran vp avg v(vp) from=11u to=12u
 let idd = -1e3*isup
 echo "idd_ma = $&idd"
 echo "vp_v = $&vp"

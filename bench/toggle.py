@@ -32,7 +32,7 @@ def main():
     settles = []
     sticks = []
     for run_number, setting in SETTINGS.items():
-        data = read_wrdata(os.path.join(folder, f"toggle_{run_number}.txt"), ["time", "irf", "v(x1.vp)"])
+        data = read_wrdata(os.path.join(folder, f"toggle_{run_number}.txt"), ["time", "irf", "v(vp)"])
         time, current = data["time"], data["irf"]
         start = settled(time, current, BEFORE)
 
@@ -48,7 +48,7 @@ def main():
                 sticks.append(stick)
                 print(f"stick_{event}_{setting}_pct = {stick:.3f}")
 
-        print(f"vp_v = {settled(time, data['v(x1.vp)'], EVENTS[-1][2]):.4f}")
+        print(f"vp_v = {settled(time, data['v(vp)'], EVENTS[-1][2]):.4f}")
 
     print(f"settle_us = {worst(settles, 'max'):.3f}")
     print(f"stick_pct = {worst(sticks, 'max'):.3f}")

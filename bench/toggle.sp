@@ -26,9 +26,9 @@ vrf rfsrc 0 0
 rs  rfsrc rfin 50
 rl  rfout 0 50
 
-x1 vdd 0 rfin rfout vctrl iref range pd schivo
+x1 vdd 0 rfin rfout vctrl iref range pd vp voff schivo
 
-.save v(x1.vp) i(l.x1.xl.l1)
+.save v(vp) i(l.x1.xl.l1)
 
 * Gear integration, so that 50 ns steps in the settled stretches do not
 * ring.
@@ -45,7 +45,7 @@ foreach setting 1 2
   end
   tran 10n 40u 0 50n
   let irf = i(l.x1.xl.l1)
-  wrdata toggle_{$setting}.txt irf v(x1.vp)
+  wrdata toggle_{$setting}.txt irf v(vp)
   destroy all
 end
 .endc

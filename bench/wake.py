@@ -31,10 +31,10 @@ RELEASE_SETTINGS = {3: "high_0p6", 4: "high_1p08"}
 
 
 def bias_error(folder, run, setting):
-    data = read_wrdata(os.path.join(folder, f"bias_{run}.txt"), ["time", "irf", "v(x1.vp)"])
+    data = read_wrdata(os.path.join(folder, f"bias_{run}.txt"), ["time", "irf", "v(vp)"])
     time, current = data["time"], data["irf"]
     final = window_mean(time, current, FINAL_FROM, END)
-    vp = window_mean(time, data["v(x1.vp)"], FINAL_FROM, END)
+    vp = window_mean(time, data["v(vp)"], FINAL_FROM, END)
     error = settling_error_pct(time, current, final, CHECK)
     settle = settling_time(time, current, final, BAND, RELEASE)
     return error, settle, final, vp

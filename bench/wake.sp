@@ -46,9 +46,9 @@ vgrid2 grid2 0 pulse(0 1 10.488u 40p 40p 40p 160p 75)
 rgrid1 grid1 0 1k
 rgrid2 grid2 0 1k
 
-x1 vdd 0 rfin rfout vctrl iref range pd schivo
+x1 vdd 0 rfin rfout vctrl iref range pd vp voff schivo
 
-.save v(x1.vp) v(rfsrc) v(rfout) i(l.x1.xl.l1)
+.save v(vp) v(rfsrc) v(rfout) i(l.x1.xl.l1)
 
 .control
 set wr_singlescale
@@ -81,7 +81,7 @@ foreach setting 1 2 3 4
   end
   tran 5p 10.51u 0 50n
   let irf = i(l.x1.xl.l1)
-  wrdata bias_{$setting}.txt irf v(x1.vp)
+  wrdata bias_{$setting}.txt irf v(vp)
   destroy all
 end
 

@@ -7,7 +7,7 @@
 .include rf_stage.spice
 .include coil.spice
 
-.subckt schivo VDD VSS RFIN RFOUT VCTRL IREF RANGE PD
+.subckt schivo VDD VSS RFIN RFOUT VCTRL IREF RANGE PD VP VOFF
 
 XREF  VDD VSS PD VP VOFF ref
 XCORE VDD VSS PD VCTRL IREF VP VOFF IBIAS bias_core

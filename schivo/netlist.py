@@ -299,3 +299,47 @@ def replace_subckt(text, name, block):
     if len(found) != 1:
         raise ValueError(f"expected one .subckt {name}, found {len(found)}")
     return pattern.sub(lambda match: block, text)
+
+
+# =========================== DC paths ================================
+
+def _conducting(element):
+    """Nodes between which an element carries DC current, or None."""
+    model = element.model.lower()
+    if element.letter == "r" or (element.letter == "x" and "res_" in model):
+        return element.nodes[:2]
+    if element.letter == "x" and MOSFET.search(model):
+        return [element.nodes[0], element.nodes[2]]
+    return None
+
+
+def dc_part(subckt, roots, stops, name):
+    """The part of a flat cell that carries DC current to or from roots.
+
+    Resistor bodies and MOSFET channels are followed from roots, never
+    through a net of stops, and the channels that drive the gates of
+    every MOSFET kept are followed the same way. Capacitors and gates
+    carry no DC current and are not followed. The copy, named name, has
+    roots and stops as its ports, in that order. A root that nothing
+    conducts from raises.
+    """
+    roots = [net.lower() for net in roots]
+    stops = {net.lower() for net in stops}
+    kept, reached, frontier = [], set(), list(roots)
+    while frontier:
+        net = frontier.pop()
+        if net in reached or net in stops or net == "0":
+            continue
+        reached.add(net)
+        for element in subckt.elements:
+            nodes = _conducting(element)
+            if nodes is None or net not in nodes or any(e is element for e in kept):
+                continue
+            kept.append(element)
+            frontier += [node for node in nodes if node != net]
+            if element.letter == "x" and MOSFET.search(element.model):
+                frontier.append(element.nodes[1])
+    for root in roots:
+        if not any(root in (_conducting(element) or []) for element in kept):
+            raise ValueError(f"{subckt.name}: nothing carries DC current from {root}")
+    return Subckt(name.lower(), roots + sorted(stops), kept)

@@ -29,9 +29,9 @@ vrf rfsrc 0 0
 rs  rfsrc rfin 50
 rl  rfout 0 50
 
-x1 vdd 0 rfin rfout vctrl iref range pd schivo
+x1 vdd 0 rfin rfout vctrl iref range pd vp voff schivo
 
-.save v(x1.vp)
+.save v(vp)
 .save @m.x1.xcore.xbank.xmr1.msky130_fd_pr__nfet_01v8[id]
 .save @m.x1.xcore.xbank.xmc1.msky130_fd_pr__nfet_01v8[id]
 .save @m.x1.xcore.xbank.xmd1.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -58,7 +58,7 @@ meas tran pdiode find @m.x1.xcore.xclmp.xcore.xmp1.msky130_fd_pr__pfet_01v8_lvt[
 meas tran pout   find @m.x1.xcore.xclmp.xcore.xmpo.msky130_fd_pr__pfet_01v8_lvt[id] at=7.9u
 meas tran bypass find @m.x1.xcore.xclmp.xcore.xmb.msky130_fd_pr__nfet_01v8[id] at=7.9u
 meas tran irf    find @m.x1.xrf.xm1.msky130_fd_pr__nfet_01v8[id] at=7.9u
-meas tran vp     find v(x1.vp) at=7.9u
+meas tran vp     find v(vp) at=7.9u
 
 * ratios against their drawn values
 let feed_ratio = feed / ref

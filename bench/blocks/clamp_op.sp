@@ -27,12 +27,12 @@ vrf rfsrc 0 0
 rs  rfsrc rfin 50
 rl  rfout 0 50
 
-x1 vdd 0 rfin rfout vctrl iref range pd schivo
+x1 vdd 0 rfin rfout vctrl iref range pd vp voff schivo
 
 .control
 op
 let imax = 1e3 * l.x1.xl.l1#branch
-let vp   = v(x1.vp)
+let vp   = v(vp)
 echo "imax_ma = $&imax"
 echo "vp_v = $&vp"
 

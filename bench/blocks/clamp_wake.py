@@ -20,7 +20,7 @@ def main():
     folder = run_folder()
     settles = []
     for number, setting in SETTINGS.items():
-        data = read_wrdata(os.path.join(folder, f"bias_{number}.txt"), ["time", "irf", "v(x1.vp)"])
+        data = read_wrdata(os.path.join(folder, f"bias_{number}.txt"), ["time", "irf", "v(vp)"])
         time, current = data["time"], data["irf"]
         final = window_mean(time, current, FINAL_FROM, END)
         settle = settling_time(time, current, final, BAND, RELEASE)

@@ -30,9 +30,9 @@ vrf rfsrc 0 0
 rs  rfsrc rfin 50
 rl  rfout 0 50
 
-x1 vdd 0 rfin rfout vctrl iref range pd schivo
+x1 vdd 0 rfin rfout vctrl iref range pd vp voff schivo
 
-.save v(x1.vp) i(l.x1.xl.l1)
+.save v(vp) i(l.x1.xl.l1)
 
 .control
 set wr_singlescale
@@ -57,7 +57,7 @@ foreach setting 1 2 3 4
   end
   tran 5p 4.5u 0 50n
   let irf = i(l.x1.xl.l1)
-  wrdata bias_{$setting}.txt irf v(x1.vp)
+  wrdata bias_{$setting}.txt irf v(vp)
   destroy all
 end
 .endc

@@ -27,11 +27,11 @@ vrf rfsrc 0 0
 rs  rfsrc rfin 50
 rl  rfout 0 50
 
-x1 vdd 0 rfin rfout vctrl iref range pd schivo
+x1 vdd 0 rfin rfout vctrl iref range pd vp voff schivo
 
 .control
 op
-let vp = v(x1.vp)
+let vp = v(vp)
 echo "vp_v = $&vp"
 alter vctrl dc = $&vp
 op

@@ -24,7 +24,7 @@ vrf rfsrc 0 dc 0 ac 1
 rs  rfsrc rfin 50
 rl  rfout 0 50
 
-x1 vdd 0 rfin rfout vctrl iref range pd schivo
+x1 vdd 0 rfin rfout vctrl iref range pd vp voff schivo
 
 .control
 set num_threads=1
