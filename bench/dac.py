@@ -109,9 +109,7 @@ def run_bias(folder, vdd):
         'echo "bias $&vp $&vo $&vg" >> bias.txt', "destroy all"] + set_code(0, vdd, SEED_CODE) + [
         f"alter vpd dc = {vdd:.4g}", "op", "let idac = i(vdac)", "let vc = v(vctrl)",
         'echo "pd $&idac $&vc" >> pd.txt', ".endc"]) + "\n"
-    deck = write_deck(BIAS_DECK, folder, control=control, expose=("dac", ["g"], "dac_g"))
-    seed(deck, tuple(set_code(SEED_CODE, vdd)))
-    ngspice(deck)
+    ngspice(write_deck(BIAS_DECK, folder, control=control, expose=("dac", ["g"], "dac_g")))
     bias = read_rows(folder / "bias.txt", "bias", 3)[0]
     return bias, read_rows(folder / "pd.txt", "pd", 2)[0]
 
@@ -129,10 +127,8 @@ def run_codes(folder, vdd, bias):
                   f'echo "code {code} $&vc $&idac" >> codes.txt', "destroy all"]
     lines.append(".endc")
     params = dict(zip(("vp_v", "voff_v", "g_v"), bias))
-    deck = write_deck(CODES_DECK, folder, params=params, control="\n".join(lines) + "\n",
-                      expose=("dac", ["g"], "dac_g"))
-    seed(deck, tuple(set_code(SEED_CODE, vdd)))
-    ngspice(deck)
+    ngspice(write_deck(CODES_DECK, folder, params=params, control="\n".join(lines) + "\n",
+                       expose=("dac", ["g"], "dac_g")))
     codes = read_rows(folder / "codes.txt", "code", 3)
     if list(codes[:, 0]) != list(range(CODES)):
         raise ValueError(f"{folder / 'codes.txt'}: expected codes 0 to {CODES - 1} in order")

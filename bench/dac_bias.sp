@@ -8,7 +8,7 @@ Schivo gain DAC bias: V_P, V_OFF and the unit gate with the reference in place
 * switches, load.spice, written by bench/dac.py) solve V_P, V_OFF and the
 * DAC's unit gate G at one code, and the DAC's power-down current.
 * bench/dac.py writes the control section. The DAC is dac_g, a copy with
-* G brought out.
+* G brought out. Its two operating points fall back to gmin stepping.
 
 .include ../ip/dac.spice
 .include load.spice

@@ -9,7 +9,11 @@ Schivo gain DAC codes: every code settled into the V-I stage's divider
 * loop holds G whatever the code, and across every code the V_OFF
 * follower moved VOFF by 0.23 mV and V_P by 0.06 mV (tt, the reference
 * in place), 0.02 LSB. Newton's method failed at nearly every code with
-* those two loops free, and converges directly with them held.
+* those two loops free. With them held, it solves most codes directly
+* from the simulator's own start, with the direct solve allowed again
+* and reltol tightened as in the seeded benches (a nodeset from one code
+* made more codes fall back to gmin stepping, with the same results).
+.option noopiter=0 reltol=1e-5
 
 .param vp_v   = 1.14
 .param voff_v = 0.128

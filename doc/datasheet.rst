@@ -98,6 +98,16 @@ The top cell ``schivo`` (ip/schivo.spice) has the pins below.
      - input
      - 1.8 V logic
      - 1 powers the driver down
+   * - VP
+     - output
+     - 1.14 V
+     - the reference's pivot voltage, for the gain DAC's gate input
+       alone; open in the analog mode
+   * - VOFF
+     - output
+     - 0.13 V
+     - the reference's offset voltage; open in the analog mode and in
+       the digital mode
 
 3 Electrical characteristics
 ============================

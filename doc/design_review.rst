@@ -280,8 +280,9 @@ The second release moves the RF mirror into the RF block, draws the
 reference and the RF stage, and adds a digital gain mode. Its plan was
 reviewed from the specification and the changed plan alone. SR5 belongs
 to the drawn RF stage and is built in this release. SR1 to SR4 and SR6
-belong to the digital gain mode, which is not built yet and stands in
-signoff/pending under digital_mode, so nothing covers them yet.
+belong to the digital gain mode. Its DAC (SR2, SR3) is built, and the
+sequencer and its flow (SR1, SR4, SR6) stand in signoff/pending under
+digital_mode.
 
 .. list-table::
    :header-rows: 1
@@ -304,17 +305,21 @@ signoff/pending under digital_mode, so nothing covers them yet.
    * - SR2
      - A 6-bit code steps 0.42 to 0.57 dB where the gain law is steepest.
      - serious
-     - Planned: a 7-bit DAC, with the step checked in 30 samples.
-     - Not built: the dac bench's gain step per code in 30 samples;
-       listed in signoff/pending under digital_mode.
+     - A 7-bit DAC (ip/dac.spice), one code V_P / 112 (10.2 mV), with
+       the step checked at every corner and in 30 samples.
+     - signoff/schivo_tx.toml, dac bench, rows dac_gain_step,
+       dac_gain_step_mismatch, dac_gain_rising and
+       dac_gain_rising_mismatch.
    * - SR3
      - The DAC's full scale left the clamp code no room and its error
        was not budgeted.
      - serious
-     - Planned: V(VCTRL) = V_OFF + V_P * code / 128, clamp code 104 to
-       124, full-scale error 2% at 3 sigma.
-     - Not built: the dac bench's clamp-code and full-scale rows;
-       listed in signoff/pending under digital_mode.
+     - V(VCTRL) = V_OFF + 300 kohm (code I_U - I_OFF) with
+       I_U = V_P / (112 * 300 kohm), so code 112 reaches V_P. The clamp
+       code must lie in 104 to 124 and the full-scale error within 2%.
+     - signoff/schivo_tx.toml, dac bench, rows dac_clamp_code,
+       dac_clamp_code_mismatch, dac_full_scale and
+       dac_full_scale_mismatch; clamp bench at code 127.
    * - SR4
      - The stock sky130hd flow names no slow or fast corner.
      - serious
@@ -614,17 +619,19 @@ extracted decks at the K crossings.
        digital mode about 22.7 dB of span there (gain bench's points,
        sign-off run, design notes, section 14.1).
      - minor
-     - Left for the digital mode, whose DAC's lowest code and span are
-       checked when it is built.
-     - Not built: the dac bench, under digital_mode in signoff/pending.
+     - The DAC sinks I_OFF, so code 0 holds VCTRL within 50 mV of VSS
+       and the digital mode keeps the analog mode's window (M1).
+     - signoff/schivo_tx.toml, dac bench, rows dac_span and
+       dac_vctrl_zero.
    * - RC6
      - With the foot open, VCTRL has no DC path to VSS in power-down but
        the off switch (12 pA at ff_hot), so a DAC that leaks into VCTRL
        lifts it and the V-I amplifier's input towards VDD.
      - minor
-     - The digital mode's DAC must pull VCTRL to VSS in power-down.
-     - Not built: the digital mode's pd and txramp benches, under
-       digital_mode in signoff/pending.
+     - The DAC pulls VCTRL to VSS in power-down through its own switch.
+     - signoff/schivo_tx.toml, dac bench, rows dac_vctrl_pd and
+       dac_pd_current. The digital mode's pd and txramp benches are not
+       built (signoff/pending, digital_mode).
    * - RC7
      - The RF stage's layout script computed the low range's Kelvin
        offset for eight units.
@@ -638,3 +645,98 @@ extracted decks at the K crossings.
      - The pending list holds only the digital mode, and the sign-off
        run prints the figures at drive.
      - signoff/pending; model bench.
+
+8 Review of the digital-mode plan
+=================================
+
+The digital mode's plan was reviewed twice more before its first part,
+the gain DAC, was built: once from the range change's landing (M1 to
+M4) and once from the revised plan and the kit's Liberty files (D1 to
+D5). The DAC, schivo_tx and their dac, loops and clamp benches are built
+in this release. The sequencer, its flow and the whole digital mode's
+transient are not, and their rows stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A DAC that only sources current leaves code 0 at V_OFF
+       (0.128 V), so the digital mode loses 2.1 dB of span at ss_hot.
+     - serious
+     - The DAC sinks I_OFF, 16 units' worth, so 300 kohm times I_OFF is
+       V_P / 7, above V_OFF, and the sink holds VCTRL near VSS at
+       code 0.
+     - dac bench, rows dac_vctrl_zero and dac_span at every corner.
+   * - M2
+     - The V-I divider's foot switch adds 1.4 to 3.5 kohm to the
+       300 kohm that the DAC's current flows through, 1.4 to 3.5% of
+       full scale if the DAC is scaled against the resistors alone.
+     - minor
+     - The DAC's reference string is two divider lengths of the same
+       res_high_po units, each with a copy of the foot switch.
+     - dac bench, rows dac_full_scale (every corner) and
+       dac_full_scale_mismatch (30 samples).
+   * - M3
+     - ``schivo`` had no pin for V_P or V_OFF.
+     - minor
+     - ``schivo`` gains the pins VP and VOFF, left open in every bench of
+       the analog mode. The DAC senses VP through 20 kohm of
+       res_high_po into a gate and leaves VOFF open.
+     - signoff/schivo.toml, every row at every corner against the
+       previous release; loops bench of signoff/schivo_tx.toml (D3).
+   * - M4
+     - The digital mode was filed as one piece of work on the old gain
+       law.
+     - serious
+     - Split in three: the DAC, the sequencer and its flow, and the
+       digital mode on the whole driver, on the revised plan.
+     - This release builds the DAC; the rest stands in
+       signoff/pending.
+   * - D1
+     - A clock gate enabled by TX_EN alone freezes the sequencer as
+       TX_EN falls and leaves the driver on.
+     - serious
+     - Planned: the gate's enable is TX_EN or a registered 'state is
+       not OFF'.
+     - Not built: the logic bench and txramp's supply current after
+       power-down; signoff/pending, digital_mode.
+   * - D2
+     - The benches' allowances used up the digital mode's CPU and wall
+       time, and .ac at every code would take 1,100 to 1,750 s.
+     - serious
+     - The dac bench runs .ac on every eighth code and codes 0 and 127
+       and takes each code's step from the slope; every code's VCTRL
+       comes from a deck of the DAC and VCTRL's DC load alone, and the
+       clamp code from a bisection on the driver.
+     - The CPU of each bench, design notes, section 15.6; the CI time.
+   * - D3
+     - The DAC loads VOFF, and the V_OFF follower's margin was 60.2
+       degrees at ff_cold with VOFF open.
+     - serious
+     - The loops bench of the digital mode opens the follower with the
+       DAC driving VCTRL, and the DAC's own reference loop, at
+       codes 0 and 127.
+     - loops bench of signoff/schivo_tx.toml, rows stability_voff_dac,
+       stability_dac and stability_gain_margin_tx.
+   * - D4
+     - The logic's power-down current was to be read at -40 C, where
+       it is a thousand times smaller than at 85 C.
+     - serious
+     - Planned: the OFF-state power at ff_100C_1v95 with CLK running.
+     - Not built: the flow bench; signoff/pending, digital_mode.
+   * - D5
+     - Binary lines wired in reverse order pass every bench that runs
+       at codes 0 and 127, and READY rose before VCTRL settled.
+     - serious
+     - Planned: txramp ramps to code 85 and checks the settled VCTRL
+       against the DAC's law; ON follows 8 cycles after the code
+       reaches GAIN. The dac bench's settling row shows VCTRL within
+       half an LSB well inside those 0.5 us.
+     - dac bench, row dac_settle. Not built: txramp and its
+       code_err_lsb row; signoff/pending, digital_mode.

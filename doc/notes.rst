@@ -1792,3 +1792,69 @@ would lift the current at VCTRL 0 V by a factor of 2.2 and take about
 5 dB from each range's width, which the span and the overlap cannot
 spare (section 14.1). IMIN is kept, and the datasheet states what it
 does.
+
+15 Gain DAC
+===========
+
+15.1 Law and sizes
+------------------
+
+The DAC steers current into VCTRL, where the main V-I cell's divider
+(300 kohm of res_high_po and the foot switch) returns it to VOFF, so
+
+    V(VCTRL) = V_OFF + 300 kohm (code I_U - I_OFF),
+    I_U = V_P / (112 * 300 kohm),   I_OFF = 16 I_U
+
+and one code is V_P / 112 (10.2 mV at 1.14 V). Code 112 reaches V_P,
+where the clamp engages. 300 kohm times I_OFF is V_P / 7, 35 mV above
+V_OFF, so at code 0 the sink leaves saturation and holds VCTRL near
+VSS, and the law above holds from about VCTRL 0.1 V up. V_OFF does not
+enter the slope, so the clamp code sits near 112 (1 + (V_P / 7 - V_OFF)
+/ V_P), 115 at V_P = 1.14 V.
+
+The reference forces V_P, sensed through 20 kohm into a gate, on a node
+X across two divider lengths of the same res_high_po units, each with a
+copy of the foot switch at the bottom of the string. 56 unit devices
+carry that V_P / 600 kohm (1.9 uA), and every other unit shares their
+gate G. The amplifier is a symmetrical OTA with an lvt nmos pair and a
+resistor tail, whose output is G itself.
+
+The table below lists the devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Devices
+     - Reason
+   * - unit
+     - pfet_01v8 W/L 0.42/16, 34 nA, one instance each
+     - strong inversion (gm/I 8.9 /V), 2.0% current sigma (tt,
+       100 instances), 16-for-15 step within 0.5 LSB past 4 sigma
+   * - segments
+     - 7 of 16 units (T0 to T6), 8, 4, 2 and 1 units (B3 to B0)
+     - thermometer for the upper three bits, monotonic at every
+       segment edge by construction of the units
+   * - steering
+     - two pfet_01v8 0.42/0.5 a segment and an inverter on its line
+     - each segment runs to VCTRL or to VSS, so no unit turns off
+   * - reference
+     - 56 units, 6 x 100 kohm res_high_po, 2 foot-switch copies
+     - the reference string and the divider are the same units
+   * - amplifier
+     - lvt nmos pair 0.42/16, lvt pmos loads 2/2, nmos mirror 2/2,
+       250 um res_high_po tail
+     - crossing at 0.4 to 1 MHz against the pole at X (section 15.3)
+   * - sink
+     - 16 units into 8 nmos 2/20 as a diode, 8 more as the sink
+     - weak inversion, saturated from 0.1 V
+   * - power-down
+     - G to VDD, the sink's gate and VCTRL to VSS, the tail cut
+     - VCTRL has no other path to VSS with the divider's foot open
+
+Headroom binds at ss_cold and VDD 1.62 V. A unit is saturated from a
+drain 0.2 V below VDD, and its segment's output switch drops a few mV
+once VCTRL is above the switch's threshold, so the units stay saturated
+up to VCTRL 1.19 V. Below about 0.9 V the switch's source sits at its
+own threshold, so the unit's drain stays between 1.0 and 1.3 V at every
+code, beside the reference units' 1.14 V.

@@ -72,7 +72,7 @@ XM D G VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pair in weak inversion put the crossing at 17 MHz, past the pole at X.
 * At W/L 0.42/8 the loop kept 57 degrees but only 9.0 dB of gain margin
 * at ff_cold (loops bench of the digital mode). At 0.42/16 the crossing
-* falls to 0.4 to 1 MHz (design notes, section 15).
+* falls to 0.3 to 0.8 MHz (design notes, section 15).
 XMN1 DA INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN2 DB INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -81,15 +81,17 @@ XMN2 DB INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=16 ad=0.1218 as=0.1218
 XRT TAIL TS VSS sky130_fd_pr__res_high_po w=0.5 l=250
 XMT TS PDB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* pmos loads and their copies
-XMPA  DA DA  VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPB  DB DB  VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPA1 DN DA  VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPB1 OUT DB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Loads and mirrors at L = 8. A pair this far into strong inversion
+* refers their current mismatch to its input at I / gm, and at L = 2 the
+* amplifier's offset reached 24 mV (one sigma, twelve samples of the DAC
+* alone at tt), 2% of full scale; at L = 8 it is 6 mV.
+XMPA  DA DA  VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPB  DB DB  VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPA1 DN DA  VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPB1 OUT DB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* nmos mirror to the output
-XMND DN DN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNO OUT DN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMND DN DN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNO OUT DN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * power-down clamps
 XMQA DA PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -199,6 +201,10 @@ XMK8 VCTRL KD VSS dac_sink
 XMPG G  PDB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPK KD PD  VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPV VCTRL PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* G's capacitor to VDD, which G follows. Beside the units' 7 pF it keeps
+* the loop's gain margin at 12 dB with the slower mirrors above.
+XCG G VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * wire estimates: G runs under every unit, VCTRL to the V-I stage
 CW_G     G     VSS 100f
