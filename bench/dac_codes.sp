@@ -4,20 +4,20 @@ Schivo gain DAC codes: every code settled into the V-I stage's divider
 * ---------------------------------------------------------------------
 
 * VCTRL's DC value depends on the DAC, V_P, V_OFF and the V-I stage's
-* dividers alone. dac_bias.sp solves V_P, V_OFF and the unit gate G with
-* the reference in place, and this deck holds them there. The reference
-* loop holds G whatever the code, and across every code the V_OFF
-* follower moved VOFF by 0.23 mV and V_P by 0.06 mV (tt, the reference
-* in place), 0.02 LSB. Newton's method failed at nearly every code with
-* those two loops free. With them held, it solves most codes directly
-* from the simulator's own start, with the direct solve allowed again
-* and reltol tightened as in the seeded benches (a nodeset from one code
-* made more codes fall back to gmin stepping, with the same results).
+* dividers alone. bench/dac.py takes V_P and V_OFF from the driver's
+* seed point (dac.sp at VCTRL 0.6 V), and this deck holds them there.
+* Across every code the V_OFF follower moved VOFF by 0.23 mV and V_P by
+* 0.06 mV (tt, the reference in place), 0.02 LSB. bench/dac.py also
+* holds the DAC's unit gate G once its loop has solved it. Newton's
+* method failed at nearly every code with those loops free. With them
+* held, it solves most codes directly from the simulator's own start,
+* with the direct solve allowed again and reltol tightened as in the
+* seeded benches (a nodeset from one code made more codes fall back to
+* gmin stepping, with the same results).
 .option noopiter=0 reltol=1e-5
 
 .param vp_v   = 1.14
 .param voff_v = 0.128
-.param g_v    = 0.72
 
 .include ../ip/dac.spice
 .include load.spice
@@ -55,9 +55,12 @@ rl_b3 lb3 b3 4.4k
 
 vvp   vp   0 {vp_v}
 vvoff voff 0 {voff_v}
-vg    g    0 {g_v}
 xload vctrl vp pd vdd voff 0 bias_core_load
 xdac  vddac 0 pd vp vctrl t0 t1 t2 t3 t4 t5 t6 b0 b1 b2 b3 g dac_g
+
+* G's holding source, open until the DAC's loop has solved G
+vhold ghold 0 0
+rhold ghold g 1e15
 
 
 .end

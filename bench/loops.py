@@ -93,6 +93,29 @@ def open_cells(netlist, schematic, loops=LOOPS, top="schivo"):
     return text, breaks
 
 
+def setting_lines(breaks, loops, setting, vp_lines):
+    """Control lines that sweep every loop of one setting, one probe at a time.
+
+    The first sweep's own operating point (keepopinfo) is where vp_lines
+    read V_P.
+    """
+    lines, first = [], True
+    for probe, _, _, _, settings in loops:
+        if setting not in settings:
+            continue
+        path, cut = breaks[probe]
+        vectors = " ".join(vectors_of(path, cut, probe))
+        for kind, source in (("v", f"@v.{path}.vpr_{probe}[acmag]"),
+                             ("i", f"@i.{path}.ipr_{probe}[acmag]")):
+            lines += [f"alter {source} = 1", SWEEP,
+                      f"wrdata {probe}_{setting}_{kind}.txt {vectors}"]
+            if first:
+                lines += ["setplot previous"] + vp_lines
+                first = False
+            lines += [f"alter {source} = 0", "destroy all"]
+    return lines
+
+
 def control(breaks):
     # keepopinfo keeps each ac analysis's own operating point as a plot,
     # where the first sweep of a setting reads V_P
@@ -100,21 +123,8 @@ def control(breaks):
              "option keepopinfo"]
     for setting, vctrl in SETTINGS.items():
         lines.append(f"alter vctrl dc = {vctrl}")
-        first = True
-        for probe, _, _, _, settings in LOOPS:
-            if setting not in settings:
-                continue
-            path, cut = breaks[probe]
-            vectors = " ".join(vectors_of(path, cut, probe))
-            for kind, source in (("v", f"@v.{path}.vpr_{probe}[acmag]"),
-                                 ("i", f"@i.{path}.ipr_{probe}[acmag]")):
-                lines += [f"alter {source} = 1", SWEEP,
-                          f"wrdata {probe}_{setting}_{kind}.txt {vectors}"]
-                if first:
-                    lines += ["setplot previous", "let vp = v(vp)",
-                              f'echo "vp {vctrl} $&vp" >> vp.txt']
-                    first = False
-                lines += [f"alter {source} = 0", "destroy all"]
+        lines += setting_lines(breaks, LOOPS, setting,
+                               ["let vp = v(vp)", f'echo "vp {vctrl} $&vp" >> vp.txt'])
     lines.append(".endc")
     return "\n".join(lines) + "\n"
 
@@ -138,6 +148,20 @@ def margins(folder, path, cut, probe, setting):
     return phase_margin_deg(freq, loop), gain_margin
 
 
+def print_margins(folder_of, breaks, loops, own_figures):
+    """Each loop's margins at each setting, from the sweeps in folder_of(setting)."""
+    for probe, _, _, _, settings in loops:
+        path, cut = breaks[probe]
+        for setting in settings:
+            pm, gm = margins(folder_of(setting), path, cut, probe, setting)
+            print(f"pm_{probe}_{setting}_deg = {pm:.2f}")
+            print(f"gm_{probe}_{setting}_db = {gm:.2f}")
+            print(f"pm_deg = {pm:.2f}")
+            print(f"gm_db = {gm:.2f}")
+            for name in own_figures.get(probe, []):
+                print(f"{name} = {pm:.2f}")
+
+
 def main():
     folder = Path(run_folder())
     schematic = read_subckts(ROOT / "ip" / "schivo.spice")
@@ -152,16 +176,7 @@ def main():
 
     for _, vp in read_rows(folder / "loops" / "vp.txt", "vp", 2):
         print(f"vp_v = {vp:.4f}")
-    for probe, _, _, _, settings in LOOPS:
-        path, cut = breaks[probe]
-        for setting in settings:
-            pm, gm = margins(folder / "loops", path, cut, probe, setting)
-            print(f"pm_{probe}_{setting}_deg = {pm:.2f}")
-            print(f"gm_{probe}_{setting}_db = {gm:.2f}")
-            print(f"pm_deg = {pm:.2f}")
-            print(f"gm_db = {gm:.2f}")
-            for name in OWN_FIGURES.get(probe, []):
-                print(f"{name} = {pm:.2f}")
+    print_margins(lambda setting: folder / "loops", breaks, LOOPS, OWN_FIGURES)
 
 
 if __name__ == "__main__":

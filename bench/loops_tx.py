@@ -5,7 +5,7 @@
 import os
 from pathlib import Path
 
-from loops import DUT, SWEEP, margins, open_cells, vectors_of
+from loops import DUT, open_cells, print_margins, setting_lines
 from schivo.dac import LINES, code_lines
 from schivo.deck import ROOT, ngspice, seed, write_deck, write_start_up
 from schivo.netlist import read_subckts
@@ -52,21 +52,8 @@ def control(breaks, setting):
     # keepopinfo keeps each ac analysis's own operating point as a plot,
     # where the first sweep reads V_P
     lines = [".control", "set wr_singlescale", "set wr_vecnames", "option keepopinfo"]
-    first = True
-    for probe, _, _, _, settings in LOOPS:
-        if setting not in settings:
-            continue
-        path, cut = breaks[probe]
-        vectors = " ".join(vectors_of(path, cut, probe))
-        for kind, source in (("v", f"@v.{path}.vpr_{probe}[acmag]"),
-                             ("i", f"@i.{path}.ipr_{probe}[acmag]")):
-            lines += [f"alter {source} = 1", SWEEP,
-                      f"wrdata {probe}_{setting}_{kind}.txt {vectors}"]
-            if first:
-                lines += ["setplot previous", f"let vp = v({DUT}.vp)",
-                          'echo "vp $&vp" >> vp.txt']
-                first = False
-            lines += [f"alter {source} = 0", "destroy all"]
+    lines += setting_lines(breaks, LOOPS, setting,
+                           [f"let vp = v({DUT}.vp)", 'echo "vp $&vp" >> vp.txt'])
     lines.append(".endc")
     return "\n".join(lines) + "\n"
 
@@ -106,16 +93,7 @@ def main():
         for (vp,) in read_rows(folder / setting / "vp.txt", "vp", 1):
             print(f"vp_{setting}_v = {vp:.4f}")
             print(f"vp_v = {vp:.4f}")
-    for probe, _, _, _, settings in LOOPS:
-        path, cut = breaks[probe]
-        for setting in settings:
-            pm, gm = margins(folder / setting, path, cut, probe, setting)
-            print(f"pm_{probe}_{setting}_deg = {pm:.2f}")
-            print(f"gm_{probe}_{setting}_db = {gm:.2f}")
-            print(f"pm_deg = {pm:.2f}")
-            print(f"gm_db = {gm:.2f}")
-            for name in OWN_FIGURES.get(probe, []):
-                print(f"{name} = {pm:.2f}")
+    print_margins(lambda setting: folder / setting, breaks, LOOPS, OWN_FIGURES)
 
 
 if __name__ == "__main__":

@@ -1842,9 +1842,9 @@ The table below lists the devices.
      - 56 units, 6 x 100 kohm res_high_po, 2 foot-switch copies
      - the reference string and the divider are the same units
    * - amplifier
-     - lvt nmos pair 0.42/16, lvt pmos loads 2/2, nmos mirror 2/2,
-       250 um res_high_po tail
-     - crossing at 0.4 to 1 MHz against the pole at X (section 15.3)
+     - lvt nmos pair 0.42/16, lvt pmos loads 2/8, nmos mirror 2/8,
+       250 um res_high_po tail, 1.8 pF MIM from G to VDD
+     - crossing at 0.3 to 0.8 MHz, below the pole at X (section 15.2)
    * - sink
      - 16 units into 8 nmos 2/20 as a diode, 8 more as the sink
      - weak inversion, saturated from 0.1 V
@@ -1858,3 +1858,98 @@ once VCTRL is above the switch's threshold, so the units stay saturated
 up to VCTRL 1.19 V. Below about 0.9 V the switch's source sits at its
 own threshold, so the unit's drain stays between 1.0 and 1.3 V at every
 code, beside the reference units' 1.14 V.
+
+15.2 Failures met building the DAC
+----------------------------------
+
+The first sink was one weak-inversion nmos at L = 8 a unit. Its current
+rose 10% from VCTRL 0.12 to 1.2 V, which cut the DAC's scale by 1.3% at
+tt and 2.0% at ss_cold through the 300 kohm (block runs of the DAC into
+a schematic divider with an ideal V_P, outside CI). An lvt device
+stacked on the same gate held the rise to 0.5% from 0.2 V up, but its
+middle node defeated Newton's method: a change of one code failed the
+direct solve even from a nodeset at the neighbouring code. A single
+nmos at W/L 2/20 rises about 5% per volt and costs 0.5 to 1.4% of
+scale, inside the 2% row.
+
+The sink's diode was first one sink unit fed by two units (68 nA). Its
+gate and the eight sink gates, about 3 pF, then charged from 68 nA
+after power-down, and VCTRL took 20 us to settle (block run, tt). The
+diode is now eight sink units fed by sixteen units, so the gate charges
+from the full I_OFF.
+
+The reference amplifier first had a pair in weak inversion (W/L 4/2)
+and outputs at twice its current. The loop gains gm_A R_REF =
+(gm/I) V_P, about 10, after the amplifier, so the crossing sat at
+17 MHz with the phase at -270 degrees (block loop-gain run with an
+inductor break at X, tt), and VCTRL swung by 0.3 V in the first ramp on
+the whole driver. At W/L 0.42/8 with outputs at the pair's current the
+loop kept 57 degrees but 9.0 dB of gain margin at ff_cold (loops bench
+of the digital mode). At 0.42/16 that rose to 13 dB, but the pair then
+ran far into strong inversion and referred its loads' mismatch to its
+input at I / gm: the offset reached 24 mV (one sigma, twelve samples of
+the DAC alone), and the full-scale error's three-sigma spread over the
+dac bench's 30 samples was 5.5%. Loads and mirrors at L = 8 bring the
+offset to 6 mV, and 1.8 pF from G to VDD gives back the gain margin
+that their slower poles took.
+
+15.3 The dac bench
+------------------
+
+Every operating point of the whole driver needs a nodeset (section
+13.1), and the DAC made that worse. From a nodeset at code 64, Newton's
+method failed at most codes, even at the next one, and a .dc sweep of
+the code failed at every point, so the first bench took 12 minutes a
+corner in gmin stepping. Two loops were the cause: the DAC's reference
+loop and the reference's V_OFF follower. Neither moves with the code in
+a way that matters, so the bench solves the code in three decks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Circuit
+     - Analysis
+   * - dac.sp, its seed
+     - the driver, VCTRL at 0.6 V
+     - V_P and V_OFF
+   * - dac_codes.sp
+     - the DAC and the bias core's DC paths from VCTRL and VP, with
+       V_P and V_OFF held at those values
+     - G solved at code 64 and then held; every code at DC; the DAC's
+       current and VCTRL in power-down
+   * - dac.sp
+     - the driver, VCTRL held at each code's settled value
+     - bisection for the clamp code; .ac on every eighth code and
+       codes 0 and 127 in both ranges
+   * - dac_settle.sp
+     - schivo_tx
+     - one ramp from code 72 to 85 at one code a 16 MHz cycle (corners
+       only)
+
+The bias core's DC paths are traced from the simulated netlist
+(schivo.netlist.dc_part), so the extracted divider is the one loaded.
+Across every code the V_OFF follower moves VOFF by 0.23 mV and V_P by
+0.06 mV (tt, with the reference in place), 0.02 LSB, which holding them
+leaves out. Holding VCTRL in the driver's deck moves nothing, because
+the driver sees VCTRL only.
+
+15.5 Numbers of the plan that changed
+-------------------------------------
+
+The plan (architecture, section 8.3) scaled I_OFF as (1 + d) V_OFF /
+300 kohm from a V/R cell on V_OFF, with d about 0.1. Here I_OFF is a
+copy of the reference cell's current, 16 units, so 300 kohm times I_OFF
+is V_P / 7 and d is about 0.27 at V_OFF = 0.128 V. One V/R cell and one
+loop fewer, and VOFF is then used by nothing in schivo_tx. The larger d
+moves the clamp code from the plan's 113 to 117 to 121, inside 104 to
+124. The DAC draws 9 to 11 uA at code 127 (plan: at most 20 uA), and
+its full-scale spread comes from the reference amplifier's offset more
+than from the unit mirror.
+
+The DAC's unit gate G carries about 9 pF (the units' gates and 1.8 pF of
+MIM), and the amplifier drives it with 1.0 to 1.5 uA. After PD release
+VCTRL comes within half an LSB of its final value only 7.6 us later (block run of
+ip/dac.spice with an ideal V_P at tt, outside CI), against the plan's
+WAKE state of 32 cycles (2 us at 16 MHz). This stands in signoff/pending
+(dac_wake) for the digital mode on the whole driver.

@@ -76,8 +76,9 @@ XM D G VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN1 DA INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN2 DB INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Resistor tail, about 1.5 uA at V_P, cut in power-down. A current tail would
-* need a bias that only this loop could make, and so a start-up.
+* Resistor tail, 1.0 to 1.5 uA over the corners, cut in power-down. A
+* current tail would need a bias that only this loop could make, and so
+* a start-up.
 XRT TAIL TS VSS sky130_fd_pr__res_high_po w=0.5 l=250
 XMT TS PDB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

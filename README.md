@@ -53,6 +53,8 @@ The clamped current's relative sigma over the 30 samples is 2.35% against the 2.
 
 Outside the specification's corners, `make crossings` (schematics) finds two cases, which the datasheet lists in section 9.3. With R1 high, R2 low and 85 C the span is 20.24 dB, and with R1 low, R2 high and -40 C the wake-up settles in 1.32 us against the 1.2 us of the wake_settle row.
 
+The digital gain mode is being built. Its first part, a 7-bit current-steering DAC that drives VCTRL (ip/dac.spice), and its top cell schivo_tx (ip/schivo_tx.spice) are in place, with signoff/schivo_tx.toml judging the DAC on the whole driver with every analog block but the DAC extracted. The sequencer that will drive the DAC's code lines, its flow and the digital mode's transient are not built yet, so that configuration ends SIGNOFF OPEN with their locked rows in signoff/pending. The DAC's figures are in the design notes, section 15.
+
 Each drawn block is signed off on its own, with zero DRC errors in the kit's KLayout deck and in Magic's rules and an LVS match: the reference by signoff/ref.toml (192.0 by 195.0 um), the bias core by signoff/bias_core.toml (279.5 by 412.7 um, 10.00 mA of clamped current at tt from the extracted core) and the RF stage by signoff/rf_stage.toml (206.0 by 172.2 um, 15.03 dB of peak gain at tt from the extracted block).
 
 The clean-clone run of `bash .ci/run` on the final commit took 16 min 53 s on 8 cores and 4,522 s of CPU in all (user and system), pytest, the layouts and the datasheet's plots included, against the 20 minutes and 5,000 s that the driver's runs may take.
@@ -73,7 +75,7 @@ Each block is one SPICE subcircuit in ip/, with the reasons for its sizes beside
 
 ## 4 Verification
 
-`signoff` is the sign-off tool that this project needs; install it before running the benches (read `signoff help`). signoff/schivo.toml runs the benches of bench/ at the corners each row names and 30 mismatch samples, with every block extracted, and holds every figure to the locked limits. signoff/ref.toml, signoff/bias_core.toml and signoff/rf_stage.toml hold each drawn block to DRC, LVS, extraction and its own limit. Only a run whose last line is SIGNOFF PASS is signed off. Three planted faults, each a patch applied to a copy of the project, must be caught: an open start-up pull-down in the reference, a cascode bypass capacitor with one side a tenth of its length, and two swapped gates in the pair's layout.
+`signoff` is the sign-off tool that this project needs; install it before running the benches (read `signoff help`). signoff/schivo.toml runs the benches of bench/ at the corners each row names and 30 mismatch samples, with every block extracted, and holds every figure to the locked limits. signoff/schivo_tx.toml does the same for the digital mode: its dac bench (every code settled at DC, the clamp code, the gain step per code, the span, settling and current), its loops bench (the DAC's reference loop, the V_OFF follower with the DAC attached and the V-I and clamp loops at code 127) and its clamp bench at code 127. signoff/ref.toml, signoff/bias_core.toml and signoff/rf_stage.toml hold each drawn block to DRC, LVS, extraction and its own limit. Only a run whose last line is SIGNOFF PASS is signed off. Three planted faults, each a patch applied to a copy of the project, must be caught: an open start-up pull-down in the reference, a cascode bypass capacitor with one side a tenth of its length, and two swapped gates in the pair's layout.
 
 | Command          | What it does |
 |------------------|--------------|
