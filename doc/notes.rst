@@ -1852,12 +1852,13 @@ The table below lists the devices.
      - G to VDD, the sink's gate and VCTRL to VSS, the tail cut
      - VCTRL has no other path to VSS with the divider's foot open
 
-Headroom binds at ss_cold and VDD 1.62 V. A unit is saturated from a
-drain 0.2 V below VDD, and its segment's output switch drops a few mV
-once VCTRL is above the switch's threshold, so the units stay saturated
-up to VCTRL 1.19 V. Below about 0.9 V the switch's source sits at its
-own threshold, so the unit's drain stays between 1.0 and 1.3 V at every
-code, beside the reference units' 1.14 V.
+Headroom binds at ss_cold and VDD 1.62 V. A unit's current is within
+3% of its saturated value from a drain 0.2 V below VDD (one unit at
+W/L 0.42/8 with its drain swept, tt), and the segment's output switch
+drops a few mV once VCTRL is above the switch's threshold, which leaves
+the unit 0.4 V at VCTRL 1.19 V. Below about 0.9 V the switch's source
+sits at its own threshold, so the unit's drain stays between 1.0 and
+1.3 V at every code, beside the reference units' 1.14 V.
 
 15.2 Failures met building the DAC
 ----------------------------------
@@ -1892,6 +1893,43 @@ the DAC alone), and the full-scale error's three-sigma spread over the
 dac bench's 30 samples was 5.5%. Loads and mirrors at L = 8 bring the
 offset to 6 mV, and 1.8 pF from G to VDD gives back the gain margin
 that their slower poles took.
+
+The full-scale error still misses its mismatch row. Over the 30 samples
+of the sign-off run its mean is -0.94% and its sigma 0.78%, so mean
+less three sigma is -3.29% against -2%. The amplifier's offset is most
+of it: 6 mV is 0.5% of V_P, against about 0.3% from the 56 reference
+units against the rest and 0.2% from the reference string against the
+divider. Three designs were tried for it, and each is recorded below
+(loop gain from an inductor break at X with an ideal V_P, offset from
+sixteen samples of the DAC alone, both at the block level outside CI).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Amplifier
+     - Offset, one sigma
+     - Gain margin at ff_cold
+   * - pair 0.42/16, loads 2/2 (first cut)
+     - 24 mV
+     - 13.2 dB
+   * - pair 0.42/16, loads 2/8, 1.8 pF on G (built)
+     - 5.7 mV
+     - 12.6 dB (11.7 dB, loops bench)
+   * - pair 0.84/20, loads 4/8, 3.2 pF on G
+     - 4.4 mV
+     - 9.9 dB
+   * - pair 0.84/20, loads 2/8, 3.2 pF on G
+     - 4.7 mV
+     - 10.6 dB
+   * - pair 0.42/8 at half the tail current, loads 2/8, 1.8 pF
+     - 3.9 mV
+     - 10.5 dB
+
+The loops bench reads the DAC's gain margin about 0.9 dB below the
+block, so none of the three would keep 10 dB on the whole driver. A
+smaller offset with the same margin needs more capacitance on G or
+less current in the amplifier, and either slows the wake-up further
+(section 15.5). The row stands in signoff/pending.
 
 15.3 The dac bench
 ------------------
@@ -1934,6 +1972,139 @@ Across every code the V_OFF follower moves VOFF by 0.23 mV and V_P by
 leaves out. Holding VCTRL in the driver's deck moves nothing, because
 the driver sees VCTRL only.
 
+15.4 Figures at the corners and in mismatch
+-------------------------------------------
+
+The table gives the DAC's figures at each corner (signoff/schivo_tx.toml
+run on this release's code, the DAC as its schematic and every other
+block extracted). The full-scale error is the least-squares slope of
+VCTRL against code over VCTRL 0.12 to 1.08 V against V_P / 112.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - clamp code
+     - 118
+     - 119
+     - 118
+     - 120
+     - 117
+   * - full-scale error (%)
+     - -0.75
+     - -0.62
+     - -1.38
+     - -0.40
+     - -0.98
+   * - DNL (LSB)
+     - 0.096
+     - 0.126
+     - 0.074
+     - 0.129
+     - 0.068
+   * - INL (LSB)
+     - 0.29
+     - 0.36
+     - 0.20
+     - 0.42
+     - 0.21
+   * - largest gain step (dB)
+     - 0.184
+     - 0.163
+     - 0.220
+     - 0.160
+     - 0.236
+   * - digital span (dB)
+     - 26.57
+     - 24.25
+     - 29.02
+     - 24.27
+     - 30.31
+   * - VCTRL at code 0 (mV)
+     - 34.7
+     - 37.0
+     - 30.7
+     - 38.4
+     - 31.6
+   * - VCTRL at code 127 (V)
+     - 1.249
+     - 1.238
+     - 1.237
+     - 1.255
+     - 1.251
+   * - settling to half an LSB (us)
+     - 0.048
+     - 0.063
+     - 0.055
+     - 0.041
+     - 0.036
+   * - DAC current, code 127 (uA)
+     - 9.0
+     - 7.5
+     - 8.2
+     - 10.1
+     - 10.9
+   * - DAC current in power-down (nA)
+     - 0.3
+     - 0.3
+     - 0.2
+     - 0.7
+     - 0.3
+   * - RF bias at code 127 (mA, clamp bench)
+     - 10.04
+     - 9.73
+     - 9.57
+     - 10.60
+     - 10.54
+
+The analog mode's span at the same corners is 27.17, 24.85, 29.66, 24.85
+and 31.02 dB (gain bench of the previous release's sign-off run, every
+block extracted), so the digital mode gives up 0.6 dB at tt and ss_hot
+and 0.7 dB at ff_cold, from VCTRL's 31 to 38 mV at code 0. Every gain
+step is positive below the clamp code in both ranges, at every corner
+and in every sample.
+
+Over the 30 mismatch samples at tt the clamp code lies in 115 to 121,
+the DNL is at most 0.257 LSB and the INL at most 0.447 LSB, the largest
+gain step is 0.224 dB and V_P lies in 1.120 to 1.167 V. The full-scale
+error's mean is -0.94% with a sigma of 0.78% (section 15.2).
+
+The loops bench opens every loop with the DAC driving VCTRL. The table
+gives each loop's least phase and gain margin over the five corners and
+codes 0 and 127 (same run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop
+     - Codes
+     - Least phase margin
+     - Least gain margin
+   * - DAC reference
+     - 0, 127
+     - 62.7 deg (ff_cold)
+     - 11.7 dB (ff_cold)
+   * - V_OFF follower, DAC attached
+     - 0, 127
+     - 60.2 deg (ff_cold)
+     - 29.9 dB (ff_cold)
+   * - V-I main and replica
+     - 127
+     - 68.2 deg (ff_hot)
+     - 16.1 dB (ss_cold)
+   * - clamp
+     - 127
+     - 64.6 deg (ff_cold)
+     - 17.1 dB (ff_hot)
+
+The V_OFF follower keeps the 60.2 degrees that it has with VOFF open in
+the analog mode (ff_cold), because the DAC loads VCTRL and not VOFF.
+
 15.5 Numbers of the plan that changed
 -------------------------------------
 
@@ -1953,3 +2124,42 @@ VCTRL comes within half an LSB of its final value only 7.6 us later (block run o
 ip/dac.spice with an ideal V_P at tt, outside CI), against the plan's
 WAKE state of 32 cycles (2 us at 16 MHz). This stands in signoff/pending
 (dac_wake) for the digital mode on the whole driver.
+
+15.6 Time of the digital mode's benches
+---------------------------------------
+
+Each bench was timed in the run of section 15.4, eight runs side by
+side on eight cores, as the time from each run's netlists to its last
+figure; each run is one ngspice thread, so that is its CPU.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Each
+     - Sum
+   * - dac, corners
+     - 5
+     - 85 to 107 s
+     - 463 s
+   * - dac, mismatch samples (no ramp)
+     - 30
+     - 49 s on average
+     - 1,483 s
+   * - loops
+     - 5
+     - 38 to 42 s
+     - 199 s
+   * - clamp
+     - 5
+     - 8 to 12 s
+     - 55 s
+
+The configuration took 4 min 54 s of wall time and 2,210 s of CPU with
+signoff's own preparation of the netlists, against the plan's 8 minutes
+and 1,500 s. The dac bench alone is 1,946 s, past its share: each of
+its 35 runs solves 128 codes, a bisection of 6 points for the clamp code
+and 34 .ac points on the driver. Half of a sample's time is those .ac
+points, at about 0.7 s each. The budget stands in signoff/pending
+(schivo_tx_cpu).
