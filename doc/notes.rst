@@ -1847,7 +1847,7 @@ The table below lists the devices.
      - crossing at 0.3 to 0.8 MHz, below the pole at X (section 15.2)
    * - sink
      - 16 units into 8 nmos 2/20 as a diode, 8 more as the sink
-     - weak inversion, saturated from 0.1 V
+     - weak inversion, within 3% of saturation from VCTRL 0.2 V
    * - power-down
      - G to VDD, the sink's gate and VCTRL to VSS, the tail cut
      - VCTRL has no other path to VSS with the divider's foot open

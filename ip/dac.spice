@@ -49,11 +49,12 @@ XMD  VSS LINE  S VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd
 .ends dac_steer
 
 * ============================ dac_sink ===============================
-* One sink unit, 68 nA in weak inversion, saturated from 0.1 V. L = 20
-* keeps its gain of current from VCTRL 0.2 to 1.2 V near 5%, about 0.8%
-* of the DAC's scale through the 300 kohm; at L = 8 it was 10%. A
-* cascode from an lvt device on the same gate held it to 0.5%, but its
-* middle node defeated Newton's method at every code.
+* One sink unit, 68 nA in weak inversion, within 3% of its saturated
+* current from VCTRL 0.2 V. At L = 20 it gains about 5% of current from
+* VCTRL 0.2 to 1.2 V, which costs under 1% of the DAC's scale through
+* the 300 kohm; at L = 8 it gained 10%. A cascode from an lvt device on
+* the same gate held it to 0.5%, but its middle node defeated Newton's
+* method at every code.
 
 .subckt dac_sink D G VSS
 XM D G VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -204,7 +205,8 @@ XMPK KD PD  VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=
 XMPV VCTRL PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * G's capacitor to VDD, which G follows. Beside the units' 7 pF it keeps
-* the loop's gain margin at 12 dB with the slower mirrors above.
+* the loop's gain margin at 11.7 dB or more with the slower mirrors
+* above (loops bench of the digital mode, ff_cold).
 XCG G VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * wire estimates: G runs under every unit, VCTRL to the V-I stage
