@@ -1844,7 +1844,7 @@ The table below lists the devices.
    * - amplifier
      - lvt nmos pair 0.42/16, lvt pmos loads 2/8, nmos mirror 2/8,
        250 um res_high_po tail, 1.8 pF MIM from G to VDD
-     - crossing at 0.3 to 0.8 MHz, below the pole at X (section 15.2)
+     - crossing at 0.3 to 0.8 MHz (block loop-gain runs, section 15.2)
    * - sink
      - 16 units into 8 nmos 2/20 as a diode, 8 more as the sink
      - weak inversion, within 3% of saturation from VCTRL 0.2 V
