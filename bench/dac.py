@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from schivo.dac import (CODES, LINES, code_lines, full_scale_error_pct,
+from schivo.dac import (CODES, LINE_EDGE, LINE_OHMS, LINES, code_lines, full_scale_error_pct,
                         gain_steps_db, linearity)
 from schivo.deck import (CONTROL, ROOT, SEED_POINT, ngspice, read_print, seed, write_deck,
                          write_start_up)
@@ -21,12 +21,6 @@ CODES_DECK = ROOT / "bench" / "dac_codes.sp"
 DRIVER_DECK = ROOT / "bench" / "dac.sp"
 SETTLE_DECK = ROOT / "bench" / "dac_settle.sp"
 RF_CURRENT = "i(l.x1.xl.l1)"
-
-# A sky130_fd_sc_hd__dfrtp_1 output: its Liberty tables at tt give about
-# 30 ps of transition into a few fF, rising 7.8 ns/pF (5.6 kohm) and
-# falling 4.4 ns/pF (3.2 kohm).
-LINE_EDGE = 30e-12
-LINE_OHMS = "4.4k"
 
 # .ac on every eighth code and the top one, in both ranges
 AC_CODES = list(range(0, CODES, 8)) + [CODES - 1]

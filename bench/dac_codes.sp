@@ -29,7 +29,7 @@ vpd   pds  0 0
 rpd   pds  pd 100
 
 * =========================== code lines ==============================
-* a standard cell's output resistance, as in dac.sp
+* a standard cell's output resistance (schivo.dac.LINE_OHMS)
 vl_t0 lt0 0 0
 vl_t1 lt1 0 0
 vl_t2 lt2 0 0

@@ -6,7 +6,7 @@ import os
 from pathlib import Path
 
 from loops import DUT, open_cells, print_margins, setting_lines
-from schivo.dac import LINES, code_lines
+from schivo.dac import LINE_OHMS, LINES, code_lines
 from schivo.deck import ROOT, ngspice, seed, write_deck, write_start_up
 from schivo.netlist import read_subckts
 from schivo.post import run, run_folder
@@ -17,9 +17,6 @@ TOP = "schivo_tx"
 
 # DAC code of each setting, high range
 SETTINGS = {"code0": 0, "code127": 127}
-
-# a standard cell's output resistance on every code line, as in dac_codes.sp
-LINE_OHMS = "4.4k"
 
 # Breaks as in loops.py, and the DAC's own reference loop:
 #   dac  X, at the gate of the DAC amplifier's input that sits on the pair's tail

@@ -736,7 +736,9 @@ transient are not, and their rows stand in signoff/pending.
      - serious
      - Planned: txramp ramps to code 85 and checks the settled VCTRL
        against the DAC's law; ON follows 8 cycles after the code
-       reaches GAIN. The dac bench's settling row shows VCTRL within
-       half an LSB well inside those 0.5 us.
+       reaches GAIN. VCTRL settles to half an LSB of its DC value
+       within 0.063 us of a ramp's last step at every corner (dac
+       bench, signoff/schivo_tx.toml run of this release, driver
+       extracted, DAC schematic).
      - dac bench, row dac_settle. Not built: txramp and its
        code_err_lsb row; signoff/pending, digital_mode.

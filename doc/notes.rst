@@ -1829,12 +1829,13 @@ The table below lists the devices.
      - Reason
    * - unit
      - pfet_01v8 W/L 0.42/16, 34 nA, one instance each
-     - strong inversion (gm/I 8.9 /V), 2.0% current sigma (tt,
-       100 instances), 16-for-15 step within 0.5 LSB past 4 sigma
+     - strong inversion (gm/I 8.9 /V), 2.0% current sigma (block run
+       of 100 instances at tt, outside CI), 16-for-15 step within
+       0.5 LSB past 4 sigma
    * - segments
      - 7 of 16 units (T0 to T6), 8, 4, 2 and 1 units (B3 to B0)
-     - thermometer for the upper three bits, monotonic at every
-       segment edge by construction of the units
+     - thermometer for the upper three bits, so that only the
+       16-for-15 step at a segment edge rests on matching
    * - steering
      - two pfet_01v8 0.42/0.5 a segment and an inverter on its line
      - each segment runs to VCTRL or to VSS, so no unit turns off
@@ -2113,13 +2114,16 @@ The plan (architecture, section 8.3) scaled I_OFF as (1 + d) V_OFF /
 copy of the reference cell's current, 16 units, so 300 kohm times I_OFF
 is V_P / 7 and d is about 0.27 at V_OFF = 0.128 V. One V/R cell and one
 loop fewer, and VOFF is then used by nothing in schivo_tx. The larger d
-moves the clamp code from the plan's 113 to 117 to 121, inside 104 to
-124. The DAC draws 9 to 11 uA at code 127 (plan: at most 20 uA), and
+moves the clamp code from the plan's 113 to 117 to 121 (section 15.4),
+inside 104 to 124. The DAC draws 7.5 to 10.9 uA at code 127 (section
+15.4; plan: at most 20 uA), and
 its full-scale spread comes from the reference amplifier's offset more
 than from the unit mirror.
 
-The DAC's unit gate G carries about 9 pF (the units' gates and 1.8 pF of
-MIM), and the amplifier drives it with 1.0 to 1.5 uA. After PD release
+The DAC's unit gate G carries about 9 pF (the units' gates, estimated
+from their area, and 1.8 pF of MIM), and the amplifier drives it with
+1.0 to 1.5 uA (block runs at tt, ss_cold and ff_cold, outside CI).
+After PD release
 VCTRL comes within half an LSB of its final value only 7.6 us later (block run of
 ip/dac.spice with an ideal V_P at tt, outside CI), against the plan's
 WAKE state of 32 cycles (2 us at 16 MHz). This stands in signoff/pending

@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from schivo.measure import _nondecreasing, _positive, _same_length, _scalar, _values
+from schivo.measure import _positive, _same_length, _scalar, _values
 
 CODES = 128
 THERMOMETER = 7
@@ -14,6 +14,12 @@ BINARY = 4
 PIVOT_CODE = 112
 
 LINES = [f"t{j}" for j in range(THERMOMETER)] + [f"b{j}" for j in range(BINARY)]
+
+# A sky130_fd_sc_hd__dfrtp_1 output drives each line: its Liberty tables
+# at tt give about 30 ps of transition into a few fF, rising 7.8 ns/pF
+# (5.6 kohm) and falling 4.4 ns/pF (3.2 kohm).
+LINE_EDGE = 30e-12
+LINE_OHMS = "4.4k"
 
 
 def code_lines(code):
@@ -97,7 +103,6 @@ def gain_steps_db(codes, vctrl, gain_vctrl, gain_db, below):
     times the code's own VCTRL step. Returns the codes and their steps.
     """
     codes, vctrl = _codes(codes, vctrl, "vctrl")
-    _nondecreasing("codes", codes)
     below = _scalar("below", below)
     chosen = codes[:-1] < below
     if not np.any(chosen):

@@ -325,7 +325,7 @@ def dc_part(subckt, roots, stops, name):
     """
     roots = [net.lower() for net in roots]
     stops = {net.lower() for net in stops}
-    kept, reached, frontier = [], set(), list(roots)
+    kept, taken, reached, frontier = [], set(), set(), list(roots)
     while frontier:
         net = frontier.pop()
         if net in reached or net in stops or net == "0":
@@ -333,9 +333,10 @@ def dc_part(subckt, roots, stops, name):
         reached.add(net)
         for element in subckt.elements:
             nodes = _conducting(element)
-            if nodes is None or net not in nodes or any(e is element for e in kept):
+            if nodes is None or net not in nodes or id(element) in taken:
                 continue
             kept.append(element)
+            taken.add(id(element))
             frontier += [node for node in nodes if node != net]
             if element.letter == "x" and MOSFET.search(element.model):
                 frontier.append(element.nodes[1])
