@@ -57,7 +57,7 @@ The digital gain mode is being built. Its first part, a 7-bit current-steering D
 
 Each drawn block is signed off on its own, with zero DRC errors in the kit's KLayout deck and in Magic's rules and an LVS match: the reference by signoff/ref.toml (192.0 by 195.0 um), the bias core by signoff/bias_core.toml (279.5 by 412.7 um, 10.00 mA of clamped current at tt from the extracted core) and the RF stage by signoff/rf_stage.toml (206.0 by 172.2 um, 15.03 dB of peak gain at tt from the extracted block).
 
-The clean-clone run of `bash .ci/run` for this release took 17 min 44 s on 8 cores and 6,456 s of CPU in all (user and system), pytest, the layouts, the sign-off of the driver and of the digital mode and the datasheet's plots included, and it regenerated the datasheet's table and plots byte-identical. The driver's configurations stay within their 20 minutes and 5,000 s. The digital mode's takes about 2,200 s against its 1,500 s (design notes, section 15.6), which signoff/pending lists, and the whole stays within 6,500 s.
+The clean-clone run of `bash .ci/run` for this release took 13 min 25 s on 8 cores and 4,973 s of CPU in all (user and system), pytest, the layouts, the sign-off of the driver and of the digital mode and the datasheet's plots included, and it regenerated the datasheet's table and plots byte-identical. The driver's configurations stay within their 20 minutes and 5,000 s. The digital mode's takes about 2,200 s against its 1,500 s (design notes, section 15.6), which signoff/pending lists, and the whole stays within 6,500 s.
 
 ## 3 Using the IP
 
