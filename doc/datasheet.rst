@@ -69,7 +69,8 @@ The top cell ``schivo`` (ip/schivo.spice) has the pins below.
    * - VDD
      - supply
      - 1.62 to 1.98 V
-     - single supply
+     - single supply; it carries the coil's RF current, so it must be
+       decoupled to VSS beside the coil
    * - VSS
      - ground
      - 0 V
@@ -81,7 +82,8 @@ The top cell ``schivo`` (ip/schivo.spice) has the pins below.
    * - RFOUT
      - output
      - 50 ohm load
-     - AC-coupled on chip, matched
+     - AC-coupled on chip; matched to 50 ohm at tt and the slow
+       corners, but not at the fast corners
    * - VCTRL
      - input
      - 0 to 1.2 V
@@ -114,7 +116,8 @@ The top cell ``schivo`` (ip/schivo.spice) has the pins below.
 
 The corners are tt (1.80 V, 27 C), ss_hot and ss_cold (1.62 V, 85 and
 -40 C, resistors and capacitors high) and ff_hot and ff_cold (1.98 V, 85
-and -40 C, resistors and capacitors low). Each row below is a figure of
+and -40 C, resistors and capacitors low). Every figure is taken with
+VDD an ideal source. Each row below is a figure of
 the sign-off run of this release (`signoff run signoff/schivo.toml`),
 taken at every corner the row covers. Every figure and plot in this
 datasheet that names the sign-off run comes from that run, and `make

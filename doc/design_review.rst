@@ -554,6 +554,12 @@ followed it, and L9, L10 and L12 to L14 in the one after.
        notes, section 14.6).
      - The datasheet, section 4.5, from the gain bench's points at
        VCTRL 0 and 1.2 V.
+   * - L15
+     - The datasheet left out that VDD must be decoupled beside the
+       coil, and called RFOUT matched at every corner.
+     - serious
+     - The datasheet and README state both conditions.
+     - No bench: every bench's VDD is ideal, and none prints S22.
 
 7 Review of the range change
 ============================

@@ -1,6 +1,6 @@
 # Schivo
 
-Schivo is a transistor-level transmit driver IP for 2.44 GHz radios in wireless microcontrollers, built on SKY130. One control voltage sets its gain, and the gain in dB moves in a straight line with that voltage, in a high range and a low range that overlap and together cover 27.2 dB at typical (gain bench of the sign-off run in section 2, every block extracted). It powers down to a fraction of a microamp between packets and is ready again within 2 us. It runs from 1.62 to 1.98 V between -40 and 85 C, from a 50 ohm source into a 50 ohm load.
+Schivo is a transistor-level transmit driver IP for 2.44 GHz radios in wireless microcontrollers, built on SKY130. One control voltage sets its gain, and the gain in dB moves in a straight line with that voltage, in a high range and a low range that overlap and together cover 27.2 dB at typical (gain bench of the sign-off run in section 2, every block extracted). It powers down to a fraction of a microamp between packets and is ready again within 2 us. It runs from 1.62 to 1.98 V between -40 and 85 C, from a 50 ohm source into a 50 ohm load, and every figure is taken with VDD an ideal source.
 
 The datasheet is doc/datasheet.rst.
 
